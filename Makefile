@@ -1,0 +1,45 @@
+KIT ?= sky130
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+BUILD := build/$(KIT)
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+.PHONY: all run test netlist layout benches signoff pytest clean
+
+all: netlist layout benches
+
+run: all signoff
+
+test: pytest all signoff
+
+netlist: $(BUILD)/els_sa.spice
+
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+$(BUILD)/els_sa.spice $(BUILD)/els_sa_sizes.tcl $(BUILD)/column16.spice $(BUILD)/bank.spice &: design/$(KIT)/els_sa.toml design/$(KIT)/column16.toml design/$(KIT)/bank.toml $(wildcard pukra/*.py) | $(PYTHON)
+	$(PYTHON) -m pukra netlist $(KIT)
+
+layout: $(BUILD)/els_sa.gds
+
+$(BUILD)/els_sa.gds: layout/$(KIT)/els_sa.tcl $(BUILD)/els_sa_sizes.tcl
+	cd $(BUILD) && SIZES=els_sa_sizes.tcl OUT=els_sa magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(KIT)/els_sa.tcl </dev/null
+
+benches: build/benches/latency.spice
+
+build/benches/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	mkdir -p build/benches $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/benches $<
+
+signoff: all
+	signoff run signoff/els_sa_$(KIT).toml
+
+pytest: | $(PYTHON)
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

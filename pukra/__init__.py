@@ -1,0 +1,1 @@
+"""Pukra sizes the read path of a dual-rail SRAM."""

@@ -1,0 +1,30 @@
+import argparse
+import sys
+
+from .kits import KitError
+from .sizes import SizesError
+from . import netlist
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="pukra", description="Sizing tool for the read path of a dual-rail SRAM")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    write = commands.add_parser("netlist", help="write the schematic netlists of a kit from its sizes files")
+    write.add_argument("kit")
+    write.add_argument("--design", default="design", help="folder of the sizes files (default: design)")
+    write.add_argument("--build", default="build", help="output folder (default: build)")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "netlist":
+            for path in netlist.write_all(args.kit, args.design, args.build):
+                print(f"wrote {path}")
+    except (KitError, SizesError) as error:
+        print(f"pukra: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
