@@ -1,0 +1,770 @@
+# els_sa: SKY130 layout of the dual-rail sense amplifier
+
+source $env(SIZES)
+set cell_name $env(OUT)
+set build_cell ${cell_name}_build
+
+snap internal
+load $build_cell
+box values 0 0 0 0
+
+# Units
+set unit [magic::i2u 1]
+
+proc in {value} {
+    expr {round($value / $::unit)}
+}
+
+proc up {value} {
+    expr {ceil($value / $::unit - 1e-6) * $::unit}
+}
+
+# Sizes may be written as integers; keep the arithmetic in floating point
+proc size {device key} {
+    set value [dict get $::sizes($device) $key]
+    expr {$key eq "nf" ? int($value) : double($value)}
+}
+
+# Kit rules
+foreach key {contact_size poly_surround gate_to_diffcont diff_extension gate_extension diff_spacing poly_spacing} {
+    set rule($key) [dict get $sky130::ruleset $key]
+}
+array set rule {
+    m1_space 0.14
+    well_enclosure 0.18
+    well_ndiff 0.34
+    tap_enclosure 0.12
+}
+
+# Routing dimensions
+set stripe_half [expr {$rule(contact_size) / 2 + 0.03}]
+set via_half 0.13
+set via_long 0.16
+set mcon_half 0.085
+set mcon_long 0.145
+set pitch_level 0.46
+set margin 0.30
+set column_clear [expr {$stripe_half + $rule(m1_space) + $mcon_long}]
+
+# Painting
+proc rect {layer x1 y1 x2 y2} {
+    box values [in [expr {min($x1, $x2)}]] [in [expr {min($y1, $y2)}]] \
+        [in [expr {max($x1, $x2)}]] [in [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via_span {x1 x2 y} {
+    rect via1 [expr {$x1 - $::via_half}] [expr {$y - $::via_half}] [expr {$x2 + $::via_half}] [expr {$y + $::via_half}]
+    rect metal1 [expr {$x1 - $::via_half}] [expr {$y - $::via_long}] [expr {$x2 + $::via_half}] [expr {$y + $::via_long}]
+    rect metal2 [expr {$x1 - $::via_long}] [expr {$y - $::via_half}] [expr {$x2 + $::via_long}] [expr {$y + $::via_half}]
+}
+
+# Columns closer than a via pitch share one via area, which also closes the metal1 gap between them
+proc vias {y xs} {
+    set xs [lsort -real $xs]
+    set start [lindex $xs 0]
+    set end $start
+    foreach x [lrange $xs 1 end] {
+        if {$x - $end < 2 * $::via_half + $::rule(m1_space) + 0.05} {
+            set end $x
+            continue
+        }
+        via_span $start $end $y
+        set start $x
+        set end $x
+    }
+    via_span $start $end $y
+}
+
+# The metal1 pad runs along x, so that it clears a stripe ending just below it.
+proc mcon {x y} {
+    rect li [expr {$x - $::mcon_half}] [expr {$y - $::mcon_half}] [expr {$x + $::mcon_half}] [expr {$y + $::mcon_half}]
+    rect mcon [expr {$x - $::mcon_half}] [expr {$y - $::mcon_half}] [expr {$x + $::mcon_half}] [expr {$y + $::mcon_half}]
+    rect metal1 [expr {$x - $::mcon_long}] [expr {$y - $::mcon_half - 0.03}] [expr {$x + $::mcon_long}] [expr {$y + $::mcon_half + 0.03}]
+}
+
+proc column {x y1 y2} {
+    rect metal1 [expr {$x - $::stripe_half}] $y1 [expr {$x + $::stripe_half}] $y2
+}
+
+# Metal2 track through the given columns, with their vias
+proc track {y xs} {
+    vias $y $xs
+    set left [expr {[lmin $xs] - $::via_long}]
+    set right [expr {[lmax $xs] + $::via_long}]
+    rect metal2 $left [expr {$y - $::via_half}] $right [expr {$y + $::via_half}]
+}
+
+proc pin {name layer x y} {
+    box values [in $x] [in $y] [in $x] [in $y]
+    label $name c $layer
+}
+
+# Track labels sit just off a via, where metal2 is not covered by the contact
+proc track_pin {name x y} {
+    pin $name metal2 [expr {$x - $::via_half - 0.015}] $y
+}
+
+# Finger cells
+proc finger_params {kind wf l pad} {
+    set params [sky130::sky130_fd_pr__${kind}fet_01v8_defaults]
+    dict set params w $wf
+    dict set params l $l
+    dict set params nf 1
+    dict set params guard 0
+    dict set params viagate 0
+    dict set params topc [expr {$pad eq "top"}]
+    dict set params botc [expr {$pad eq "bottom"}]
+    return $params
+}
+
+proc selected_bbox {type} {
+    box values -1000000 -1000000 1000000 1000000
+    select clear
+    if {$type eq ""} {
+        select area
+    } else {
+        select area $type
+    }
+    set bbox [select bbox]
+    select clear
+    return $bbox
+}
+
+# Measure a generated finger: gate centre, diffusion edges and pad centre, in um from the cell origin
+proc finger_shape {def kind} {
+    global shape
+    if {[info exists shape($def)]} {
+        return $shape($def)
+    }
+    load $def
+    lassign [selected_bbox ""] bx1 by1
+    lassign [selected_bbox ${kind}fet] gx1 gy1 gx2 gy2
+    lassign [selected_bbox polycont] px1 py1 px2 py2
+    load $::build_cell
+    set u $::unit
+    set shape($def) [dict create \
+        corner_x [expr {$bx1 * $u}] corner_y [expr {$by1 * $u}] \
+        gate_x [expr {($gx1 + $gx2) * $u / 2}] \
+        diff_bottom [expr {$gy1 * $u}] diff_top [expr {$gy2 * $u}] \
+        pad_y [expr {($py1 + $py2) * $u / 2}]]
+    return $shape($def)
+}
+
+proc move_selection {dx dy} {
+    set dx [in $dx]
+    set dy [in $dy]
+    if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
+    if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
+}
+
+# Place a finger with its gate centre at x and its diffusion bottom at y
+proc place_finger {inst kind wf l pad x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 $inst {*}[finger_params $kind $wf $l $pad]
+    set shape [finger_shape [instance list celldef $inst] $kind]
+    select cell $inst
+    lassign [box values] x1 y1
+    set origin_x [expr {$x1 * $::unit - [dict get $shape corner_x]}]
+    set origin_y [expr {$y1 * $::unit - [dict get $shape corner_y]}]
+    move_selection [expr {$x - $origin_x - [dict get $shape gate_x]}] \
+        [expr {$y - $origin_y - [dict get $shape diff_bottom]}]
+    select clear
+    return $shape
+}
+
+# Pad reach past the diffusion edge, measured on a probe finger
+proc pad_offset {kind wf l} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 probe {*}[finger_params $kind $wf $l top]
+    set shape [finger_shape [instance list celldef probe] $kind]
+    select cell probe
+    delete
+    select clear
+    expr {[dict get $shape pad_y] - [dict get $shape diff_top]}
+}
+
+set pad_poly_half [expr {$rule(contact_size) / 2 + $rule(poly_surround)}]
+
+proc pad_half {l} {
+    expr {max($l / 2.0, $::pad_poly_half)}
+}
+
+# Gate pitch: pads on opposite sides need poly space between a pad and the next gate
+proc finger_pitch {l same_side} {
+    global rule
+    set pitch [expr {$l + 2 * $rule(gate_to_diffcont)}]
+    if {!$same_side} {
+        set pitch [expr {max($pitch, $rule(poly_spacing) + [pad_half $l] + $l / 2.0)}]
+    }
+    up $pitch
+}
+
+proc pitches {l pads} {
+    set result {}
+    for {set i 1} {$i < [llength $pads]} {incr i} {
+        lappend result [finger_pitch $l [expr {[lindex $pads $i] eq [lindex $pads [expr {$i - 1}]]}]]
+    }
+    return $result
+}
+
+proc island_width {l pads {steps {}}} {
+    global rule
+    if {$steps eq {}} {set steps [pitches $l $pads]}
+    set width [expr {$l + 2 * $rule(diff_extension)}]
+    foreach step $steps {set width [expr {$width + $step}]}
+    return $width
+}
+
+proc alternate {first second count} {
+    set nets {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend nets [expr {$i % 2 ? $second : $first}]
+    }
+    return $nets
+}
+
+# Islands: fingers of one diffusion, left to right from x; y is {edge value} with edge dtop, dbot or top
+proc island {name kind wf l devices pads nets x y {steps {}}} {
+    global rule geo
+    set offset [pad_offset $kind $wf $l]
+    set reach [expr {$offset + $::pad_poly_half}]
+    lassign $y edge value
+    switch $edge {
+        dtop {set bottom [expr {$value - $wf}]}
+        dbot {set bottom $value}
+        top {
+            set top_reach [expr {"top" in $pads ? $reach : $rule(gate_extension)}]
+            set bottom [expr {$value - $top_reach - $wf}]
+        }
+    }
+    if {$steps eq {}} {set steps [pitches $l $pads]}
+    set gate [expr {$x + $rule(diff_extension) + $l / 2.0}]
+    set gates {}
+    for {set i 0} {$i < [llength $devices]} {incr i} {
+        if {$i > 0} {
+            set gate [expr {$gate + [lindex $steps [expr {$i - 1}]]}]
+        }
+        place_finger [lindex $devices $i]_$name$i $kind $wf $l [lindex $pads $i] $gate $bottom
+        lappend gates $gate
+    }
+
+    set half [expr {$l / 2.0 + $rule(gate_to_diffcont)}]
+    set stripes [list [expr {[lindex $gates 0] - $half}]]
+    for {set i 1} {$i < [llength $gates]} {incr i} {
+        lappend stripes [expr {([lindex $gates [expr {$i - 1}]] + [lindex $gates $i]) / 2.0}]
+    }
+    lappend stripes [expr {[lindex $gates end] + $half}]
+
+    set top [expr {$bottom + $wf}]
+    set geo($name) [dict create kind $kind l $l wf $wf \
+        left $x right [expr {$x + [island_width $l $pads $steps]}] \
+        dbot $bottom dtop $top \
+        pad_top [expr {$top + $offset}] pad_bottom [expr {$bottom - $offset}] \
+        reach $reach gates $gates pads $pads devices $devices \
+        stripes $stripes nets $nets]
+    bridge_pads $name
+}
+
+proc get {name key} {
+    dict get $::geo($name) $key
+}
+
+proc stripe_x {name index} {
+    lindex [get $name stripes] $index
+}
+
+proc gate_x {name index} {
+    lindex [get $name gates] $index
+}
+
+proc pad_y {name side} {
+    get $name pad_$side
+}
+
+# Extent of an island including its pads
+proc island_top {name} {
+    expr {"top" in [get $name pads] ? [get $name dtop] + [get $name reach] : [get $name dtop] + $::rule(gate_extension)}
+}
+
+proc island_bottom {name} {
+    expr {"bottom" in [get $name pads] ? [get $name dbot] - [get $name reach] : [get $name dbot] - $::rule(gate_extension)}
+}
+
+proc row_dbot {names} {
+    set bottom 1e9
+    foreach name $names {set bottom [expr {min($bottom, [get $name dbot])}]}
+    return $bottom
+}
+
+proc row_top {names} {
+    set top -1e9
+    foreach name $names {set top [expr {max($top, [island_top $name])}]}
+    return $top
+}
+
+proc row_bottom {names} {
+    set bottom 1e9
+    foreach name $names {set bottom [expr {min($bottom, [island_bottom $name])}]}
+    return $bottom
+}
+
+# Adjacent pads on one side belong to one device: join them in poly and li
+proc bridge_pads {name} {
+    set pads [get $name pads]
+    set gates [get $name gates]
+    set poly_half $::pad_poly_half
+    for {set i 1} {$i < [llength $pads]} {incr i} {
+        set side [lindex $pads $i]
+        if {$side ne [lindex $pads [expr {$i - 1}]]} continue
+        set y [pad_y $name $side]
+        set x1 [lindex $gates [expr {$i - 1}]]
+        set x2 [lindex $gates $i]
+        rect poly $x1 [expr {$y - $poly_half}] $x2 [expr {$y + $poly_half}]
+        rect li $x1 [expr {$y - $::mcon_half}] $x2 [expr {$y + $::mcon_half}]
+    }
+}
+
+# Gate bar in li along one side, from x1 to x2
+proc bar {name side x1 x2} {
+    set y [pad_y $name $side]
+    rect li [expr {min($x1, $x2) - $::mcon_half}] [expr {$y - $::mcon_half}] \
+        [expr {max($x1, $x2) + $::mcon_half}] [expr {$y + $::mcon_half}]
+}
+
+# Metal1 from a stripe's diffusion edge to y
+proc reach {name index y} {
+    set x [stripe_x $name $index]
+    if {$y > [get $name dtop]} {
+        column $x [get $name dtop] $y
+    } else {
+        column $x $y [get $name dbot]
+    }
+}
+
+# Stripes carrying one net, by index
+proc stripes_of {name net} {
+    set found {}
+    set i 0
+    foreach n [get $name nets] {
+        if {$n eq $net} {lappend found $i}
+        incr i
+    }
+    return $found
+}
+
+proc pads_of {name device} {
+    set found {}
+    set i 0
+    foreach d [get $name devices] {
+        if {$d eq $device} {lappend found $i}
+        incr i
+    }
+    return $found
+}
+
+# Every stripe of a net reaches y; returns the columns
+proc reach_net {name net y} {
+    set xs {}
+    foreach i [stripes_of $name $net] {
+        reach $name $i $y
+        lappend xs [stripe_x $name $i]
+    }
+    return $xs
+}
+
+# Taps: a strip of tap diffusion with li along it and one mcon at y_contact
+proc tap {kind x y1 y2 y_contact} {
+    global rule
+    set half [expr {$rule(contact_size) / 2 + $rule(tap_enclosure)}]
+    set cut [expr {$rule(contact_size) / 2}]
+    set diff [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+    set contact [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}]
+    rect $diff [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    rect $contact [expr {$x - $cut}] [expr {$y1 + $rule(tap_enclosure)}] [expr {$x + $cut}] [expr {$y2 - $rule(tap_enclosure)}]
+    rect li [expr {$x - $cut}] [expr {$y1 + $rule(tap_enclosure) - 0.08}] [expr {$x + $cut}] [expr {$y2 - $rule(tap_enclosure) + 0.08}]
+    rect mcon [expr {$x - $cut}] [expr {$y_contact - $cut}] [expr {$x + $cut}] [expr {$y_contact + $cut}]
+    rect metal1 [expr {$x - $::stripe_half}] [expr {$y_contact - 0.2}] [expr {$x + $::stripe_half}] [expr {$y_contact + 0.2}]
+}
+
+set tap_half [expr {$rule(contact_size) / 2 + $rule(tap_enclosure)}]
+
+# Dummy tied in li to its tap: gate pad, both stripes and the tap strip
+proc tie_dummy {name tap_x} {
+    set x1 [stripe_x $name 0]
+    set x2 [stripe_x $name 1]
+    set side [lindex [get $name pads] 0]
+    set y [pad_y $name $side]
+    set edge [expr {$side eq "top" ? [get $name dtop] - 0.1 : [get $name dbot] + 0.1}]
+    rect li [expr {min($x1, $x2) - $::mcon_half}] $edge [expr {max($x1, $x2) + $::mcon_half}] \
+        [expr {$side eq "top" ? $y + $::mcon_half : $y - $::mcon_half}]
+    set near [expr {abs($x1 - $tap_x) < abs($x2 - $tap_x) ? $x1 : $x2}]
+    set mid [expr {([get $name dtop] + [get $name dbot]) / 2}]
+    rect li $near [expr {$mid - $::mcon_half}] $tap_x [expr {$mid + $::mcon_half}]
+}
+
+proc lmin {values} {
+    tcl::mathfunc::min {*}$values
+}
+
+proc lmax {values} {
+    tcl::mathfunc::max {*}$values
+}
+
+# Devices
+array set kind {
+    mnl n mnr n mfoot n mtnl n mtnr n mdnl n mdnr n msnl n msnr n
+    mpl p mpr p mhead p mtpl p mtpr p mdenl p mdenr p mdpl p mdpr p mspl p mspr p
+}
+
+proc simple_width {device pad} {
+    island_width [size $device l] [lrepeat [size $device nf] $pad]
+}
+
+# One device on its own diffusion; flip puts the first net on the right
+proc simple {device first second pad x y {flip 0}} {
+    set nf [size $device nf]
+    set nets [alternate $first $second $nf]
+    if {$flip} {set nets [lreverse $nets]}
+    island $device $::kind($device) [size $device wf] [size $device l] \
+        [lrepeat $nf $device] [lrepeat $nf $pad] $nets $x $y
+}
+
+proc stripe_xs {name net} {
+    set xs {}
+    foreach i [stripes_of $name $net] {lappend xs [stripe_x $name $i]}
+    return $xs
+}
+
+# Gate bar over every pad of a one-device island, out to the given columns, then metal1 to y_track
+proc gate_columns {name side columns y_track} {
+    set y [pad_y $name $side]
+    set xs [concat [get $name gates] $columns]
+    bar $name $side [lmin $xs] [lmax $xs]
+    foreach x $columns {
+        mcon $x $y
+        column $x [expr {min($y, $y_track)}] [expr {max($y, $y_track)}]
+    }
+    return $columns
+}
+
+# Common-centroid pair: A B B A per two fingers each, A pads on top, B pads below
+proc centroid_order {nf} {
+    set order {}
+    for {set i 0} {$i < $nf / 2} {incr i} {lappend order A B B A}
+    if {$nf % 2} {lappend order A B}
+    return $order
+}
+
+# Latch row: the pair with a dummy and a tap at each end, on the given gate steps; islands NAME, NAME_dl, NAME_dr
+proc latch_row {name a b source tap_kind y steps} {
+    global rule geo tap_half
+    set drain [dict create $a outl $b outr]
+    set nf [size $a nf]
+    set wf [size $a wf]
+    set l [size $a l]
+    set devices {}
+    set pads {}
+    foreach f [centroid_order $nf] {
+        lappend devices [expr {$f eq "A" ? $a : $b}]
+        lappend pads [expr {$f eq "A" ? "top" : "bottom"}]
+    }
+    set nets [list [dict get $drain [lindex $devices 0]]]
+    for {set k 1} {$k <= [llength $devices]} {incr k} {
+        if {$k % 2} {
+            lappend nets $source
+        } else {
+            lappend nets [dict get $drain [lindex $devices [expr {$k - 1}]]]
+        }
+    }
+    set width [island_width $l $pads $steps]
+    island $name $::kind($a) $wf $l $devices $pads $nets [expr {-$width / 2}] $y $steps
+
+    # Dummies and taps
+    set rail [expr {$tap_kind eq "n" ? "vnw" : "vss"}]
+    set dummy_width [island_width $l top]
+    set y_dummy [list dbot [get $name dbot]]
+    island ${name}_dl $::kind($a) $wf $l dummy top [list $rail $rail] \
+        [expr {[get $name left] - $rule(diff_spacing) - $dummy_width}] $y_dummy
+    island ${name}_dr $::kind($a) $wf $l dummy top [list $rail $rail] \
+        [expr {[get $name right] + $rule(diff_spacing)}] $y_dummy
+    set tap_height [expr {max($wf, $::rule(contact_size) + 2 * $::rule(tap_enclosure))}]
+    set mid [expr {([get $name dbot] + [get $name dtop]) / 2}]
+    set y1 [expr {$mid - $tap_height / 2}]
+    set y2 [expr {$mid + $tap_height / 2}]
+    set left_tap [expr {[get ${name}_dl left] - $rule(diff_spacing) - $tap_half}]
+    set right_tap [expr {[get ${name}_dr right] + $rule(diff_spacing) + $tap_half}]
+    tap $tap_kind $left_tap $y1 $y2 $mid
+    tap $tap_kind $right_tap $y1 $y2 $mid
+    tie_dummy ${name}_dl $left_tap
+    tie_dummy ${name}_dr $right_tap
+    dict set geo($name) taps [list $left_tap $right_tap]
+    dict set geo($name) tap_y $mid
+
+    # Cross coupling: each gate bar meets the other device's drains
+    foreach {device side} [list $a top $b bottom] {
+        set gate_net [expr {$device eq $a ? [dict get $drain $b] : [dict get $drain $a]}]
+        set y [pad_y $name $side]
+        set xs {}
+        foreach i [pads_of $name $device] {lappend xs [gate_x $name $i]}
+        set columns [stripe_xs $name $gate_net]
+        bar $name $side [lmin [concat $xs $columns]] [lmax [concat $xs $columns]]
+        foreach i [stripes_of $name $gate_net] {
+            reach $name $i $y
+            mcon [stripe_x $name $i] $y
+        }
+    }
+}
+
+# Both latch rows share one gate pitch, so that their drains line up
+foreach {a b} {mnl mnr mpl mpr} {
+    if {$sizes($a) ne $sizes($b)} {error "$a and $b must be sized alike to interleave"}
+}
+if {[size mnl nf] != [size mpl nf]} {error "mnl and mpl need equal finger counts to line up their drains"}
+set latch_pads {}
+foreach f [centroid_order [size mnl nf]] {lappend latch_pads [expr {$f eq "A" ? "top" : "bottom"}]}
+set latch_steps {}
+foreach n [pitches [size mnl l] $latch_pads] p [pitches [size mpl l] $latch_pads] {
+    lappend latch_steps [expr {max($n, $p)}]
+}
+
+set stripe_inset [expr {$rule(diff_extension) - $rule(gate_to_diffcont)}]
+set latch_edge [expr {[island_width [size mpl l] $latch_pads $latch_steps] / 2 - $stripe_inset}]
+
+# Row 0: access gates and head switch, pads toward the bitline side; the access drains stay
+# outside the latch's rising columns
+set gap_np [expr {$rule(well_enclosure) + $rule(well_ndiff)}]
+set y_row0 {dtop 0}
+set width [simple_width mhead top]
+simple mhead head vddh top [expr {-$width / 2}] $y_row0
+set inner(mtpl) [expr {max($width / 2 + $rule(diff_spacing), $latch_edge - $stripe_inset)}]
+simple mtpl sll outl top [expr {-$inner(mtpl) - [simple_width mtpl top]}] $y_row0
+simple mtpr slr outr top $inner(mtpl) $y_row0 1
+simple mtnl sll outl top [expr {[get mtpl left] - $gap_np - [simple_width mtnl top]}] $y_row0
+simple mtnr slr outr top [expr {[get mtpr right] + $gap_np}] $y_row0 1
+set row0 {mtnl mtpl mhead mtpr mtnr}
+
+# Channel 0: bitline pins, head supply, enables
+set y_sl [expr {[row_top $row0] + $margin}]
+set y_vddh_top [expr {$y_sl + $pitch_level}]
+set y_saeb [expr {$y_sl + 2 * $pitch_level}]
+set y_sae_top [expr {$y_sl + 3 * $pitch_level}]
+
+foreach {n p net} {mtnl mtpl sll mtnr mtpr slr} {
+    set xs [concat [reach_net $n $net $y_sl] [reach_net $p $net $y_sl]]
+    track $y_sl $xs
+    track_pin $net [lmin $xs] $y_sl
+}
+set vddh_top_xs [reach_net mhead vddh $y_vddh_top]
+
+set saeb_xs {}
+foreach {name net} {mtnl outl mhead head mtnr outr} {
+    lappend saeb_xs {*}[gate_columns $name top [stripe_xs $name $net] $y_saeb]
+}
+track $y_saeb $saeb_xs
+track_pin saeb 0 $y_saeb
+
+set sae_top_xs {}
+foreach {name net} {mtpl outl mtpr outr} {
+    lappend sae_top_xs {*}[gate_columns $name top [stripe_xs $name $net] $y_sae_top]
+}
+
+# Channel 1: head node and the access drains
+set y_head [expr {[row_bottom $row0] - $margin}]
+set y_out1 [expr {$y_head - $pitch_level}]
+set outl_xs [concat [reach_net mtnl outl $y_out1] [reach_net mtpl outl $y_out1]]
+set outr_xs [concat [reach_net mtnr outr $y_out1] [reach_net mtpr outr $y_out1]]
+set head_xs [reach_net mhead head $y_head]
+
+# Row 1: latch PMOS; only its leftmost drain rises, the others join below
+latch_row pl mpl mpr head n [list top [expr {$y_out1 - $margin}]] $latch_steps
+reach pl 0 $y_out1
+lappend outl_xs [stripe_x pl 0]
+lappend outr_xs {*}[reach_net pl outr $y_out1]
+lappend head_xs {*}[reach_net pl head $y_head]
+track $y_out1 $outl_xs
+track $y_out1 $outr_xs
+track $y_head $head_xs
+track_pin outl [lmin $outl_xs] $y_out1
+track_pin outr [lmax $outr_xs] $y_out1
+
+# Row 2: latch NMOS close under the PMOS; each drain pair is one block of metal1 across the gap
+set gap_latch 0.30
+latch_row nl mnl mnr foot p [list top [expr {[row_bottom {pl pl_dl pl_dr}] - $gap_latch}]] $latch_steps
+set y_join [expr {([pad_y pl bottom] + [pad_y nl top]) / 2}]
+foreach {net y_strap} [list outl $y_join outr [expr {$y_join - 2 * $via_half - $rule(m1_space)}]] {
+    set xs {}
+    foreach i [stripes_of pl $net] {
+        set x_top [stripe_x pl $i]
+        set x_bottom [stripe_x nl $i]
+        rect metal1 [expr {min($x_top, $x_bottom) - $mcon_long}] [get nl dtop] \
+            [expr {max($x_top, $x_bottom) + $mcon_long}] [get pl dbot]
+        lappend xs $x_bottom
+    }
+    if {[llength $xs] > 1} {
+        track $y_strap $xs
+    }
+}
+
+# Floorplan across the buffer rows, as distances from the axis
+set width_foot [simple_width mfoot bottom]
+set x_gutter [expr {max(abs([stripe_x nl 0]), $width_foot / 2 - $stripe_inset + $column_clear)}]
+set device_clear [expr {$x_gutter + $column_clear - $stripe_inset}]
+
+set inner(mdnl) [expr {max($device_clear, $width_foot / 2 + $rule(diff_spacing))}]
+set inner(msnl) [expr {$inner(mdnl) + [simple_width mdnl bottom] + $rule(diff_spacing)}]
+set inner(mdenl) [expr {$column_clear - $stripe_inset}]
+set inner(mdpl) [expr {max($inner(mdenl) + [simple_width mdenl bottom] + $rule(diff_spacing), $device_clear)}]
+set inner(mspl) [expr {$inner(mdpl) + [simple_width mdpl top] + $rule(diff_spacing)}]
+set outer_n [expr {$inner(msnl) + [simple_width msnl bottom]}]
+set outer_p [expr {$inner(mspl) + [simple_width mspl top]}]
+set x_outer [expr {max($outer_n, $outer_p) - $stripe_inset + $column_clear}]
+set x_tap [expr {max($x_outer + $column_clear, max($outer_n, $outer_p) + $rule(diff_spacing) + $tap_half)}]
+
+# Channel 3: latch outputs toward the buffers, foot node, ground
+set latch_n {nl nl_dl nl_dr}
+set y_out3 [expr {[row_bottom $latch_n] - $margin}]
+set y_foot [expr {$y_out3 - $pitch_level}]
+set y_vss [expr {$y_out3 - 2 * $pitch_level}]
+
+reach nl 0 $y_out3
+track $y_out3 [list [stripe_x nl 0] [expr {-$x_gutter}]]
+track $y_out3 [concat [reach_net nl outr $y_out3] $x_gutter]
+set foot_xs [reach_net nl foot $y_foot]
+set vss_xs {}
+foreach x [get nl taps] {
+    column $x $y_vss [get nl tap_y]
+    lappend vss_xs $x
+}
+
+# Row 3: foot switch and the buffer NMOS, pads toward the outputs
+set row3_height 0
+foreach device {mfoot mdnl msnl} {set row3_height [expr {max($row3_height, [size $device wf])}]}
+set y_row3 [list dbot [expr {$y_vss - $margin - $rule(gate_extension) - $row3_height}]]
+simple mfoot vss foot bottom [expr {-$width_foot / 2}] $y_row3
+simple mdnl vss outlb bottom [expr {-$inner(mdnl) - [simple_width mdnl bottom]}] $y_row3
+simple mdnr vss outrb bottom $inner(mdnl) $y_row3 1
+simple msnl vss q bottom [expr {-$inner(msnl) - [simple_width msnl bottom]}] $y_row3
+simple msnr vss qb bottom $inner(msnl) $y_row3 1
+set row3 {msnl mdnl mfoot mdnr msnr}
+
+lappend foot_xs {*}[reach_net mfoot foot $y_foot]
+track $y_foot $foot_xs
+foreach name $row3 {lappend vss_xs {*}[reach_net $name vss $y_vss]}
+set y_tap3 [expr {[get mfoot dbot] + $row3_height / 2}]
+foreach x [list [expr {-$x_tap}] $x_tap] {
+    tap p $x [get mfoot dbot] [expr {[get mfoot dbot] + $row3_height}] $y_tap3
+    column $x $y_tap3 $y_vss
+    lappend vss_xs $x
+}
+track $y_vss $vss_xs
+track_pin vss 0 $y_vss
+
+# Channel 4: outputs, buffer internal nodes, sense enable to the foot
+set y_q [expr {[row_bottom $row3] - $margin}]
+set y_outb [expr {$y_q - $pitch_level}]
+set y_sae_bottom [expr {$y_q - 2 * $pitch_level}]
+set sae_bottom_xs [gate_columns mfoot bottom [stripe_xs mfoot foot] $y_sae_bottom]
+
+# Row 4: buffer PMOS, tops aligned under the channel
+set reach_p [expr {[pad_offset p [size mdpl wf] [size mdpl l]] + $::pad_poly_half}]
+set y_row4 [list dtop [expr {$y_sae_bottom - $margin - $reach_p}]]
+simple mdenl vddh enl bottom [expr {-$inner(mdenl) - [simple_width mdenl bottom]}] $y_row4
+simple mdenr vddh enr bottom $inner(mdenl) $y_row4 1
+simple mdpl enl outlb top [expr {-$inner(mdpl) - [simple_width mdpl top]}] $y_row4
+simple mdpr enr outrb top $inner(mdpl) $y_row4 1
+simple mspl vddh q top [expr {-$inner(mspl) - [simple_width mspl top]}] $y_row4
+simple mspr vddh qb top $inner(mspl) $y_row4 1
+set row4 {mspl mdpl mdenl mdenr mdpr mspr}
+
+foreach {sign n_inv p_inv n_dyn p_dyn out outb} {
+    -1 msnl mspl mdnl mdpl q outlb
+    1 msnr mspr mdnr mdpr qb outrb
+} {
+    set x_g [expr {$sign * $x_gutter}]
+    set x_o [expr {$sign * $x_outer}]
+
+    # Latch output down the gutter to both dynamic inverter gates
+    column $x_g [pad_y $p_dyn top] $y_out3
+    foreach {name pad} [list $n_dyn bottom $p_dyn top] {
+        bar $name $pad [lmin [concat [get $name gates] $x_g]] [lmax [concat [get $name gates] $x_g]]
+        mcon $x_g [pad_y $name $pad]
+    }
+
+    # Static inverter gates on the outer column
+    column $x_o [pad_y $p_inv top] [pad_y $n_inv bottom]
+    foreach {name pad} [list $n_inv bottom $p_inv top] {
+        bar $name $pad [lmin [concat [get $name gates] $x_o]] [lmax [concat [get $name gates] $x_o]]
+        mcon $x_o [pad_y $name $pad]
+    }
+
+    set xs [concat [reach_net $n_inv $out $y_q] [reach_net $p_inv $out $y_q]]
+    track $y_q $xs
+    track_pin $out [lmin $xs] $y_q
+
+    set xs [concat [reach_net $n_dyn $outb $y_outb] [reach_net $p_dyn $outb $y_outb] $x_o]
+    track $y_outb $xs
+    track_pin $outb [lmin $xs] $y_outb
+}
+
+# Channel 5: dynamic inverter heads, output enable, buffer supply
+set y_en [expr {[row_bottom $row4] - $margin}]
+set y_oeb [expr {$y_en - $pitch_level}]
+set y_vddh_bottom [expr {$y_en - 2 * $pitch_level}]
+
+foreach {dyn head net} {mdpl mdenl enl mdpr mdenr enr} {
+    track $y_en [concat [reach_net $dyn $net $y_en] [reach_net $head $net $y_en]]
+}
+bar mdenl bottom [lmin [get mdenl gates]] [lmax [get mdenr gates]]
+mcon 0 [pad_y mdenl bottom]
+column 0 $y_oeb [pad_y mdenl bottom]
+track $y_oeb 0
+track_pin oeb 0 $y_oeb
+set vddh_bottom_xs {}
+foreach name {mspl mdenl mdenr mspr} {lappend vddh_bottom_xs {*}[reach_net $name vddh $y_vddh_bottom]}
+
+set y_tap4 [expr {([get mdpl dtop] + [row_dbot $row4]) / 2}]
+foreach x [list [expr {-$x_tap}] $x_tap] {
+    tap n $x [row_dbot $row4] [get mdpl dtop] $y_tap4
+}
+
+# Spines past the rows: head supply and sense enable on the left, well bias on the right
+set x_edge [expr {max($x_tap, [lindex [get pl taps] 1], [lindex [get nl taps] 1]) + $tap_half}]
+set x_edge [expr {max($x_edge, [get mtnr right])}]
+set x_sae [expr {-($x_edge + $rule(m1_space) + $via_half)}]
+set x_vddh [expr {$x_sae - 2 * $via_half - $rule(m1_space)}]
+set x_vnw [expr {$x_edge + $rule(m1_space) + $via_half}]
+
+rect metal1 [expr {$x_sae - $via_half}] $y_sae_bottom [expr {$x_sae + $via_half}] $y_sae_top
+track $y_sae_top [concat $x_sae $sae_top_xs]
+track $y_sae_bottom [concat $x_sae $sae_bottom_xs]
+track_pin sae 0 $y_sae_top
+
+rect metal1 [expr {$x_vddh - $via_half}] $y_vddh_bottom [expr {$x_vddh + $via_half}] $y_vddh_top
+track $y_vddh_top [concat $x_vddh $vddh_top_xs]
+track $y_vddh_bottom [concat $x_vddh $vddh_bottom_xs]
+track_pin vddh 0 $y_vddh_bottom
+
+set right_ntap [lindex [get pl taps] 1]
+foreach {x y} [list $right_ntap [get pl tap_y] $x_tap $y_tap4] {
+    rect metal1 $x [expr {$y - $mcon_long}] $x_vnw [expr {$y + $mcon_long}]
+}
+rect metal1 [expr {$x_vnw - $via_half}] $y_tap4 [expr {$x_vnw + $via_half}] [get pl tap_y]
+pin vnw metal1 $x_vnw [expr {([get pl tap_y] + $y_tap4) / 2}]
+
+# Wells: one over the latch PMOS and the access row, one over the buffer PMOS
+set well $rule(well_enclosure)
+set y_well_split [expr {([row_bottom $row0] + [row_top {pl pl_dl pl_dr}]) / 2}]
+rect nwell [expr {[get mtpl left] - $well}] $y_well_split [expr {[get mtpr right] + $well}] [expr {[row_top $row0] + $well}]
+rect nwell [expr {[lindex [get pl taps] 0] - $tap_half - $well}] $y_join \
+    [expr {[lindex [get pl taps] 1] + $tap_half + $well}] $y_well_split
+rect nwell [expr {-$x_tap - $tap_half - $well}] [expr {[row_bottom $row4] - $well}] \
+    [expr {$x_tap + $tap_half + $well}] [expr {[row_top $row4] + $well}]
+
+# Flat cell and outputs
+select clear
+flatten $cell_name
+load $cell_name
+gds write $cell_name
+save $cell_name
+quit -noprompt
