@@ -31,9 +31,10 @@ $(BUILD)/els_sa.gds: layout/$(KIT)/els_sa.tcl $(BUILD)/els_sa_sizes.tcl
 
 benches: build/benches/latency.spice
 
+# bench decks; the cell symbols live beside the benches
 build/benches/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	mkdir -p build/benches $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/benches $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/benches $<
 
 signoff: all
 	signoff run signoff/els_sa_$(KIT).toml
