@@ -366,8 +366,8 @@ let latsplit = v(xdut.outr)-v(xdut.outl)
 let latsplitb = -latsplit
 let blsplit = v(slr)-v(sll)
 let blsplitb = -blsplit
-meas tran sae0 when v(sae)=$half rise=1 from=0.5n
-meas tran fall0 when v(q)=$half fall=1 from=0.5n
+meas tran sae0 when v(sae)=$half rise=1 from=0.5n to=2.5n
+meas tran fall0 when v(q)=$half fall=1 from=0.5n to=2.5n
 set from0 = $&sae0
 meas tran low0 min v(qb) from=$from0 to=2.5n
 meas tran input0 find blsplit at=$from0
@@ -375,8 +375,8 @@ let droop0 = ($rail - low0)/$rail*100
 let input0 = input0*1000
 echo droop_pct = $&droop0
 echo input_mv = $&input0
-meas tran sae1 when v(sae)=$half rise=1 from=2.5n
-meas tran fall1 when v(qb)=$half fall=1 from=2.5n
+meas tran sae1 when v(sae)=$half rise=1 from=2.5n to=4.5n
+meas tran fall1 when v(qb)=$half fall=1 from=2.5n to=4.5n
 set from1 = $&sae1
 meas tran low1 min v(q) from=$from1 to=4.5n
 meas tran input1 find blsplitb at=$from1
@@ -384,8 +384,8 @@ let droop1 = ($rail - low1)/$rail*100
 let input1 = input1*1000
 echo droop_pct = $&droop1
 echo input_mv = $&input1
-meas tran sae2 when v(sae)=$half rise=1 from=4.5n
-meas tran fall2 when v(q)=$half fall=1 from=4.5n
+meas tran sae2 when v(sae)=$half rise=1 from=4.5n to=6.5n
+meas tran fall2 when v(q)=$half fall=1 from=4.5n to=6.5n
 set from2 = $&sae2
 meas tran low2 min v(qb) from=$from2 to=6.5n
 meas tran input2 find blsplit at=$from2
@@ -393,8 +393,8 @@ let droop2 = ($rail - low2)/$rail*100
 let input2 = input2*1000
 echo droop_pct = $&droop2
 echo input_mv = $&input2
-meas tran sae3 when v(sae)=$half rise=1 from=6.5n
-meas tran fall3 when v(qb)=$half fall=1 from=6.5n
+meas tran sae3 when v(sae)=$half rise=1 from=6.5n to=8.5n
+meas tran fall3 when v(qb)=$half fall=1 from=6.5n to=8.5n
 set from3 = $&sae3
 meas tran low3 min v(q) from=$from3 to=8.5n
 meas tran input3 find blsplitb at=$from3
