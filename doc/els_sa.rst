@@ -179,6 +179,8 @@ For comparison, the schematic netlists of both cells (``signoff sim signoff/els_
 
 At ss_cold the run has no figure. The transmission gates pass the bitline split to the sense nodes with a time constant near 1 ns there. In a run of the extracted cell with the wordline held long enough for a 290 mV bitline split, the latch split was 63 mV 100 ps after the wordline closed, 95 mV after 400 ps and 126 mV after 1.2 ns. With the wordline closed where the bitline split settles at 100 mV, the latch split does not reach the 95 mV firing point inside the 2 ns cycle, so the firing time is undefined and the run stops. On the schematic netlists the first read still fired (289 ps of latency), but the second read met 253 mV of residue left by the first and failed.
 
+To see what the cell does once the latch has its 95 mV, we ran the first read of the extracted ss_cold deck by itself with the wordline held for a 257 mV bitline split (a deck of its own, built from the run folder of ``signoff run``, ngspice, ss, -40 C). The latch split then reached 95 mV 400 ps after the wordline closed, and the read took 456 ps from ``sae`` to ``q``, with 0.26% droop on ``qb``. That is not the bench's definition, because the bitline input is 257 mV rather than 100 mV, so it is not a figure of the row. It does show that regeneration and the output stage fit the 500 ps line at ss_cold with 44 ps to spare.
+
 Both symptoms have the same cause. At ss_cold the access NMOS, with its gate at 1.62 V, stops conducting once a node passes about 0.75 V. The access PMOS has its source at the 1.08 V bitline and its well at 1.62 V, so it has little overdrive left. A DC run of a 1 um pair of the two (operating point per step, ss, -40 C) gave 1.2 to 2 uA between 0.8 and 1.0 V. Wider gates do not help much because their junctions add to the node capacitance. On the schematic netlists, with the access PMOS swept from 4 to 24 um and a 0.5 ns sense window, 110 to 190 mV of residue was left at the next ``sae``. Tying the PMOS well to the bitline would give about three times the current, but the drain junction would then be forward biased by VDDH minus VDDL during every sense. Closing this corner needs a change of the architecture, such as an equalising device across the sense nodes with an enable of its own or a longer read cycle at the slow corner, and that change must go through a design review first.
 
 Known weaknesses
