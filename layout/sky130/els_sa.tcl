@@ -342,25 +342,24 @@ proc reach {name index y} {
     }
 }
 
-# Stripes carrying one net, by index
-proc stripes_of {name net} {
+# Positions of a value in a list
+proc indices {values wanted} {
     set found {}
     set i 0
-    foreach n [get $name nets] {
-        if {$n eq $net} {lappend found $i}
+    foreach value $values {
+        if {$value eq $wanted} {lappend found $i}
         incr i
     }
     return $found
 }
 
+# Stripes carrying one net, by index
+proc stripes_of {name net} {
+    indices [get $name nets] $net
+}
+
 proc pads_of {name device} {
-    set found {}
-    set i 0
-    foreach d [get $name devices] {
-        if {$d eq $device} {lappend found $i}
-        incr i
-    }
-    return $found
+    indices [get $name devices] $device
 }
 
 # Every stripe of a net reaches y; returns the columns
