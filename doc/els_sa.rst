@@ -186,7 +186,7 @@ Both symptoms have the same cause. At ss_cold the access NMOS, with its gate at 
 Known weaknesses
 ----------------
 
-- The dynamic nodes ``outlb`` and ``outrb`` are pushed about 0.3 V above VDDH when ``oeb`` rises, by coupling through ``mden`` and ``mdp``. The static inverters see that on their gates for the rest of the read. signoff does not check voltages across devices, and we have not sized this away yet.
+- The dynamic nodes ``outlb`` and ``outrb`` are pushed above VDDH when ``oeb`` rises, by the gate overlap and channel charge of ``mden`` through the conducting ``mdp``. In one read of the extracted cell (decks built from the ``signoff run`` folders, wordline and ``sae`` at fixed times) ``outlb`` peaked at 2.02 V at tt and 2.21 V at ff_hot, 0.22 V over the rail. The static inverters see that on their gates until the node is discharged in the restore. signoff does not check voltages across devices, and we have not sized this away yet.
 - The lag and the restore at ss_cold described above.
 - ``column16`` is simulated from its schematic, so the bitlines carry no wiring capacitance yet.
 - The layout is 207 um\ :sup:`2`, against the 60 um\ :sup:`2` stretch row. Every device sits on its own diffusion and the routing runs in channels between the rows.
