@@ -69,7 +69,7 @@ First review
      - SKY130 at ss_cold: the latch nodes were still 189 mV apart 2 ns after a read, larger than the next read's input.
      - serious
      - The latency bench measures a read that follows a read of the opposite data one cycle earlier, and prints the residue.
-     - Latency bench, ``residue_mv`` (3.0 to 5.6 mV on the extracted cell at tt, ss_hot and ff_hot). Still open at ss_cold, where the schematic runs left 253 mV: pending under ``els_sa_sky130:spec:latency/schematic`` and ``els_sa_sky130:spec:output_droop/schematic``. The cause and the options are in ``doc/els_sa.rst``.
+     - Latency bench, ``residue_mv`` (0.4 to 0.8 mV on the extracted cell at tt, ss_hot and ff_hot). Still open at ss_cold, where the schematic runs left 253 mV: pending under ``els_sa_sky130:spec:latency/schematic`` and ``els_sa_sky130:spec:output_droop/schematic``. The cause and the options are in ``doc/els_sa.rst``.
    * - R12
      - The first kickback definition measured the cell's own bitline discharge (about 1060 mV).
      - minor
@@ -104,7 +104,7 @@ These cases were found by reading the plan and the specification, without simula
      - The droop read at 6 sigma used a matched cell, so a cell with offset that resolves later could drop both outputs.
      - serious
      - A fourth read uses 12 mV, the 6 sigma input less 5 sigma of opposing offset, referred to the input. The oeb delay must clear it.
-     - Latency bench, the last ``droop_pct``.
+     - Latency bench, the last ``droop_pct``. The case held: with 0.5 um output precharge devices the extracted cell at ss_hot dropped both outputs on that read. Widening them to 1 um lowered the dynamic inverters' threshold, and the read now shows 1.9% droop. Sizing the oeb delay on this case belongs to ``pukra:size:*``.
    * - S4
      - The SAE delay model starts from equal latch nodes, while the restore leaves up to 20 mV against the next read of opposite data.
      - serious

@@ -93,8 +93,8 @@ The sizes in ``design/sky130/els_sa.toml`` come from a hand calculation against 
      - 2 / 0.15 (2)
      - raise ``outxb`` quickly once ``oeb`` is low
    * - ``mdnl``, ``mdnr``
-     - 0.5 / 0.15 (1)
-     - output precharge device, kept weak against ``mdp``
+     - 1 / 0.15 (1)
+     - output precharge device; holds the dynamic inverter's threshold low during the common-mode dip
    * - ``mspl``, ``mspr``
      - 1 / 0.15 (1)
      - holds the output high
@@ -159,36 +159,38 @@ The sign-off run ``signoff run signoff/els_sa_sky130.toml`` on SKY130 extracts `
      - droop_pct (reads 0 to 3)
      - residue_mv
    * - tt
-     - 271, 237
-     - 0.28, 0.40, 0.32, 0.48
-     - 3.0
+     - 262, 256
+     - 0.19, 0.36, 0.19, 0.41
+     - 0.67
    * - ss_hot
-     - 372, 329
-     - 0.25, 3.18, 6.37, 7.71
-     - 5.6
+     - 365, 357
+     - 0.17, 0.65, 0.67, 1.88
+     - 0.43
    * - ss_cold
      - no figure
      - no figure
      - no figure
    * - ff_hot
-     - 203, 186
-     - 0.26, 0.34, 0.23, 0.36
-     - 3.7
+     - 201, 193
+     - 0.21, 0.29, 0.21, 0.34
+     - 0.79
 
-For comparison, the schematic netlists of both cells (``signoff sim signoff/els_sa_sky130.toml latency --schematic``) gave 199 and 189 ps at tt, 260 and 245 ps at ss_hot and 166 and 163 ps at ff_hot, with droop under 1.2% and residues under 0.5 mV. Extraction adds 20 to 45% to the latency.
+For comparison, the schematic netlists of both cells (``signoff sim signoff/els_sa_sky130.toml latency --schematic``, run with 0.5 um output precharge devices before they were widened) gave 199 and 189 ps at tt, 260 and 245 ps at ss_hot and 166 and 163 ps at ff_hot, with droop under 1.2% and residues under 0.5 mV. Extraction adds roughly 20 to 40% to the latency.
 
-At ss_cold the run has no figure. The transmission gates pass the bitline split to the sense nodes with a time constant near 1 ns there. In a run of the extracted cell with the wordline held long enough for a 290 mV bitline split, the latch split was 63 mV 100 ps after the wordline closed, 95 mV after 400 ps and 126 mV after 1.2 ns. With the wordline closed where the bitline split settles at 100 mV, the latch split does not reach the 95 mV firing point inside the 2 ns cycle, so the firing time is undefined and the run stops. On the schematic netlists the first read still fired (289 ps of latency), but the second read met 253 mV of residue left by the first and failed.
+The output precharge devices ``mdnl`` and ``mdnr`` were 0.5 um wide in the first layout. With them, the extracted cell at ss_hot read the 12 mV case the wrong way round. The ``sae`` edge erased the 14 mV of latch split, the nodes then resolved slowly from about 2 mV while their common level sat near 0.75 V, and both dynamic inverters turned on, so both outputs fell (``droop_pct`` 100). The previous read's output ``q`` was also still at 0.57 V when the next read began. At 1 um the dynamic inverters switch only once their node falls further, and the outputs recover within the cycle. ``signoff sim signoff/els_sa_sky130.toml latency --corner ss_hot`` then gave 1.88% droop for that read, at a cost of about 15 ps of latency.
 
-To see what the cell does once the latch has its 95 mV, we ran the first read of the extracted ss_cold deck by itself with the wordline held for a 257 mV bitline split (a deck of its own, built from the run folder of ``signoff run``, ngspice, ss, -40 C). The latch split then reached 95 mV 400 ps after the wordline closed, and the read took 456 ps from ``sae`` to ``q``, with 0.26% droop on ``qb``. That is not the bench's definition, because the bitline input is 257 mV rather than 100 mV, so it is not a figure of the row. It does show that regeneration and the output stage fit the 500 ps line at ss_cold with 44 ps to spare.
+At ss_cold the run has no figure. The transmission gates pass the bitline split to the sense nodes with a time constant near 1 ns there. In a run of the extracted cell with the wordline held until the bitline split peaked at 307 mV, the latch split was 61 mV 70 ps after the wordline closed, 95 mV after about 400 ps and 124 mV after 1.2 ns. With the wordline closed where the bitline split settles at 100 mV, the latch split does not reach the 95 mV firing point inside the 2 ns cycle, so the firing time is undefined and the run stops. On the schematic netlists the first read still fired (289 ps of latency), but the second read met 253 mV of residue left by the first and failed.
+
+To see what the cell does once the latch has its 95 mV, we ran the first read of the extracted ss_cold deck by itself with the wordline held for about 253 mV of bitline split at ``sae`` (a deck of its own, built from the run folder of ``signoff run``, ngspice, ss, -40 C). The latch split then reached 95 mV about 400 ps after the wordline closed, and the read took 433 ps from ``sae`` to ``q``, with 0.18% droop on ``qb``. That is not the bench's definition, because the bitline input is 253 mV rather than 100 mV, so it is not a figure of the row. It does show that regeneration and the output stage fit the 500 ps line at ss_cold with 67 ps to spare.
 
 Both symptoms have the same cause. At ss_cold the access NMOS, with its gate at 1.62 V, stops conducting once a node passes about 0.75 V. The access PMOS has its source at the 1.08 V bitline and its well at 1.62 V, so it has little overdrive left. A DC run of a 1 um pair of the two (operating point per step, ss, -40 C) gave 1.2 to 2 uA between 0.8 and 1.0 V. Wider gates do not help much because their junctions add to the node capacitance. On the schematic netlists, with the access PMOS swept from 4 to 24 um and a 0.5 ns sense window, 110 to 190 mV of residue was left at the next ``sae``. Tying the PMOS well to the bitline would give about three times the current, but the drain junction would then be forward biased by VDDH minus VDDL during every sense. Closing this corner needs a change of the architecture, such as an equalising device across the sense nodes with an enable of its own or a longer read cycle at the slow corner, and that change must go through a design review first.
 
 Known weaknesses
 ----------------
 
-- The dynamic nodes ``outlb`` and ``outrb`` are pushed above VDDH when ``oeb`` rises, by the gate overlap and channel charge of ``mden`` through the conducting ``mdp``. In one read of the extracted cell (decks built from the ``signoff run`` folders, wordline and ``sae`` at fixed times) ``outlb`` peaked at 2.02 V at tt and 2.21 V at ff_hot, 0.22 V over the rail. The static inverters see that on their gates until the node is discharged in the restore. signoff does not check voltages across devices, and we have not sized this away yet.
+- The dynamic nodes ``outlb`` and ``outrb`` are pushed above VDDH when ``oeb`` rises, by the gate overlap and channel charge of ``mden`` through the conducting ``mdp``. In one read of the extracted cell (decks built from the ``signoff run`` folders, wordline and ``sae`` at fixed times) ``outlb`` peaked at 2.01 V at tt and 2.21 V at ff_hot, about 0.22 V over the rail. The static inverters see that on their gates until the node is discharged in the restore. signoff does not check voltages across devices, and we have not sized this away yet.
 - The lag and the restore at ss_cold described above.
 - ``column16`` is simulated from its schematic, so the bitlines carry no wiring capacitance yet.
 - The layout is 207 um\ :sup:`2`, against the 60 um\ :sup:`2` stretch row. Every device sits on its own diffusion and the routing runs in channels between the rows.
-- The cross-coupling wires are not mirror images, and the extracted wiring capacitance is 6.87 fF on ``outl`` against 6.47 fF on ``outr``. That imbalance adds a systematic offset that the offset bench will have to show.
-- The layout generator requires both devices of each latch pair to have the same size, so a sizes file with one latch device at half width does not build yet.
+- With one ABBA row for each pair, the two sense nodes cannot be exact mirror images. The wiring is balanced instead, partly by where the centre drains are contacted, and the extracted wiring capacitance is 6.675 fF on ``outl`` against 6.658 fF on ``outr`` (2.725 and 2.729 fF on ``outlb`` and ``outrb``), summed from ``signoff extract`` with ``parasitics = "rc"``. The balance was tuned on the present row heights and will drift with other finger widths.
+- The layout generator needs an even and equal finger count and an equal length within each latch pair. Unequal widths are drawn, and a sizes file with ``mnl`` or ``mnr`` at half width passed DRC, LVS and extraction in a scratch copy. A halved ``mpl`` or ``mpr`` would fall under the minimum finger width at the present sizes and was not tried.

@@ -26,11 +26,12 @@ proc size {device key} {
 }
 
 # Kit rules
-foreach key {contact_size poly_surround gate_to_diffcont diff_extension gate_extension diff_spacing poly_spacing} {
+foreach key {contact_size poly_surround diff_surround gate_to_diffcont diff_extension gate_extension diff_spacing poly_spacing diff_poly_space} {
     set rule($key) [dict get $sky130::ruleset $key]
 }
 array set rule {
     m1_space 0.14
+    mcon_space 0.19
     well_enclosure 0.18
     well_ndiff 0.34
     tap_enclosure 0.12
@@ -105,8 +106,9 @@ proc track_pin {name x y} {
     pin $name metal2 [expr {$x - $::via_half - 0.015}] $y
 }
 
-# Finger cells
-proc finger_params {kind wf l pad} {
+# Finger cells; a bare side has its diffusion contact in li only. The cells draw the drain on the
+# west side.
+proc finger_params {kind wf l pad {bare {}}} {
     set params [sky130::sky130_fd_pr__${kind}fet_01v8_defaults]
     dict set params w $wf
     dict set params l $l
@@ -115,6 +117,8 @@ proc finger_params {kind wf l pad} {
     dict set params viagate 0
     dict set params topc [expr {$pad eq "top"}]
     dict set params botc [expr {$pad eq "bottom"}]
+    if {"west" in $bare} {dict set params viadrn 0}
+    if {"east" in $bare} {dict set params viasrc 0}
     return $params
 }
 
@@ -159,9 +163,9 @@ proc move_selection {dx dy} {
 }
 
 # Place a finger with its gate centre at x and its diffusion bottom at y
-proc place_finger {inst kind wf l pad x y} {
+proc place_finger {inst kind wf l pad x y {bare {}}} {
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 $inst {*}[finger_params $kind $wf $l $pad]
+    magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 $inst {*}[finger_params $kind $wf $l $pad $bare]
     set shape [finger_shape [instance list celldef $inst] $kind]
     select cell $inst
     lassign [box values] x1 y1
@@ -224,45 +228,69 @@ proc alternate {first second count} {
     return $nets
 }
 
-# Islands: fingers of one diffusion, left to right from x; y is {edge value} with edge dtop, dbot or top
-proc island {name kind wf l devices pads nets x y {steps {}}} {
+# Islands: fingers of one diffusion, left to right from x; y is {edge value} with edge dtop, dbot or top.
+# wfs holds one finger width for all fingers or one per finger, and lifts raise single fingers above
+# the island bottom, so that fingers of unequal width keep their pad sides flush with the island.
+# Stripes listed in bare get no metal1 of their own.
+proc island {name kind wfs l devices pads nets x y {steps {}} {lifts {}} {bare {}}} {
     global rule geo
-    set offset [pad_offset $kind $wf $l]
+    set count [llength $devices]
+    if {[llength $wfs] == 1} {set wfs [lrepeat $count $wfs]}
+    if {$lifts eq {}} {set lifts [lrepeat $count 0.0]}
+    set height 0.0
+    foreach wf $wfs lift $lifts {set height [expr {max($height, $lift + $wf)}]}
+    set offset [pad_offset $kind [lindex $wfs 0] $l]
     set reach [expr {$offset + $::pad_poly_half}]
     lassign $y edge value
     switch $edge {
-        dtop {set bottom [expr {$value - $wf}]}
+        dtop {set bottom [expr {$value - $height}]}
         dbot {set bottom $value}
         top {
             set top_reach [expr {"top" in $pads ? $reach : $rule(gate_extension)}]
-            set bottom [expr {$value - $top_reach - $wf}]
+            set bottom [expr {$value - $top_reach - $height}]
         }
     }
     if {$steps eq {}} {set steps [pitches $l $pads]}
     set gate [expr {$x + $rule(diff_extension) + $l / 2.0}]
     set gates {}
-    for {set i 0} {$i < [llength $devices]} {incr i} {
+    set finger_bottoms {}
+    set finger_tops {}
+    for {set i 0} {$i < $count} {incr i} {
         if {$i > 0} {
             set gate [expr {$gate + [lindex $steps [expr {$i - 1}]]}]
         }
-        place_finger [lindex $devices $i]_$name$i $kind $wf $l [lindex $pads $i] $gate $bottom
+        set finger_bottom [expr {$bottom + [lindex $lifts $i]}]
+        set sides {}
+        if {$i in $bare} {lappend sides west}
+        if {$i + 1 in $bare} {lappend sides east}
+        place_finger [lindex $devices $i]_$name$i $kind [lindex $wfs $i] $l [lindex $pads $i] $gate $finger_bottom $sides
         lappend gates $gate
+        lappend finger_bottoms $finger_bottom
+        lappend finger_tops [expr {$finger_bottom + [lindex $wfs $i]}]
     }
 
+    # A stripe between two fingers spans the diffusion both share
     set half [expr {$l / 2.0 + $rule(gate_to_diffcont)}]
     set stripes [list [expr {[lindex $gates 0] - $half}]]
-    for {set i 1} {$i < [llength $gates]} {incr i} {
-        lappend stripes [expr {([lindex $gates [expr {$i - 1}]] + [lindex $gates $i]) / 2.0}]
+    set stripe_bottoms [list [lindex $finger_bottoms 0]]
+    set stripe_tops [list [lindex $finger_tops 0]]
+    for {set i 1} {$i < $count} {incr i} {
+        set j [expr {$i - 1}]
+        lappend stripes [expr {([lindex $gates $j] + [lindex $gates $i]) / 2.0}]
+        lappend stripe_bottoms [expr {max([lindex $finger_bottoms $j], [lindex $finger_bottoms $i])}]
+        lappend stripe_tops [expr {min([lindex $finger_tops $j], [lindex $finger_tops $i])}]
     }
     lappend stripes [expr {[lindex $gates end] + $half}]
+    lappend stripe_bottoms [lindex $finger_bottoms end]
+    lappend stripe_tops [lindex $finger_tops end]
 
-    set top [expr {$bottom + $wf}]
-    set geo($name) [dict create kind $kind l $l wf $wf \
+    set top [expr {$bottom + $height}]
+    set geo($name) [dict create kind $kind l $l \
         left $x right [expr {$x + [island_width $l $pads $steps]}] \
         dbot $bottom dtop $top \
         pad_top [expr {$top + $offset}] pad_bottom [expr {$bottom - $offset}] \
         reach $reach gates $gates pads $pads devices $devices \
-        stripes $stripes nets $nets]
+        stripes $stripes stripe_bottoms $stripe_bottoms stripe_tops $stripe_tops nets $nets bare $bare middle {}]
     bridge_pads $name
 }
 
@@ -332,14 +360,27 @@ proc bar {name side x1 x2} {
         [expr {max($x1, $x2) + $::mcon_half}] [expr {$y + $::mcon_half}]
 }
 
-# Metal1 from a stripe's diffusion edge to y
+# Metal1 from a stripe's diffusion edge to y. A bare stripe gets an mcon just inside that edge,
+# or at its middle when it is too short for one mcon at each end or is listed as met there.
 proc reach {name index y} {
+    global rule
     set x [stripe_x $name $index]
-    if {$y > [get $name dtop]} {
-        column $x [get $name dtop] $y
-    } else {
-        column $x $y [get $name dbot]
+    set top [lindex [get $name stripe_tops] $index]
+    set bottom [lindex [get $name stripe_bottoms] $index]
+    if {$index ni [get $name bare]} {
+        if {$y > $top} {column $x $top $y} else {column $x $y $bottom}
+        return
     }
+    set inset [expr {$::mcon_half + $rule(diff_surround)}]
+    if {$index in [get $name middle] || $top - $bottom < 2 * $inset + $rule(contact_size) + $rule(mcon_space)} {
+        set y_mcon [expr {($top + $bottom) / 2}]
+    } elseif {$y > $top} {
+        set y_mcon [expr {$top - $inset}]
+    } else {
+        set y_mcon [expr {$bottom + $inset}]
+    }
+    mcon $x $y_mcon
+    column $x [expr {min($y, $y_mcon)}] [expr {max($y, $y_mcon)}]
 }
 
 # Positions of a value in a list
@@ -447,47 +488,71 @@ proc gate_columns {name side columns y_track} {
     return $columns
 }
 
-# Common-centroid pair: A B B A per two fingers each, A pads on top, B pads below
+# Latch drains by device
+array set drain {mnl outl mnr outr mpl outl mpr outr}
+
+# Common-centroid pair: E C C E per two fingers each, E the device at the row ends
 proc centroid_order {nf} {
     set order {}
-    for {set i 0} {$i < $nf / 2} {incr i} {lappend order A B B A}
-    if {$nf % 2} {lappend order A B}
+    for {set i 0} {$i < $nf / 2} {incr i} {lappend order E C C E}
     return $order
 }
 
-# Latch row: the pair with a dummy and a tap at each end, on the given gate steps; islands NAME, NAME_dl, NAME_dr
-proc latch_row {name a b source tap_kind y steps} {
-    global rule geo tap_half
-    set drain [dict create $a outl $b outr]
-    set nf [size $a nf]
-    set wf [size $a wf]
-    set l [size $a l]
+# Latch row: the pair with a dummy and a tap at each end, on the given gate steps; islands NAME,
+# NAME_dl, NAME_dr. The end device has its gate pads on end_side and the centre device on the other
+# side. The narrower device keeps its pad side flush with the wider one, so that each gate bar
+# clears all the diffusion of the row.
+proc latch_row {name ends centre end_side source tap_kind y steps} {
+    global rule geo tap_half drain
+    set nf [size $ends nf]
+    set l [size $ends l]
+    set centre_side [expr {$end_side eq "top" ? "bottom" : "top"}]
+    set side($ends) $end_side
+    set side($centre) $centre_side
+    set lift($ends) 0.0
+    set lift($centre) 0.0
+    set narrow [expr {[size $ends wf] < [size $centre wf] ? $ends : $centre}]
+    set wide [expr {$narrow eq $ends ? $centre : $ends}]
+    if {$side($narrow) eq "top"} {
+        set lift($narrow) [expr {[size $wide wf] - [size $narrow wf]}]
+    }
     set devices {}
     set pads {}
+    set wfs {}
+    set lifts {}
     foreach f [centroid_order $nf] {
-        lappend devices [expr {$f eq "A" ? $a : $b}]
-        lappend pads [expr {$f eq "A" ? "top" : "bottom"}]
+        set device [expr {$f eq "E" ? $ends : $centre}]
+        lappend devices $device
+        lappend pads $side($device)
+        lappend wfs [size $device wf]
+        lappend lifts $lift($device)
     }
-    set nets [list [dict get $drain [lindex $devices 0]]]
+    set nets [list $drain([lindex $devices 0])]
     for {set k 1} {$k <= [llength $devices]} {incr k} {
         if {$k % 2} {
             lappend nets $source
         } else {
-            lappend nets [dict get $drain [lindex $devices [expr {$k - 1}]]]
+            lappend nets $drain([lindex $devices [expr {$k - 1}]])
         }
     }
+    # The drains carry their current in li. The centre drains are met at their middle: the metal1
+    # over them balances the longer li of the end drains of the taller row.
+    set drains [concat [indices $nets $drain($ends)] [indices $nets $drain($centre)]]
     set width [island_width $l $pads $steps]
-    island $name $::kind($a) $wf $l $devices $pads $nets [expr {-$width / 2}] $y $steps
+    island $name $::kind($ends) $wfs $l $devices $pads $nets [expr {-$width / 2}] $y $steps $lifts $drains
+    dict set geo($name) middle [indices $nets $drain($centre)]
 
-    # Dummies and taps
+    # Dummies and taps; each dummy matches the end finger beside it
     set rail [expr {$tap_kind eq "n" ? "vnw" : "vss"}]
-    set dummy_width [island_width $l top]
-    set y_dummy [list dbot [get $name dbot]]
-    island ${name}_dl $::kind($a) $wf $l dummy top [list $rail $rail] \
+    set wf [size $ends wf]
+    set dummy_width [island_width $l $end_side]
+    set y_dummy [list dbot [expr {[get $name dbot] + $lift($ends)}]]
+    island ${name}_dl $::kind($ends) $wf $l dummy $end_side [list $rail $rail] \
         [expr {[get $name left] - $rule(diff_spacing) - $dummy_width}] $y_dummy
-    island ${name}_dr $::kind($a) $wf $l dummy top [list $rail $rail] \
+    island ${name}_dr $::kind($ends) $wf $l dummy $end_side [list $rail $rail] \
         [expr {[get $name right] + $rule(diff_spacing)}] $y_dummy
-    set tap_height [expr {max($wf, $::rule(contact_size) + 2 * $::rule(tap_enclosure))}]
+    set height [expr {[get $name dtop] - [get $name dbot]}]
+    set tap_height [expr {max($height, $rule(contact_size) + 2 * $rule(tap_enclosure))}]
     set mid [expr {([get $name dbot] + [get $name dtop]) / 2}]
     set y1 [expr {$mid - $tap_height / 2}]
     set y2 [expr {$mid + $tap_height / 2}]
@@ -501,30 +566,47 @@ proc latch_row {name a b source tap_kind y steps} {
     dict set geo($name) tap_y $mid
 
     # Cross coupling: each gate bar meets the other device's drains
-    foreach {device side} [list $a top $b bottom] {
-        set gate_net [expr {$device eq $a ? [dict get $drain $b] : [dict get $drain $a]}]
-        set y [pad_y $name $side]
+    foreach {device other} [list $ends $centre $centre $ends] {
+        set y [pad_y $name $side($device)]
         set xs {}
         foreach i [pads_of $name $device] {lappend xs [gate_x $name $i]}
-        set columns [stripe_xs $name $gate_net]
-        bar $name $side [lmin [concat $xs $columns]] [lmax [concat $xs $columns]]
-        foreach i [stripes_of $name $gate_net] {
+        set columns [stripe_xs $name $drain($other)]
+        bar $name $side($device) [lmin [concat $xs $columns]] [lmax [concat $xs $columns]]
+        foreach i [stripes_of $name $drain($other)] {
             reach $name $i $y
             mcon [stripe_x $name $i] $y
         }
     }
 }
 
-# Both latch rows share one gate pitch, so that their drains line up
+# Latch pairs interleave in one row each, and both rows share one gate pitch so that their drains
+# line up
 foreach {a b} {mnl mnr mpl mpr} {
-    if {$sizes($a) ne $sizes($b)} {error "$a and $b must be sized alike to interleave"}
+    if {[size $a nf] != [size $b nf]} {error "$a and $b need equal finger counts to interleave in one row"}
+    if {[size $a nf] % 2} {error "$a and $b need an even finger count for a common-centroid row"}
+    if {[size $a l] != [size $b l]} {error "$a and $b need equal lengths to share one gate pitch"}
 }
 if {[size mnl nf] != [size mpl nf]} {error "mnl and mpl need equal finger counts to line up their drains"}
+
+# A step between fingers of unequal width keeps the wider diffusion off the narrower gate
+proc latch_step {ends centre step} {
+    global rule
+    if {[size $ends wf] == [size $centre wf]} {return $step}
+    up [expr {max($step, [size $ends l] + $rule(diff_extension) + $rule(diff_poly_space))}]
+}
+
+set latch_order [centroid_order [size mnl nf]]
 set latch_pads {}
-foreach f [centroid_order [size mnl nf]] {lappend latch_pads [expr {$f eq "A" ? "top" : "bottom"}]}
+foreach f $latch_order {lappend latch_pads [expr {$f eq "E" ? "top" : "bottom"}]}
 set latch_steps {}
-foreach n [pitches [size mnl l] $latch_pads] p [pitches [size mpl l] $latch_pads] {
+set previous [lindex $latch_order 0]
+foreach f [lrange $latch_order 1 end] n [pitches [size mnl l] $latch_pads] p [pitches [size mpl l] $latch_pads] {
+    if {$f ne $previous} {
+        set n [latch_step mnr mnl $n]
+        set p [latch_step mpl mpr $p]
+    }
     lappend latch_steps [expr {max($n, $p)}]
+    set previous $f
 }
 
 set stripe_inset [expr {$rule(diff_extension) - $rule(gate_to_diffcont)}]
@@ -575,10 +657,13 @@ set outl_xs [concat [reach_net mtnl outl $y_out1] [reach_net mtpl outl $y_out1]]
 set outr_xs [concat [reach_net mtnr outr $y_out1] [reach_net mtpr outr $y_out1]]
 set head_xs [reach_net mhead head $y_head]
 
-# Row 1: latch PMOS; only its leftmost drain rises, the others join below
-latch_row pl mpl mpr head n [list top [expr {$y_out1 - $margin}]] $latch_steps
-reach pl 0 $y_out1
-lappend outl_xs [stripe_x pl 0]
+# Row 1: latch PMOS with mpl at the ends, pads on top; its leftmost outl drain and its outr
+# drains rise
+latch_row pl mpl mpr top head n [list top [expr {$y_out1 - $margin}]] $latch_steps
+set outl_rise [lindex [stripes_of pl outl] 0]
+reach pl $outl_rise $y_out1
+set x_link [stripe_x pl $outl_rise]
+lappend outl_xs $x_link
 lappend outr_xs {*}[reach_net pl outr $y_out1]
 lappend head_xs {*}[reach_net pl head $y_head]
 track $y_out1 $outl_xs
@@ -587,23 +672,12 @@ track $y_head $head_xs
 track_pin outl [lmin $outl_xs] $y_out1
 track_pin outr [lmax $outr_xs] $y_out1
 
-# Row 2: latch NMOS close under the PMOS; each drain pair is one block of metal1 across the gap
+# Row 2: latch NMOS close under the PMOS, with the roles turned over: mnr at the ends, pads below.
+# Each output then has the end drains of one row and the centre drains of the other, and the two
+# sides are wired as mirror images.
 set gap_latch 0.30
-latch_row nl mnl mnr foot p [list top [expr {[row_bottom {pl pl_dl pl_dr}] - $gap_latch}]] $latch_steps
-set y_join [expr {([pad_y pl bottom] + [pad_y nl top]) / 2}]
-foreach {net y_strap} [list outl $y_join outr [expr {$y_join - 2 * $via_half - $rule(m1_space)}]] {
-    set xs {}
-    foreach i [stripes_of pl $net] {
-        set x_top [stripe_x pl $i]
-        set x_bottom [stripe_x nl $i]
-        rect metal1 [expr {min($x_top, $x_bottom) - $mcon_long}] [get nl dtop] \
-            [expr {max($x_top, $x_bottom) + $mcon_long}] [get pl dbot]
-        lappend xs $x_bottom
-    }
-    if {[llength $xs] > 1} {
-        track $y_strap $xs
-    }
-}
+latch_row nl mnr mnl bottom foot p [list top [expr {[row_bottom {pl pl_dl pl_dr}] - $gap_latch}]] $latch_steps
+set y_gap [expr {([pad_y pl bottom] + [pad_y nl top]) / 2}]
 
 # Floorplan across the buffer rows, as distances from the axis
 set width_foot [simple_width mfoot bottom]
@@ -626,9 +700,16 @@ set y_out3 [expr {[row_bottom $latch_n] - $margin}]
 set y_foot [expr {$y_out3 - $pitch_level}]
 set y_vss [expr {$y_out3 - 2 * $pitch_level}]
 
-reach nl 0 $y_out3
-track $y_out3 [list [stripe_x nl 0] [expr {-$x_gutter}]]
-track $y_out3 [concat [reach_net nl outr $y_out3] $x_gutter]
+set outr_drop [lindex [stripes_of nl outr] end]
+reach nl $outr_drop $y_out3
+track $y_out3 [concat [reach_net nl outl $y_out3] [expr {-$x_gutter}]]
+track $y_out3 [list [stripe_x nl $outr_drop] $x_gutter]
+
+# Links between the latch rows: metal2 over the outermost drains, one for each output
+foreach x [list $x_link [expr {-$x_link}]] {
+    rect metal2 [expr {$x - $via_half}] $y_out3 [expr {$x + $via_half}] $y_out1
+}
+
 set foot_xs [reach_net nl foot $y_foot]
 set vss_xs {}
 foreach x [get nl taps] {
@@ -737,6 +818,9 @@ set x_vnw [expr {$x_edge + $rule(m1_space) + $via_half}]
 rect metal1 [expr {$x_sae - $via_half}] $y_sae_bottom [expr {$x_sae + $via_half}] $y_sae_top
 track $y_sae_top [concat $x_sae $sae_top_xs]
 track $y_sae_bottom [concat $x_sae $sae_bottom_xs]
+# The track runs on past the right buffer as far as it comes from the left, so that the right
+# outputs cross it as the left ones do
+rect metal2 0 [expr {$y_sae_bottom - $via_half}] [expr {-$x_sae}] [expr {$y_sae_bottom + $via_half}]
 track_pin sae 0 $y_sae_top
 
 rect metal1 [expr {$x_vddh - $via_half}] $y_vddh_bottom [expr {$x_vddh + $via_half}] $y_vddh_top
@@ -755,7 +839,7 @@ pin vnw metal1 $x_vnw [expr {([get pl tap_y] + $y_tap4) / 2}]
 set well $rule(well_enclosure)
 set y_well_split [expr {([row_bottom $row0] + [row_top {pl pl_dl pl_dr}]) / 2}]
 rect nwell [expr {[get mtpl left] - $well}] $y_well_split [expr {[get mtpr right] + $well}] [expr {[row_top $row0] + $well}]
-rect nwell [expr {[lindex [get pl taps] 0] - $tap_half - $well}] $y_join \
+rect nwell [expr {[lindex [get pl taps] 0] - $tap_half - $well}] $y_gap \
     [expr {[lindex [get pl taps] 1] + $tap_half + $well}] $y_well_split
 rect nwell [expr {-$x_tap - $tap_half - $well}] [expr {[row_bottom $row4] - $well}] \
     [expr {$x_tap + $tap_half + $well}] [expr {[row_top $row4] + $well}]
