@@ -1,4 +1,3 @@
-import tomllib
 from pathlib import Path
 
 from . import sizes as sizes_module
@@ -109,12 +108,7 @@ def sizes_tcl(sizes, scalars, command, source):
 
 def load_bank(path, kit):
     path = Path(path)
-    if not path.is_file():
-        raise sizes_module.SizesError(f"{path}: no such sizes file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise sizes_module.SizesError(f"{path}: not valid TOML ({error})") from None
+    data = sizes_module.read_toml(path)
     columns = data.get("columns")
     if not isinstance(columns, int) or isinstance(columns, bool) or columns < 1:
         raise sizes_module.SizesError(f"{path}: 'columns' must be a whole number of at least 1")

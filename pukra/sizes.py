@@ -54,15 +54,20 @@ def read_size(table, where, kit):
     return size
 
 
-def load(path, devices, required_scalars=()):
-    """Read a sizes file and check it against the device names that the topology needs."""
+def read_toml(path):
     path = Path(path)
     if not path.is_file():
         raise SizesError(f"{path}: no such sizes file")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizesError(f"{path}: not valid TOML ({error})") from None
+
+
+def load(path, devices, required_scalars=()):
+    """Read a sizes file and check it against the device names that the topology needs."""
+    path = Path(path)
+    data = read_toml(path)
 
     if "kit" not in data:
         raise SizesError(f"{path}: missing 'kit'")

@@ -130,3 +130,8 @@ def test_sizes_for_the_layout():
     lines = netlist.sizes_tcl(sizes, scalars, "test", "x").splitlines()
     assert "set sizes(mnl) {w 2 l 0.5 nf 2 wf 1}" in lines
     assert "set sizes(output_load_ff) 10" in lines
+
+
+def test_garbled_bank_file():
+    with pytest.raises(SizesError, match="not valid TOML"):
+        netlist.load_bank(CASES / "garbled.toml", get_kit("sky130"))
