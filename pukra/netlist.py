@@ -6,15 +6,20 @@ from .kits import get_kit
 
 SCALARS = ("oe_delay_ps", "output_load_ff")
 BANK_SCALARS = ("columns",)
-BANK_DEVICES = ("sae_first", "sae_last", "oeb_first", "oeb_last", "wl_first", "wl_last", "pch_first", "pch_last")
+BUFFERS = ("sae", "acc", "accb", "preb", "oeb", "wl", "pch")
+BANK_DEVICES = tuple(f"{line}_{stage}" for line in BUFFERS for stage in ("first", "last"))
 COLUMN_DEVICES = tuple(name for name, *_ in topology.BITCELL + topology.COLUMN_PRECHARGE)
 
-# gate loads of the other columns on each enable: device, net whose level sits on drain and source
-ENABLE_LOADS = {
-    "sae": (("mfoot", "vss"), ("mtpl", "vbl"), ("mtpr", "vbl")),
-    "saeb": (("mhead", "vddh"), ("mtnl", "vbl"), ("mtnr", "vbl")),
-    "oeb": (("mdenl", "vddh"), ("mdenr", "vddh")),
-}
+# enable lines of the bank: pin, buffer, and the gate load of each other column as device and the net
+# whose level sits on its drain and source
+ENABLE_LINES = (
+    ("sae", "sae", (("mfoot", "vss"),)),
+    ("saeb", "sae", (("mhead", "vddh"),)),
+    ("acc", "acc", (("mtnl", "vbl"), ("mtnr", "vbl"))),
+    ("accb", "accb", (("mtpl", "vbl"), ("mtpr", "vbl"))),
+    ("preb", "preb", (("mprl", "vddh"), ("mprr", "vddh"))),
+    ("oeb", "oeb", (("mdenl", "vddh"), ("mdenr", "vddh"))),
+)
 
 
 def header(command, source):
@@ -56,7 +61,7 @@ def column16_spice(kit, sizes, command, source):
     text += subcircuit(kit, "bitcell6t", topology.BITCELL_PORTS, topology.BITCELL, topology.BITCELL_WELL, sizes)
     lines = [f".subckt column16 {' '.join(topology.COLUMN_PORTS)}"]
     for row in range(topology.COLUMN_ROWS):
-        lines.append(f"xrow{row} bl blb wl[{row}] vddh vss bitcell6t")
+        lines.append(f"xrow{row} bl blb wl[{row}] vddh vnw vss bitcell6t")
     for device, kind, drain, gate, source in topology.COLUMN_PRECHARGE:
         lines.append(device_line(kit, device, kind, drain, gate, source, topology.COLUMN_WELL, sizes[device]))
     lines.append(".ends")
@@ -78,17 +83,15 @@ def bank_spice(kit, cell_sizes, scalars, bank, command, source):
     columns = int(bank["columns"])
     text = header(command, source)
     text += f".param out_load={scalars['output_load_ff']:g}f oe_delay={scalars['oe_delay_ps']:g}p\n"
-    for line, first, last in (("sae", "sae_first", "sae_last"), ("oeb", "oeb_first", "oeb_last"),
-                              ("wl", "wl_first", "wl_last"), ("pch", "pch_first", "pch_last")):
-        text += _buffer(kit, f"{line}_buffer", bank["stages"][first], bank["stages"][last])
+    for line in BUFFERS:
+        text += _buffer(kit, f"{line}_buffer", bank["stages"][f"{line}_first"], bank["stages"][f"{line}_last"])
 
-    lines = [".subckt bank_driver sae_in saeb_in oeb_in sae saeb oeb vddh vbl vss",
-             "xsae sae_in sae vddh vss sae_buffer",
-             "xsaeb saeb_in saeb vddh vss sae_buffer",
-             "xoeb oeb_in oeb vddh vss oeb_buffer"]
+    pins = [pin for pin, *_ in ENABLE_LINES]
+    lines = [f".subckt bank_driver {' '.join(pin + '_in' for pin in pins)} {' '.join(pins)} vddh vbl vss"]
+    lines += [f"x{pin} {pin}_in {pin} vddh vss {buffer}_buffer" for pin, buffer, _ in ENABLE_LINES]
     kinds = {name: kind for name, kind, *_ in topology.ELS_SA}
     others = columns - 1
-    for net, loads in ENABLE_LOADS.items():
+    for net, _, loads in ENABLE_LINES:
         for device, level in loads:
             kind = kinds[device]
             body = "vss" if kind == "nmos" else "vddh"

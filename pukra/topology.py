@@ -1,6 +1,6 @@
 # Devices of each cell: name, type, drain, gate, source. Bodies go to vss (NMOS) or the cell's well pin (PMOS).
 
-ELS_SA_PORTS = ("sll", "slr", "sae", "saeb", "oeb", "q", "qb", "vddh", "vnw", "vss")
+ELS_SA_PORTS = ("sll", "slr", "sae", "saeb", "acc", "accb", "preb", "oeb", "q", "qb", "vddh", "vnw", "vss")
 
 ELS_SA = (
     # latch pair, the input devices
@@ -13,11 +13,15 @@ ELS_SA = (
     ("mhead", "pmos", "head", "saeb", "vddh"),
     ("mfoot", "nmos", "foot", "sae", "vss"),
 
-    # access transmission gates
-    ("mtnl", "nmos", "outl", "saeb", "sll"),
-    ("mtnr", "nmos", "outr", "saeb", "slr"),
-    ("mtpl", "pmos", "outl", "sae", "sll"),
-    ("mtpr", "pmos", "outr", "sae", "slr"),
+    # access transmission gates, on their own enables
+    ("mtnl", "nmos", "outl", "acc", "sll"),
+    ("mtnr", "nmos", "outr", "acc", "slr"),
+    ("mtpl", "pmos", "outl", "accb", "sll"),
+    ("mtpr", "pmos", "outr", "accb", "slr"),
+
+    # latch-node preset to the high rail
+    ("mprl", "pmos", "outl", "preb", "vddh"),
+    ("mprr", "pmos", "outr", "preb", "vddh"),
 
     # dynamic inverters, enabled by oeb
     ("mdenl", "pmos", "enl", "oeb", "vddh"),
@@ -36,7 +40,7 @@ ELS_SA = (
 
 ELS_SA_WELL = "vnw"
 
-BITCELL_PORTS = ("bl", "blb", "wl", "vddh", "vss")
+BITCELL_PORTS = ("bl", "blb", "wl", "vddh", "vnw", "vss")
 
 BITCELL = (
     ("mpgl", "nmos", "bl", "wl", "q"),
@@ -47,11 +51,11 @@ BITCELL = (
     ("mpur", "pmos", "qb", "q", "vddh"),
 )
 
-BITCELL_WELL = "vddh"
+BITCELL_WELL = "vnw"
 
 COLUMN_ROWS = 16
 
-COLUMN_PORTS = ("bl", "blb", *(f"wl[{row}]" for row in range(COLUMN_ROWS)), "pchb", "vddh", "vddl", "vss")
+COLUMN_PORTS = ("bl", "blb", *(f"wl[{row}]" for row in range(COLUMN_ROWS)), "pchb", "vddh", "vddl", "vnw", "vss")
 
 COLUMN_PRECHARGE = (
     ("mpchl", "pmos", "bl", "pchb", "vddl"),
@@ -59,7 +63,8 @@ COLUMN_PRECHARGE = (
     ("mpeq", "pmos", "bl", "pchb", "blb"),
 )
 
-COLUMN_WELL = "vddl"
+# The preset lifts the bitlines above VDDL during a read, so no PMOS well of the column may sit on VDDL
+COLUMN_WELL = "vnw"
 
 # Stored value 1 keeps bl at VDDL and pulls blb down, so slr falls, outr falls, outrb rises and qb falls.
 TRUTH_TABLE = (
