@@ -4,409 +4,435 @@ K {}
 V {}
 S {}
 E {}
-T {latency bench of els_sa: column read after a read of the opposite data} -1000 -1000 0 0 0.7 0.7 {}
-T {the subcircuits, out_load and oe_delay come with the sign-off includes; vdd and vddl with the corner} -1000 -940 0 0 0.3 0.3 {}
-T {bench parameters} -1000 -860 0 0 0.4 0.4 {}
-C {code_shown.sym} -1000 -780 0 0 {name=parameters only_toplevel=false place=header value=".param tr=20p cycle=2n t0=0.5n window=0.7n
-.param six_sigma=0.072 one_sigma=0.012
-.param tw0=1.8n tw1=1.8n tw2=1.8n tw3=1.8n
-.param ts0=1u ts1=1u ts2=1u ts3=1u
-.param tstart0=\{t0\} tstart1=\{t0+cycle\} tstart2=\{t0+2*cycle\} tstart3=\{t0+3*cycle\}"}
-T {split targets, read by the control block} 200 -860 0 0 0.4 0.4 {}
-C {vsource.sym} 260 -630 0 0 {name=vsix value=\{six_sigma\}}
-C {lab_pin.sym} 260 -660 1 0 {name=l1 lab=six_sigma_node}
-C {gnd.sym} 260 -600 0 0 {name=l2 lab=0}
-C {vsource.sym} 500 -630 0 0 {name=vone value=\{one_sigma\}}
-C {lab_pin.sym} 500 -660 1 0 {name=l3 lab=one_sigma_node}
-C {gnd.sym} 500 -600 0 0 {name=l4 lab=0}
+T {latency bench of els_sa: four reads with the latch-node preset, after a read of the opposite data} -1000 -1100 0 0 0.7 0.7 {}
+T {the subcircuits, out_load and oe_delay come with the sign-off includes; vdd and vddl with the corner} -1000 -1040 0 0 0.3 0.3 {}
+T {bench parameters; the control block sets the wordline widths, access times and driver delays} -1000 -980 0 0 0.3 0.3 {}
+C {code_shown.sym} -1000 -920 0 0 {name=parameters only_toplevel=false place=header value=".param tr=20p edge=\{tr/2\} cycle=2n t0=0.8n tpre=0.25n gap=50p window=0.7n lead=30p overlap=30p
+.param t1=\{t0+cycle\} t2=\{t0+2*cycle\} t3=\{t0+3*cycle\}
+.param tw0=0.1n tw1=0.1n tw2=0.1n tw3=0.1n ta0=0.5n ta1=0.5n ta2=0.5n ta3=0.5n
+.param s0=\{t0+ta0+lead\} s1=\{t1+ta1+lead\} s2=\{t2+ta2+lead\} s3=\{t3+ta3+lead\}
+.param rise_acc=50p fall_acc=50p rise_accb=50p fall_accb=50p rise_preb=50p fall_preb=50p
+.param rise_sae=50p fall_sae=50p rise_saeb=50p fall_saeb=50p rise_oeb=50p fall_oeb=50p
+.param rise_wl=60p"}
+T {timing, read by the control block} 600 -980 0 0 0.3 0.3 {}
+C {vsource.sym} 620 -860 0 0 {name=vtiming_t0 value=\{t0\}}
+C {lab_pin.sym} 620 -890 1 0 {name=ltiming_t0 lab=timing_t0}
+C {gnd.sym} 620 -830 0 0 {name=gtiming_t0 lab=0}
+C {vsource.sym} 780 -860 0 0 {name=vtiming_cycle value=\{cycle\}}
+C {lab_pin.sym} 780 -890 1 0 {name=ltiming_cycle lab=timing_cycle}
+C {gnd.sym} 780 -830 0 0 {name=gtiming_cycle lab=0}
 T {supplies} -1000 -560 0 0 0.4 0.4 {}
 C {vsource.sym} -900 -430 0 0 {name=vh value=\{vdd\}}
-C {lab_pin.sym} -900 -460 1 0 {name=l5 lab=vddh}
-C {gnd.sym} -900 -400 0 0 {name=l6 lab=0}
+C {lab_pin.sym} -900 -460 1 0 {name=lvh lab=vddh}
+C {gnd.sym} -900 -400 0 0 {name=gvh lab=0}
 C {vsource.sym} -720 -430 0 0 {name=vnw value=\{vdd\}}
-C {lab_pin.sym} -720 -460 1 0 {name=l7 lab=vnw}
-C {gnd.sym} -720 -400 0 0 {name=l8 lab=0}
+C {lab_pin.sym} -720 -460 1 0 {name=lvnw lab=vnw}
+C {gnd.sym} -720 -400 0 0 {name=gvnw lab=0}
 C {vsource.sym} -540 -430 0 0 {name=vl value=\{vddl\}}
-C {lab_pin.sym} -540 -460 1 0 {name=l9 lab=vddl}
-C {gnd.sym} -540 -400 0 0 {name=l10 lab=0}
+C {lab_pin.sym} -540 -460 1 0 {name=lvl lab=vddl}
+C {gnd.sym} -540 -400 0 0 {name=gvl lab=0}
 C {vsource.sym} -360 -430 0 0 {name=vdrv value=\{vdd\}}
-C {lab_pin.sym} -360 -460 1 0 {name=l11 lab=vdrv}
-C {gnd.sym} -360 -400 0 0 {name=l12 lab=0}
+C {lab_pin.sym} -360 -460 1 0 {name=lvdrv lab=vdrv}
+C {gnd.sym} -360 -400 0 0 {name=gvdrv lab=0}
 C {vsource.sym} -180 -430 0 0 {name=vcell value=\{vdd\}}
-C {lab_pin.sym} -180 -460 1 0 {name=l13 lab=vcell}
-C {gnd.sym} -180 -400 0 0 {name=l14 lab=0}
-C {vsource.sym} 0 -430 0 0 {name=vcal value=\{vdd\}}
-C {lab_pin.sym} 0 -460 1 0 {name=l15 lab=vcal}
-C {gnd.sym} 0 -400 0 0 {name=l16 lab=0}
-T {cell, column and output loads} -520 -240 0 0 0.4 0.4 {}
-T {row and bank drivers} -1000 -240 0 0 0.4 0.4 {}
+C {lab_pin.sym} -180 -460 1 0 {name=lvcell lab=vcell}
+C {gnd.sym} -180 -400 0 0 {name=gvcell lab=0}
+T {cell, column and output loads} -600 -240 0 0 0.4 0.4 {}
 C {els_sa.sym} 0 0 0 0 {name=xdut}
-C {lab_pin.sym} -20 -100 1 0 {name=l17 lab=vddh}
-C {lab_pin.sym} 20 -100 1 0 {name=l18 lab=vnw}
-C {gnd.sym} 60 100 0 0 {name=l19 lab=0}
-N -280 -20 -120 -20 {lab=sll}
-N -280 20 -120 20 {lab=slr}
-C {lab_pin.sym} -120 -20 0 0 {name=l20 lab=sll}
-C {lab_pin.sym} -120 20 0 0 {name=l21 lab=slr}
-N 120 -20 320 -20 {lab=q}
-N 120 20 200 20 {lab=qb}
-C {lab_pin.sym} 120 -20 0 1 {name=l22 lab=q}
-C {lab_pin.sym} 120 20 0 1 {name=l23 lab=qb}
+C {lab_pin.sym} -180 -20 0 0 {name=ldut_sll lab=sll}
+C {lab_pin.sym} -180 20 0 0 {name=ldut_slr lab=slr}
+C {lab_pin.sym} 180 -20 0 1 {name=ldut_q lab=q}
+C {lab_pin.sym} 180 20 0 1 {name=ldut_qb lab=qb}
+C {lab_pin.sym} -20 -100 1 0 {name=ldut_vddh lab=vddh}
+C {lab_pin.sym} 20 -100 1 0 {name=ldut_vnw lab=vnw}
+C {lab_pin.sym} -120 100 3 0 {name=ldut_sae lab=sae}
+C {lab_pin.sym} -80 100 3 0 {name=ldut_saeb lab=saeb}
+C {lab_pin.sym} -40 100 3 0 {name=ldut_acc lab=acc}
+C {lab_pin.sym} 0 100 3 0 {name=ldut_accb lab=accb}
+C {lab_pin.sym} 40 100 3 0 {name=ldut_preb lab=preb}
+C {lab_pin.sym} 80 100 3 0 {name=ldut_oeb lab=oeb}
+C {gnd.sym} 120 100 0 0 {name=gdut lab=0}
 C {capa.sym} 320 10 0 0 {name=cq value=\{out_load\} format="@name @pinlist @value"}
-C {gnd.sym} 320 40 0 0 {name=l24 lab=0}
-C {capa.sym} 200 50 0 0 {name=cqb value=\{out_load\} format="@name @pinlist @value"}
-C {gnd.sym} 200 80 0 0 {name=l25 lab=0}
+C {lab_pin.sym} 320 -20 0 0 {name=lcq lab=q}
+C {gnd.sym} 320 40 0 0 {name=gcq lab=0}
+C {capa.sym} 420 10 0 0 {name=cqb value=\{out_load\} format="@name @pinlist @value"}
+C {lab_pin.sym} 420 -20 0 0 {name=lcqb lab=qb}
+C {gnd.sym} 420 40 0 0 {name=gcqb lab=0}
 C {column16.sym} -400 0 0 0 {name=xcol}
-C {lab_pin.sym} -520 0 0 0 {name=l26 lab=wl0,wl1,14*(0)}
-C {lab_pin.sym} -420 -100 1 0 {name=l27 lab=vcell}
-C {lab_pin.sym} -380 -100 1 0 {name=l28 lab=vddl}
-C {gnd.sym} -380 100 0 0 {name=l29 lab=0}
+C {lab_pin.sym} -520 0 0 0 {name=lcol_wl lab=wl0,wl1,14*(0)}
 T {rows 2 to 15 held off} -700 20 0 0 0.25 0.25 {}
-C {bank_driver.sym} -300 320 0 0 {name=xbank}
-C {lab_pin.sym} -440 300 0 0 {name=l30 lab=sae_in}
-C {lab_pin.sym} -440 320 0 0 {name=l31 lab=saeb_in}
-C {lab_pin.sym} -440 340 0 0 {name=l32 lab=oeb_in}
-C {lab_pin.sym} -320 240 1 0 {name=l33 lab=vdrv}
-C {lab_pin.sym} -280 240 1 0 {name=l34 lab=vddl}
-C {gnd.sym} -300 400 0 0 {name=l35 lab=0}
-N -160 300 -60 300 {lab=sae}
-N -60 300 -60 100 {lab=sae}
-N -160 320 -20 320 {lab=saeb}
-N -20 320 -20 100 {lab=saeb}
-N -160 340 20 340 {lab=oeb}
-N 20 340 20 100 {lab=oeb}
-C {lab_pin.sym} -160 300 0 1 {name=l36 lab=sae}
-C {lab_pin.sym} -160 320 0 1 {name=l37 lab=saeb}
-C {lab_pin.sym} -160 340 0 1 {name=l38 lab=oeb}
-C {wl_buffer.sym} -800 -100 0 0 {name=xwl0}
-C {lab_pin.sym} -860 -100 0 0 {name=l39 lab=wl0_in}
-C {lab_pin.sym} -740 -100 0 1 {name=l40 lab=wl0}
-C {lab_pin.sym} -800 -140 1 0 {name=l41 lab=vdrv}
-C {gnd.sym} -800 -60 0 0 {name=l42 lab=0}
-C {wl_buffer.sym} -800 100 0 0 {name=xwl1}
-C {lab_pin.sym} -860 100 0 0 {name=l43 lab=wl1_in}
-C {lab_pin.sym} -740 100 0 1 {name=l44 lab=wl1}
-C {lab_pin.sym} -800 60 1 0 {name=l45 lab=vdrv}
-C {gnd.sym} -800 140 0 0 {name=l46 lab=0}
-C {pch_buffer.sym} -600 200 0 0 {name=xpch}
-C {lab_pin.sym} -660 200 0 0 {name=l47 lab=pch_in}
-C {lab_pin.sym} -600 160 1 0 {name=l48 lab=vdrv}
-C {gnd.sym} -600 240 0 0 {name=l49 lab=0}
-N -540 200 -420 200 {lab=pchb}
-N -420 200 -420 100 {lab=pchb}
-C {lab_pin.sym} -540 200 0 1 {name=l50 lab=pchb}
-T {driver delay calibration, on a second cell with the same load} 500 -240 0 0 0.4 0.4 {}
-C {bank_driver.sym} 640 320 0 0 {name=xcal}
-C {lab_pin.sym} 500 300 0 0 {name=l51 lab=cal_in}
-C {lab_pin.sym} 500 320 0 0 {name=l52 lab=cal_inb}
-C {lab_pin.sym} 500 340 0 0 {name=l53 lab=cal_oeb}
-C {lab_pin.sym} 620 240 1 0 {name=l54 lab=vcal}
-C {lab_pin.sym} 660 240 1 0 {name=l55 lab=vddl}
-C {gnd.sym} 640 400 0 0 {name=l56 lab=0}
-C {els_sa.sym} 1000 0 0 0 {name=xcaldut}
-C {lab_pin.sym} 880 -20 0 0 {name=l57 lab=vddl}
-C {lab_pin.sym} 880 20 0 0 {name=l58 lab=vddl}
-C {lab_pin.sym} 980 -100 1 0 {name=l59 lab=vcal}
-C {lab_pin.sym} 1020 -100 1 0 {name=l60 lab=vcal}
-C {gnd.sym} 1060 100 0 0 {name=l61 lab=0}
-N 780 300 940 300 {lab=cal_sae}
-N 940 300 940 100 {lab=cal_sae}
-N 780 320 980 320 {lab=cal_saeb}
-N 980 320 980 100 {lab=cal_saeb}
-N 780 340 1020 340 {lab=cal_oebout}
-N 1020 340 1020 100 {lab=cal_oebout}
-C {lab_pin.sym} 780 300 0 1 {name=l62 lab=cal_sae}
-C {lab_pin.sym} 780 320 0 1 {name=l63 lab=cal_saeb}
-C {lab_pin.sym} 780 340 0 1 {name=l64 lab=cal_oebout}
-N 1120 -20 1320 -20 {lab=calq}
-N 1120 20 1200 20 {lab=calqb}
-C {lab_pin.sym} 1120 -20 0 1 {name=l65 lab=calq}
-C {lab_pin.sym} 1120 20 0 1 {name=l66 lab=calqb}
-C {capa.sym} 1320 10 0 0 {name=ccalq value=\{out_load\} format="@name @pinlist @value"}
-C {gnd.sym} 1320 40 0 0 {name=l67 lab=0}
-C {capa.sym} 1200 50 0 0 {name=ccalqb value=\{out_load\} format="@name @pinlist @value"}
-C {gnd.sym} 1200 80 0 0 {name=l68 lab=0}
-T {calibration pulse} 540 480 0 0 0.3 0.3 {}
-C {vsource.sym} 640 590 0 0 {name=vcalin value="pulse(0 \{vdd\} 0.1n \{tr\} \{tr\} 0.3n 1u)"}
-C {lab_pin.sym} 640 560 0 0 {name=l69 lab=cal_in}
-C {gnd.sym} 640 620 0 0 {name=l70 lab=0}
-C {vsource.sym} 640 730 0 0 {name=vcalinb value="pulse(\{vdd\} 0 0.1n \{tr\} \{tr\} 0.3n 1u)"}
-C {lab_pin.sym} 640 700 0 0 {name=l71 lab=cal_inb}
-C {gnd.sym} 640 760 0 0 {name=l72 lab=0}
-C {vsource.sym} 640 870 0 0 {name=vcaloeb value=\{vdd\}}
-C {lab_pin.sym} 640 840 0 0 {name=l73 lab=cal_oeb}
-C {gnd.sym} 640 900 0 0 {name=l74 lab=0}
-T {precharge off from the cycle start until just after sae} -1000 480 0 0 0.3 0.3 {}
-C {lab_pin.sym} -900 560 0 0 {name=l75 lab=pch_in}
-C {vsource.sym} -900 590 0 0 {name=vpch0 value="pulse(0 \{vdd\} \{tstart0\} \{tr\} \{tr\} \{min(ts0+0.1n, cycle-0.1n)\} 1u)"}
-C {lab_pin.sym} -900 620 0 0 {name=l76 lab=p1}
-C {vsource.sym} -900 650 0 0 {name=vpch1 value="pulse(0 \{vdd\} \{tstart1\} \{tr\} \{tr\} \{min(ts1+0.1n, cycle-0.1n)\} 1u)"}
-C {lab_pin.sym} -900 680 0 0 {name=l77 lab=p2}
-C {vsource.sym} -900 710 0 0 {name=vpch2 value="pulse(0 \{vdd\} \{tstart2\} \{tr\} \{tr\} \{min(ts2+0.1n, cycle-0.1n)\} 1u)"}
-C {lab_pin.sym} -900 740 0 0 {name=l78 lab=p3}
-C {vsource.sym} -900 770 0 0 {name=vpch3 value="pulse(0 \{vdd\} \{tstart3\} \{tr\} \{tr\} \{min(ts3+0.1n, cycle-0.1n)\} 1u)"}
-C {gnd.sym} -900 800 0 0 {name=l79 lab=0}
-T {wordlines: row 0 stores 0, row 1 stores 1} -300 480 0 0 0.3 0.3 {}
-C {lab_pin.sym} -200 560 0 0 {name=l80 lab=wl0_in}
-C {vsource.sym} -200 590 0 0 {name=vwl0a value="pulse(0 \{vdd\} \{tstart0+0.1n\} \{tr\} \{tr\} \{tw0-0.1n\} 1u)"}
-C {lab_pin.sym} -200 620 0 0 {name=l81 lab=w0}
-C {vsource.sym} -200 650 0 0 {name=vwl0b value="pulse(0 \{vdd\} \{tstart2+0.1n\} \{tr\} \{tr\} \{tw2-0.1n\} 1u)"}
-C {gnd.sym} -200 680 0 0 {name=l82 lab=0}
-C {lab_pin.sym} -200 760 0 0 {name=l83 lab=wl1_in}
-C {vsource.sym} -200 790 0 0 {name=vwl1a value="pulse(0 \{vdd\} \{tstart1+0.1n\} \{tr\} \{tr\} \{tw1-0.1n\} 1u)"}
-C {lab_pin.sym} -200 820 0 0 {name=l84 lab=w1}
-C {vsource.sym} -200 850 0 0 {name=vwl1b value="pulse(0 \{vdd\} \{tstart3+0.1n\} \{tr\} \{tr\} \{tw3-0.1n\} 1u)"}
-C {gnd.sym} -200 880 0 0 {name=l85 lab=0}
-T {sense enables} -1000 1040 0 0 0.4 0.4 {}
-C {lab_pin.sym} -900 1120 0 0 {name=l86 lab=sae_in}
-C {vsource.sym} -900 1150 0 0 {name=vsae0 value="pulse(0 \{vdd\} \{tstart0+ts0\} \{tr\} \{tr\} \{window\} 1u)"}
-C {lab_pin.sym} -900 1180 0 0 {name=l87 lab=s1}
-C {vsource.sym} -900 1210 0 0 {name=vsae1 value="pulse(0 \{vdd\} \{tstart1+ts1\} \{tr\} \{tr\} \{window\} 1u)"}
-C {lab_pin.sym} -900 1240 0 0 {name=l88 lab=s2}
-C {vsource.sym} -900 1270 0 0 {name=vsae2 value="pulse(0 \{vdd\} \{tstart2+ts2\} \{tr\} \{tr\} \{window\} 1u)"}
-C {lab_pin.sym} -900 1300 0 0 {name=l89 lab=s3}
-C {vsource.sym} -900 1330 0 0 {name=vsae3 value="pulse(0 \{vdd\} \{tstart3+ts3\} \{tr\} \{tr\} \{window\} 1u)"}
-C {gnd.sym} -900 1360 0 0 {name=l90 lab=0}
-C {lab_pin.sym} -300 1120 0 0 {name=l91 lab=saeb_in}
-C {vsource.sym} -300 1150 0 0 {name=vsaeb0 value="pulse(\{vdd\} 0 \{tstart0+ts0\} \{tr\} \{tr\} \{window\} 1u)"}
-C {lab_pin.sym} -300 1180 0 0 {name=l92 lab=b1}
-C {vsource.sym} -300 1210 0 0 {name=vsaeb1 value="pulse(0 \{-vdd\} \{tstart1+ts1\} \{tr\} \{tr\} \{window\} 1u)"}
-C {lab_pin.sym} -300 1240 0 0 {name=l93 lab=b2}
-C {vsource.sym} -300 1270 0 0 {name=vsaeb2 value="pulse(0 \{-vdd\} \{tstart2+ts2\} \{tr\} \{tr\} \{window\} 1u)"}
-C {lab_pin.sym} -300 1300 0 0 {name=l94 lab=b3}
-C {vsource.sym} -300 1330 0 0 {name=vsaeb3 value="pulse(0 \{-vdd\} \{tstart3+ts3\} \{tr\} \{tr\} \{window\} 1u)"}
-C {gnd.sym} -300 1360 0 0 {name=l95 lab=0}
-C {lab_pin.sym} 300 1120 0 0 {name=l96 lab=oeb_in}
-C {vsource.sym} 300 1150 0 0 {name=voeb0 value="pulse(\{vdd\} 0 \{tstart0+ts0+oe_delay\} \{tr\} \{tr\} \{window-0.1n-oe_delay\} 1u)"}
-C {lab_pin.sym} 300 1180 0 0 {name=l97 lab=o1}
-C {vsource.sym} 300 1210 0 0 {name=voeb1 value="pulse(0 \{-vdd\} \{tstart1+ts1+oe_delay\} \{tr\} \{tr\} \{window-0.1n-oe_delay\} 1u)"}
-C {lab_pin.sym} 300 1240 0 0 {name=l98 lab=o2}
-C {vsource.sym} 300 1270 0 0 {name=voeb2 value="pulse(0 \{-vdd\} \{tstart2+ts2+oe_delay\} \{tr\} \{tr\} \{window-0.1n-oe_delay\} 1u)"}
-C {lab_pin.sym} 300 1300 0 0 {name=l99 lab=o3}
-C {vsource.sym} 300 1330 0 0 {name=voeb3 value="pulse(0 \{-vdd\} \{tstart3+ts3+oe_delay\} \{tr\} \{tr\} \{window-0.1n-oe_delay\} 1u)"}
-C {gnd.sym} 300 1360 0 0 {name=l100 lab=0}
-T {stored data: rows other than 1 store 0, so their leakage opposes the read of row 1} -1000 1480 0 0 0.3 0.3 {}
-C {code_shown.sym} -1000 1560 0 0 {name=initial_state only_toplevel=false value=".ic v(xcol.xrow0.q)=0 v(xcol.xrow1.q)=\{vdd\} v(xcol.xrow2.q)=0 v(xcol.xrow3.q)=0
-+ v(xcol.xrow4.q)=0 v(xcol.xrow5.q)=0 v(xcol.xrow6.q)=0 v(xcol.xrow7.q)=0
-+ v(xcol.xrow8.q)=0 v(xcol.xrow9.q)=0 v(xcol.xrow10.q)=0 v(xcol.xrow11.q)=0
-+ v(xcol.xrow12.q)=0 v(xcol.xrow13.q)=0 v(xcol.xrow14.q)=0 v(xcol.xrow15.q)=0
-.ic v(xcol.xrow0.qb)=\{vdd\} v(xcol.xrow1.qb)=0 v(xcol.xrow2.qb)=\{vdd\} v(xcol.xrow3.qb)=\{vdd\}
-+ v(xcol.xrow4.qb)=\{vdd\} v(xcol.xrow5.qb)=\{vdd\} v(xcol.xrow6.qb)=\{vdd\} v(xcol.xrow7.qb)=\{vdd\}
-+ v(xcol.xrow8.qb)=\{vdd\} v(xcol.xrow9.qb)=\{vdd\} v(xcol.xrow10.qb)=\{vdd\} v(xcol.xrow11.qb)=\{vdd\}
-+ v(xcol.xrow12.qb)=\{vdd\} v(xcol.xrow13.qb)=\{vdd\} v(xcol.xrow14.qb)=\{vdd\} v(xcol.xrow15.qb)=\{vdd\}"}
-T {read sequence and measurements: driver delay, four tuned reads, final run} 1200 -860 0 0 0.3 0.3 {}
-C {code.sym} 1200 -800 0 0 {name=control only_toplevel=false value=".control
-set wr_singlescale
+C {lab_pin.sym} -280 -20 0 1 {name=lcol_bl lab=sll}
+C {lab_pin.sym} -280 20 0 1 {name=lcol_blb lab=slr}
+C {lab_pin.sym} -420 -100 1 0 {name=lcol_vcell lab=vcell}
+C {lab_pin.sym} -380 -100 1 0 {name=lcol_vddl lab=vddl}
+C {lab_pin.sym} -340 -100 1 0 {name=lcol_vnw lab=vnw}
+C {lab_pin.sym} -420 100 3 0 {name=lcol_pchb lab=pchb}
+C {gnd.sym} -380 100 0 0 {name=gcol lab=0}
+T {row and bank drivers} -1000 200 0 0 0.4 0.4 {}
+C {bank_driver.sym} -300 400 0 0 {name=xbank}
+C {lab_pin.sym} -440 350 0 0 {name=lbank_in_sae lab=in_sae}
+C {lab_pin.sym} -160 350 0 1 {name=lbank_sae lab=sae}
+C {lab_pin.sym} -440 370 0 0 {name=lbank_in_saeb lab=in_saeb}
+C {lab_pin.sym} -160 370 0 1 {name=lbank_saeb lab=saeb}
+C {lab_pin.sym} -440 390 0 0 {name=lbank_in_acc lab=in_acc}
+C {lab_pin.sym} -160 390 0 1 {name=lbank_acc lab=acc}
+C {lab_pin.sym} -440 410 0 0 {name=lbank_in_accb lab=in_accb}
+C {lab_pin.sym} -160 410 0 1 {name=lbank_accb lab=accb}
+C {lab_pin.sym} -440 430 0 0 {name=lbank_in_preb lab=in_preb}
+C {lab_pin.sym} -160 430 0 1 {name=lbank_preb lab=preb}
+C {lab_pin.sym} -440 450 0 0 {name=lbank_in_oeb lab=in_oeb}
+C {lab_pin.sym} -160 450 0 1 {name=lbank_oeb lab=oeb}
+C {lab_pin.sym} -320 300 1 0 {name=lbank_vddh lab=vdrv}
+C {lab_pin.sym} -280 300 1 0 {name=lbank_vbl lab=vddl}
+C {gnd.sym} -300 500 0 0 {name=gbank lab=0}
+C {wl_buffer.sym} -800 300 0 0 {name=xwl0}
+C {lab_pin.sym} -860 300 0 0 {name=lwl0_in lab=in_wl0}
+C {lab_pin.sym} -740 300 0 1 {name=lwl0 lab=wl0}
+C {lab_pin.sym} -800 260 1 0 {name=lwl0_vddh lab=vdrv}
+C {gnd.sym} -800 340 0 0 {name=gwl0 lab=0}
+C {wl_buffer.sym} -800 460 0 0 {name=xwl1}
+C {lab_pin.sym} -860 460 0 0 {name=lwl1_in lab=in_wl1}
+C {lab_pin.sym} -740 460 0 1 {name=lwl1 lab=wl1}
+C {lab_pin.sym} -800 420 1 0 {name=lwl1_vddh lab=vdrv}
+C {gnd.sym} -800 500 0 0 {name=gwl1 lab=0}
+C {pch_buffer.sym} -800 620 0 0 {name=xpch}
+C {lab_pin.sym} -860 620 0 0 {name=lpch_in lab=in_pch}
+C {lab_pin.sym} -740 620 0 1 {name=lpch lab=pchb}
+C {lab_pin.sym} -800 580 1 0 {name=lpch_vddh lab=vdrv}
+C {gnd.sym} -800 660 0 0 {name=gpch lab=0}
+T {driver inputs: each edge is placed so that it reaches its pin at VDDH/2 at the planned time} -1000 760 0 0 0.3 0.3 {}
+C {vsource.sym} -900 880 0 0 {name=vin_sae value="pwl(0 0 \{s0-rise_sae-edge\} 0 \{s0-rise_sae+edge\} \{vdd\} \{s0+window-fall_sae-edge\} \{vdd\} \{s0+window-fall_sae+edge\} 0 \{s1-rise_sae-edge\} 0 \{s1-rise_sae+edge\} \{vdd\} \{s1+window-fall_sae-edge\} \{vdd\} \{s1+window-fall_sae+edge\} 0 \{s2-rise_sae-edge\} 0 \{s2-rise_sae+edge\} \{vdd\} \{s2+window-fall_sae-edge\} \{vdd\} \{s2+window-fall_sae+edge\} 0 \{s3-rise_sae-edge\} 0 \{s3-rise_sae+edge\} \{vdd\} \{s3+window-fall_sae-edge\} \{vdd\} \{s3+window-fall_sae+edge\} 0)"}
+C {lab_pin.sym} -900 850 1 0 {name=lin_sae_src lab=in_sae}
+C {gnd.sym} -900 910 0 0 {name=gin_sae_src lab=0}
+C {vsource.sym} -700 880 0 0 {name=vin_saeb value="pwl(0 \{vdd\} \{s0-fall_saeb-edge\} \{vdd\} \{s0-fall_saeb+edge\} 0 \{s0+window-rise_saeb-edge\} 0 \{s0+window-rise_saeb+edge\} \{vdd\} \{s1-fall_saeb-edge\} \{vdd\} \{s1-fall_saeb+edge\} 0 \{s1+window-rise_saeb-edge\} 0 \{s1+window-rise_saeb+edge\} \{vdd\} \{s2-fall_saeb-edge\} \{vdd\} \{s2-fall_saeb+edge\} 0 \{s2+window-rise_saeb-edge\} 0 \{s2+window-rise_saeb+edge\} \{vdd\} \{s3-fall_saeb-edge\} \{vdd\} \{s3-fall_saeb+edge\} 0 \{s3+window-rise_saeb-edge\} 0 \{s3+window-rise_saeb+edge\} \{vdd\})"}
+C {lab_pin.sym} -700 850 1 0 {name=lin_saeb_src lab=in_saeb}
+C {gnd.sym} -700 910 0 0 {name=gin_saeb_src lab=0}
+C {vsource.sym} -500 880 0 0 {name=vin_acc value="pwl(0 \{vdd\} \{tpre-fall_acc-edge\} \{vdd\} \{tpre-fall_acc+edge\} 0 \{t0-rise_acc-edge\} 0 \{t0-rise_acc+edge\} \{vdd\} \{t0+ta0-fall_acc-edge\} \{vdd\} \{t0+ta0-fall_acc+edge\} 0 \{t1-rise_acc-edge\} 0 \{t1-rise_acc+edge\} \{vdd\} \{t1+ta1-fall_acc-edge\} \{vdd\} \{t1+ta1-fall_acc+edge\} 0 \{t2-rise_acc-edge\} 0 \{t2-rise_acc+edge\} \{vdd\} \{t2+ta2-fall_acc-edge\} \{vdd\} \{t2+ta2-fall_acc+edge\} 0 \{t3-rise_acc-edge\} 0 \{t3-rise_acc+edge\} \{vdd\} \{t3+ta3-fall_acc-edge\} \{vdd\} \{t3+ta3-fall_acc+edge\} 0)"}
+C {lab_pin.sym} -500 850 1 0 {name=lin_acc_src lab=in_acc}
+C {gnd.sym} -500 910 0 0 {name=gin_acc_src lab=0}
+C {vsource.sym} -300 880 0 0 {name=vin_accb value="pwl(0 0 \{tpre-rise_accb-edge\} 0 \{tpre-rise_accb+edge\} \{vdd\} \{t0-fall_accb-edge\} \{vdd\} \{t0-fall_accb+edge\} 0 \{t0+ta0-rise_accb-edge\} 0 \{t0+ta0-rise_accb+edge\} \{vdd\} \{t1-fall_accb-edge\} \{vdd\} \{t1-fall_accb+edge\} 0 \{t1+ta1-rise_accb-edge\} 0 \{t1+ta1-rise_accb+edge\} \{vdd\} \{t2-fall_accb-edge\} \{vdd\} \{t2-fall_accb+edge\} 0 \{t2+ta2-rise_accb-edge\} 0 \{t2+ta2-rise_accb+edge\} \{vdd\} \{t3-fall_accb-edge\} \{vdd\} \{t3-fall_accb+edge\} 0 \{t3+ta3-rise_accb-edge\} 0 \{t3+ta3-rise_accb+edge\} \{vdd\})"}
+C {lab_pin.sym} -300 850 1 0 {name=lin_accb_src lab=in_accb}
+C {gnd.sym} -300 910 0 0 {name=gin_accb_src lab=0}
+C {vsource.sym} -100 880 0 0 {name=vin_preb value="pwl(0 \{vdd\} \{tpre+gap-fall_preb-edge\} \{vdd\} \{tpre+gap-fall_preb+edge\} 0 \{t0+overlap-rise_preb-edge\} 0 \{t0+overlap-rise_preb+edge\} \{vdd\} \{s0+window+gap-fall_preb-edge\} \{vdd\} \{s0+window+gap-fall_preb+edge\} 0 \{t1+overlap-rise_preb-edge\} 0 \{t1+overlap-rise_preb+edge\} \{vdd\} \{s1+window+gap-fall_preb-edge\} \{vdd\} \{s1+window+gap-fall_preb+edge\} 0 \{t2+overlap-rise_preb-edge\} 0 \{t2+overlap-rise_preb+edge\} \{vdd\} \{s2+window+gap-fall_preb-edge\} \{vdd\} \{s2+window+gap-fall_preb+edge\} 0 \{t3+overlap-rise_preb-edge\} 0 \{t3+overlap-rise_preb+edge\} \{vdd\} \{s3+window+gap-fall_preb-edge\} \{vdd\} \{s3+window+gap-fall_preb+edge\} 0)"}
+C {lab_pin.sym} -100 850 1 0 {name=lin_preb_src lab=in_preb}
+C {gnd.sym} -100 910 0 0 {name=gin_preb_src lab=0}
+C {vsource.sym} -900 1040 0 0 {name=vin_oeb value="pwl(0 \{vdd\} \{s0+oe_delay-fall_oeb-edge\} \{vdd\} \{s0+oe_delay-fall_oeb+edge\} 0 \{s0+window-0.1n-rise_oeb-edge\} 0 \{s0+window-0.1n-rise_oeb+edge\} \{vdd\} \{s1+oe_delay-fall_oeb-edge\} \{vdd\} \{s1+oe_delay-fall_oeb+edge\} 0 \{s1+window-0.1n-rise_oeb-edge\} 0 \{s1+window-0.1n-rise_oeb+edge\} \{vdd\} \{s2+oe_delay-fall_oeb-edge\} \{vdd\} \{s2+oe_delay-fall_oeb+edge\} 0 \{s2+window-0.1n-rise_oeb-edge\} 0 \{s2+window-0.1n-rise_oeb+edge\} \{vdd\} \{s3+oe_delay-fall_oeb-edge\} \{vdd\} \{s3+oe_delay-fall_oeb+edge\} 0 \{s3+window-0.1n-rise_oeb-edge\} 0 \{s3+window-0.1n-rise_oeb+edge\} \{vdd\})"}
+C {lab_pin.sym} -900 1010 1 0 {name=lin_oeb_src lab=in_oeb}
+C {gnd.sym} -900 1070 0 0 {name=gin_oeb_src lab=0}
+C {vsource.sym} -700 1040 0 0 {name=vin_wl0 value="pwl(0 0 \{t0+overlap-rise_wl-edge\} 0 \{t0+overlap-rise_wl+edge\} \{vdd\} \{t0+overlap+tw0-rise_wl-edge\} \{vdd\} \{t0+overlap+tw0-rise_wl+edge\} 0 \{t2+overlap-rise_wl-edge\} 0 \{t2+overlap-rise_wl+edge\} \{vdd\} \{t2+overlap+tw2-rise_wl-edge\} \{vdd\} \{t2+overlap+tw2-rise_wl+edge\} 0)"}
+C {lab_pin.sym} -700 1010 1 0 {name=lin_wl0_src lab=in_wl0}
+C {gnd.sym} -700 1070 0 0 {name=gin_wl0_src lab=0}
+C {vsource.sym} -500 1040 0 0 {name=vin_wl1 value="pwl(0 0 \{t1+overlap-rise_wl-edge\} 0 \{t1+overlap-rise_wl+edge\} \{vdd\} \{t1+overlap+tw1-rise_wl-edge\} \{vdd\} \{t1+overlap+tw1-rise_wl+edge\} 0 \{t3+overlap-rise_wl-edge\} 0 \{t3+overlap-rise_wl+edge\} \{vdd\} \{t3+overlap+tw3-rise_wl-edge\} \{vdd\} \{t3+overlap+tw3-rise_wl+edge\} 0)"}
+C {lab_pin.sym} -500 1010 1 0 {name=lin_wl1_src lab=in_wl1}
+C {gnd.sym} -500 1070 0 0 {name=gin_wl1_src lab=0}
+C {vsource.sym} -300 1040 0 0 {name=vin_pch value="pwl(0 0 \{t0-0.2n-edge\} 0 \{t0-0.2n+edge\} \{vdd\} \{s0+0.1n-edge\} \{vdd\} \{s0+0.1n+edge\} 0 \{t1-0.2n-edge\} 0 \{t1-0.2n+edge\} \{vdd\} \{s1+0.1n-edge\} \{vdd\} \{s1+0.1n+edge\} 0 \{t2-0.2n-edge\} 0 \{t2-0.2n+edge\} \{vdd\} \{s2+0.1n-edge\} \{vdd\} \{s2+0.1n+edge\} 0 \{t3-0.2n-edge\} 0 \{t3-0.2n+edge\} \{vdd\} \{s3+0.1n-edge\} \{vdd\} \{s3+0.1n+edge\} 0)"}
+C {lab_pin.sym} -300 1010 1 0 {name=lin_pch_src lab=in_pch}
+C {gnd.sym} -300 1070 0 0 {name=gin_pch_src lab=0}
+T {stored data: rows other than 1 store 0, so their leakage opposes the read of row 1} -1000 1240 0 0 0.3 0.3 {}
+C {code_shown.sym} -1000 1300 0 0 {name=initial_state only_toplevel=false value=".ic v(xcol.xrow0.q)=0 v(xcol.xrow1.q)=\{vdd\} v(xcol.xrow2.q)=0 v(xcol.xrow3.q)=0 v(xcol.xrow4.q)=0 v(xcol.xrow5.q)=0 v(xcol.xrow6.q)=0 v(xcol.xrow7.q)=0 v(xcol.xrow8.q)=0 v(xcol.xrow9.q)=0 v(xcol.xrow10.q)=0 v(xcol.xrow11.q)=0 v(xcol.xrow12.q)=0 v(xcol.xrow13.q)=0 v(xcol.xrow14.q)=0 v(xcol.xrow15.q)=0
+.ic v(xcol.xrow0.qb)=\{vdd\} v(xcol.xrow1.qb)=0 v(xcol.xrow2.qb)=\{vdd\} v(xcol.xrow3.qb)=\{vdd\} v(xcol.xrow4.qb)=\{vdd\} v(xcol.xrow5.qb)=\{vdd\} v(xcol.xrow6.qb)=\{vdd\} v(xcol.xrow7.qb)=\{vdd\} v(xcol.xrow8.qb)=\{vdd\} v(xcol.xrow9.qb)=\{vdd\} v(xcol.xrow10.qb)=\{vdd\} v(xcol.xrow11.qb)=\{vdd\} v(xcol.xrow12.qb)=\{vdd\} v(xcol.xrow13.qb)=\{vdd\} v(xcol.xrow14.qb)=\{vdd\} v(xcol.xrow15.qb)=\{vdd\}"}
+T {read sequence and measurements} 600 -780 0 0 0.3 0.3 {}
+C {code.sym} 600 -720 0 0 {name=control only_toplevel=false value=".control
+* reads 0 and 2 pull bl down and drop q, reads 1 and 3 pull blb down and drop qb
+setplot const
+let target = vector(4)
+let target[0] = 0.1
+let target[1] = 0.1
+let target[2] = 0.072
+let target[3] = 0.012
+let direction = vector(4)
+let direction[0] = 1
+let direction[1] = -1
+let direction[2] = 1
+let direction[3] = -1
+let starts = vector(4)
+let tw = vector(4)
+let ta = vector(4)
+let reach = vector(4)
+let tw_tracked = vector(4)
+let point_w = vector(13)*0 - 1
+let point_q = vector(13)*0 - 1
+let point_run = vector(13)*0
+set points = 0
+setplot
 
-* driver delay, from the calibration pulse start to sae at VDDH/2
-tran 2p 2.5n
-meas tran vrail find v(vddh) at=0.05n
-set rail = $&vrail
-let vhalf = vrail/2
-set half = $&vhalf
-meas tran tcal when v(cal_sae)=$half rise=1
-let delay = tcal - 0.1n
-set drv = $&delay
-meas tran vsix find v(six_sigma_node) at=0.05n
-meas tran vone find v(one_sigma_node) at=0.05n
-set six_sigma = $&vsix
-set one_sigma = $&vone
-let fire = vsix*0.95
-set six_sigma_fire = $&fire
-let fire = vone*0.95
-set one_sigma_fire = $&fire
+* timing from the bench parameters
+op
+let cycle = v(timing_cycle)
+let tstop = v(timing_t0) + 4*cycle
+set cycle = $&cycle
+set tstop = $&tstop
+foreach k 0 1 2 3
+  let starts[$k] = v(timing_t0) + $k*$cycle
+end
 
-* read 0: wordline closed where the bitline split settles at the target
-tran 2p 2.5n
-let blsplit = v(slr)-v(sll)
-let blsplitb = -blsplit
-meas tran tbl when blsplit=0.1 rise=1 from=0.5n
-meas tran twl when v(wl0)=$half rise=1 from=0.5n
-let low = tbl - twl + 0.08n
-let high = tbl - twl + 0.14n
-set twlow = $&low
-set twhigh = $&high
-repeat 7
-  let middle = ($twlow + $twhigh)/2
-  set twmid = $&middle
-  alterparam tw0 = $twmid
+* The first run samples the settled split at four wordline pulses that bracket the goals at every
+* corner, one a read, with the access gates held open long after the wordline.
+let tw[0] = 50p
+let tw[1] = 75p
+let tw[2] = 110p
+let tw[3] = 170p
+foreach k 0 1 2 3
+  let value = tw[$k]
+  alterparam tw$k = $&value
+  let value = tw[$k] + 0.35n
+  alterparam ta$k = $&value
+end
+
+* four runs: the samples, a tracking run, and two corrections of the wordline
+set run = 1
+repeat 4
   reset
-  tran 2p 2.5n
-  let blsplit = v(slr)-v(sll)
-  let blsplitb = -blsplit
-  meas tran settled find blsplit at=1.5n
-  if settled > 0.1
-    set twhigh = $twmid
-  else
-    set twlow = $twmid
+  tran 2p $tstop
+  meas tran vrail find v(vddh) at=0.05n
+  set rail = $&vrail
+  let vhalf = vrail/2
+  set half = $&vhalf
+
+  * driver delays from input to pin at VDDH/2, for the next run
+  foreach line acc accb preb sae saeb oeb
+    meas tran input_rise when v(in_$line)=$half rise=1
+    meas tran pin_rise when v($line)=$half rise=1
+    meas tran input_fall when v(in_$line)=$half fall=1
+    meas tran pin_fall when v($line)=$half fall=1
+    let delay = pin_rise - input_rise
+    alterparam rise_$line = $&delay
+    let delay = pin_fall - input_fall
+    alterparam fall_$line = $&delay
+  end
+
+  * the wordline's rise delay from the widest pulse of the samples, the only one sure to be whole
+  if $run = 1
+    let last = starts[3] - 0.1n
+    meas tran input_rise when v(in_wl1)=$half rise=1 from=$&last
+    meas tran pin_rise when v(wl1)=$half rise=1 from=$&last
+    let delay = pin_rise - input_rise
+    alterparam rise_wl = $&delay
+  end
+
+  if $run < 4
+    foreach k 0 1 2 3
+      let start = starts[$k]
+      let early = start - 0.1n
+      let goal = target[$k]
+      let split = direction[$k]*(v(slr)-v(sll))
+      let latch = direction[$k]*(v(xdut.outr)-v(xdut.outl))
+      let n = $k + 1
+      meas tran sense when v(sae)=$half rise=$&n
+      meas tran settled find split at=$&sense
+      let width = tw[$k]
+      let root = 0
+      if settled > 0
+        let root = sqrt(settled)
+      end
+      let point_w[$points] = width
+      let point_q[$points] = root
+      let point_run[$points] = $run
+      let next = $points + 1
+      set points = $&next
+
+      * tracking run, with the access gates held open: the time for the latch split to reach 95%
+      * of the bitline split just before the gates close
+      if $run = 2
+        let m = $k + 2
+        meas tran shut when v(acc)=$half fall=$&m
+        let before = shut - 20p
+        meas tran plateau find split at=$&before
+        let fire = 0.95*plateau
+        let reach[$k] = ta[$k]
+        if plateau > goal/2
+          meas tran tracked when latch=$&fire rise=1 from=$&early
+          let reach[$k] = tracked - start
+        end
+        let tw_tracked[$k] = width
+      end
+    end
+
+    * next wordline pulse of each read, interpolated in the square root of the settled split
+    * between the nearest samples below and above the goal
+    foreach k 0 1 2 3
+      let want = sqrt(target[$k])
+      let low_w = 0
+      let low_q = 0
+      let high_w = 1
+      let high_q = 0
+      let found_low = 0
+      let found_high = 0
+      let widest = 0
+      let narrowest = 1
+      let oldest = $run
+      foreach pass 1 2 3
+        if found_low + found_high < 2
+          let found_low = 0
+          let found_high = 0
+          let low_w = 0
+          let high_w = 1
+          if $pass = 2
+            let oldest = 2
+          end
+          if $pass = 3
+            let oldest = 1
+          end
+          foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12
+            let w = point_w[$index]
+            let root = point_q[$index]
+            let made = point_run[$index]
+            if made >= oldest
+              if root <= want
+                if w >= low_w
+                  let low_w = w
+                  let low_q = root
+                  let found_low = 1
+                end
+              end
+              if root >= want
+                if w <= high_w
+                  let high_w = w
+                  let high_q = root
+                  let found_high = 1
+                end
+              end
+              if w > widest
+                let widest = w
+              end
+              if w < narrowest
+                let narrowest = w
+              end
+            end
+          end
+        end
+      end
+      let next_width = 1.5*widest
+      if found_high
+        let next_width = 0.7*narrowest
+        if found_low
+          let next_width = (low_w + high_w)/2
+          if high_w > low_w
+            if high_q > low_q
+              let next_width = low_w + (want - low_q)*(high_w - low_w)/(high_q - low_q)
+            end
+          end
+        end
+      end
+
+      let tw[$k] = next_width
+      if $run = 1
+        let ta[$k] = next_width + 0.35n
+      else
+        let ta[$k] = reach[$k] + next_width - tw_tracked[$k]
+      end
+
+
+      let value = tw[$k]
+      alterparam tw$k = $&value
+      let value = ta[$k]
+      alterparam ta$k = $&value
+    end
+  end
+  let next = $run + 1
+  set run = $&next
+end
+
+* final measurements
+let finish = starts[3] + $cycle
+let overshoot = 0
+foreach node outl outr outlb outrb head foot enl enr
+  let excursion = v(xdut.$node) - v(vddh)
+  meas tran peak max excursion from=0.1n to=$&finish
+  let peak_mv = peak*1000
+  echo overshoot_mv_$node = $&peak_mv
+  if peak > overshoot
+    let overshoot = peak
   end
 end
-alterparam tw0 = $twhigh
-reset
-tran 2p 2.5n
-let latsplit = v(xdut.outr)-v(xdut.outl)
-let latsplitb = -latsplit
-meas tran tlat when latsplit=0.095 rise=1 from=0.5n
-let t = tlat - 0.5n - $drv
-set tsae = $&t
-alterparam ts0 = $tsae
-reset
+let overshoot_pct = overshoot/$rail*100
+echo overshoot_pct = $&overshoot_pct
 
-* read 1: wordline closed where the bitline split settles at the target
-tran 2p 4.5n
-let blsplit = v(slr)-v(sll)
-let blsplitb = -blsplit
-meas tran tbl when blsplitb=0.1 rise=1 from=2.5n
-meas tran twl when v(wl1)=$half rise=1 from=2.5n
-let low = tbl - twl + 0.08n
-let high = tbl - twl + 0.14n
-set twlow = $&low
-set twhigh = $&high
-repeat 7
-  let middle = ($twlow + $twhigh)/2
-  set twmid = $&middle
-  alterparam tw1 = $twmid
-  reset
-  tran 2p 4.5n
-  let blsplit = v(slr)-v(sll)
-  let blsplitb = -blsplit
-  meas tran settled find blsplitb at=3.5n
-  if settled > 0.1
-    set twhigh = $twmid
+foreach k 0 1 2 3
+  let start = starts[$k]
+  let finish = start + $cycle
+  let split = direction[$k]*(v(slr)-v(sll))
+  let latch = direction[$k]*(v(xdut.outr)-v(xdut.outl))
+  set falling = q
+  set steady = qb
+  if direction[$k] < 0
+    set falling = qb
+    set steady = q
+  end
+  let first = $k + 1
+  let second = $k + 2
+
+  * enable order at the pins, at VDDH/2
+  meas tran acc_open when v(acc)=$half rise=$&first
+  meas tran accb_open when v(accb)=$half fall=$&first
+  meas tran acc_shut when v(acc)=$half fall=$&second
+  meas tran accb_shut when v(accb)=$half rise=$&second
+  meas tran acc_parked when v(acc)=$half fall=$&first
+  meas tran accb_parked when v(accb)=$half rise=$&first
+  meas tran preset_start when v(preb)=$half fall=$&first
+  meas tran preset_end when v(preb)=$half rise=$&first
+  meas tran next_preset when v(preb)=$half fall=$&second
+  meas tran sense when v(sae)=$half rise=$&first
+  meas tran output_off when v(oeb)=$half rise=$&first
+  let margin = vector(9)
+  let margin[0] = preset_start - acc_parked
+  let margin[1] = preset_start - accb_parked
+  let margin[2] = sense - acc_shut
+  let margin[3] = sense - accb_shut
+  let margin[4] = preset_end - acc_open - 20p
+  let margin[5] = 40p - (preset_end - acc_open)
+  let margin[6] = preset_end - accb_open - 20p
+  let margin[7] = 40p - (preset_end - accb_open)
+  let margin[8] = next_preset - output_off
+  let margin = margin*1e12
+  let value = margin[0]
+  echo margin_preset_acc_ps = $&value
+  let value = margin[1]
+  echo margin_preset_accb_ps = $&value
+  let value = margin[2]
+  echo margin_sense_acc_ps = $&value
+  let value = margin[3]
+  echo margin_sense_accb_ps = $&value
+  let value = margin[4]
+  echo margin_overlap_acc_min_ps = $&value
+  let value = margin[5]
+  echo margin_overlap_acc_max_ps = $&value
+  let value = margin[6]
+  echo margin_overlap_accb_min_ps = $&value
+  let value = margin[7]
+  echo margin_overlap_accb_max_ps = $&value
+  let value = margin[8]
+  echo margin_output_preset_ps = $&value
+
+  * input, latency and droop of the read
+  meas tran input find split at=$&sense
+  meas tran sensed find latch at=$&sense
+  meas tran fall when v($falling)=$half fall=1 from=$&sense to=$&finish
+  meas tran low min v($steady) from=$&sense to=$&finish
+  let input_mv = input*1000
+  let latch_mv = sensed*1000
+  let latency = (fall - sense)*1e12
+  let droop = ($rail - low)/$rail*100
+  echo input_mv = $&input_mv
+  echo latch_mv = $&latch_mv
+  if vecmin(margin) < 0
+    echo read $k has a negative enable margin
+    echo droop_pct = failed
+    if $k < 2
+      echo latency_ps = failed
+    end
   else
-    set twlow = $twmid
+    echo droop_pct = $&droop
+    if $k < 2
+      echo latency_ps = $&latency
+    end
+  end
+
+  * split carried into the read of opposite data
+  if $k = 1
+    meas tran residue find latch at=$&acc_open
+    let residue_mv = abs(residue)*1000
+    echo residue_mv = $&residue_mv
   end
 end
-alterparam tw1 = $twhigh
-reset
-tran 2p 4.5n
-let latsplit = v(xdut.outr)-v(xdut.outl)
-let latsplitb = -latsplit
-meas tran tlat when latsplitb=0.095 rise=1 from=2.5n
-let t = tlat - 2.5n - $drv
-set tsae = $&t
-alterparam ts1 = $tsae
-reset
-
-* read 2: wordline closed where the bitline split settles at the target
-tran 2p 6.5n
-let blsplit = v(slr)-v(sll)
-let blsplitb = -blsplit
-meas tran tbl when blsplit=$six_sigma rise=1 from=4.5n
-meas tran twl when v(wl0)=$half rise=1 from=4.5n
-let low = tbl - twl + 0.08n
-let high = tbl - twl + 0.14n
-set twlow = $&low
-set twhigh = $&high
-repeat 7
-  let middle = ($twlow + $twhigh)/2
-  set twmid = $&middle
-  alterparam tw2 = $twmid
-  reset
-  tran 2p 6.5n
-  let blsplit = v(slr)-v(sll)
-  let blsplitb = -blsplit
-  meas tran settled find blsplit at=5.5n
-  if settled > $six_sigma
-    set twhigh = $twmid
-  else
-    set twlow = $twmid
-  end
-end
-alterparam tw2 = $twhigh
-reset
-tran 2p 6.5n
-let latsplit = v(xdut.outr)-v(xdut.outl)
-let latsplitb = -latsplit
-meas tran tlat when latsplit=$six_sigma_fire rise=1 from=4.5n
-let t = tlat - 4.5n - $drv
-set tsae = $&t
-alterparam ts2 = $tsae
-reset
-
-* read 3: wordline closed where the bitline split settles at the target
-tran 2p 8.5n
-let blsplit = v(slr)-v(sll)
-let blsplitb = -blsplit
-meas tran tbl when blsplitb=$one_sigma rise=1 from=6.5n
-meas tran twl when v(wl1)=$half rise=1 from=6.5n
-let low = tbl - twl + 0.08n
-let high = tbl - twl + 0.14n
-set twlow = $&low
-set twhigh = $&high
-repeat 7
-  let middle = ($twlow + $twhigh)/2
-  set twmid = $&middle
-  alterparam tw3 = $twmid
-  reset
-  tran 2p 8.5n
-  let blsplit = v(slr)-v(sll)
-  let blsplitb = -blsplit
-  meas tran settled find blsplitb at=7.5n
-  if settled > $one_sigma
-    set twhigh = $twmid
-  else
-    set twlow = $twmid
-  end
-end
-alterparam tw3 = $twhigh
-reset
-tran 2p 8.5n
-let latsplit = v(xdut.outr)-v(xdut.outl)
-let latsplitb = -latsplit
-meas tran tlat when latsplitb=$one_sigma_fire rise=1 from=6.5n
-let t = tlat - 6.5n - $drv
-set tsae = $&t
-alterparam ts3 = $tsae
-reset
-
-* final run with every read
-tran 2p 8.5n
-let latsplit = v(xdut.outr)-v(xdut.outl)
-let latsplitb = -latsplit
-let blsplit = v(slr)-v(sll)
-let blsplitb = -blsplit
-meas tran sae0 when v(sae)=$half rise=1 from=0.5n to=2.5n
-meas tran fall0 when v(q)=$half fall=1 from=0.5n to=2.5n
-set from0 = $&sae0
-meas tran low0 min v(qb) from=$from0 to=2.5n
-meas tran input0 find blsplit at=$from0
-let droop0 = ($rail - low0)/$rail*100
-let input0 = input0*1000
-echo droop_pct = $&droop0
-echo input_mv = $&input0
-meas tran sae1 when v(sae)=$half rise=1 from=2.5n to=4.5n
-meas tran fall1 when v(qb)=$half fall=1 from=2.5n to=4.5n
-set from1 = $&sae1
-meas tran low1 min v(q) from=$from1 to=4.5n
-meas tran input1 find blsplitb at=$from1
-let droop1 = ($rail - low1)/$rail*100
-let input1 = input1*1000
-echo droop_pct = $&droop1
-echo input_mv = $&input1
-meas tran sae2 when v(sae)=$half rise=1 from=4.5n to=6.5n
-meas tran fall2 when v(q)=$half fall=1 from=4.5n to=6.5n
-set from2 = $&sae2
-meas tran low2 min v(qb) from=$from2 to=6.5n
-meas tran input2 find blsplit at=$from2
-let droop2 = ($rail - low2)/$rail*100
-let input2 = input2*1000
-echo droop_pct = $&droop2
-echo input_mv = $&input2
-meas tran sae3 when v(sae)=$half rise=1 from=6.5n to=8.5n
-meas tran fall3 when v(qb)=$half fall=1 from=6.5n to=8.5n
-set from3 = $&sae3
-meas tran low3 min v(q) from=$from3 to=8.5n
-meas tran input3 find blsplitb at=$from3
-let droop3 = ($rail - low3)/$rail*100
-let input3 = input3*1000
-echo droop_pct = $&droop3
-echo input_mv = $&input3
-let latency0 = (fall0 - sae0)*1e12
-echo latency_ps = $&latency0
-let latency1 = (fall1 - sae1)*1e12
-echo latency_ps = $&latency1
-meas tran residue find latsplitb at=2.6n
-let residue = abs(residue)*1000
-echo residue_mv = $&residue
 .endc"}
