@@ -1,4 +1,4 @@
-# The final measurements of the latency bench, run on drawn waveforms whose figures are known by hand.
+# Final measurements of the latency bench, run on drawn waveforms whose figures are known by hand
 import re
 import shutil
 import subprocess
@@ -7,60 +7,158 @@ from pathlib import Path
 import pytest
 
 BENCH = Path(__file__).parents[1] / "xschem" / "latency.sch"
-READ_STARTS = (0.5, 2.5, 4.5, 6.5)
-FALLING = ("q", "qb", "q", "qb")
 RAIL = 1.8
+HALF = RAIL / 2
+CYCLE = 2.0
+STARTS = (0.8, 2.8, 4.8, 6.8)
+DIRECTION = (1, -1, 1, -1)
+FALLING = ("q", "qb", "q", "qb")
+PROBES = ("outl", "outr", "outlb", "outrb", "head", "foot", "enl", "enr")
+MARGINS = ("preset_acc", "preset_accb", "sense_acc", "sense_accb", "overlap_acc_min", "overlap_acc_max",
+           "overlap_accb_min", "overlap_accb_max", "output_preset")
+
+# resting levels of the probed nodes, all below the rail
+RESTING = {"outlb": 0.2, "outrb": 0.2, "head": 1.7, "foot": 0.1, "enl": 1.75, "enr": 1.75}
+LATCH_REST = 0.9
+LINE_REST = 1.2
+# between read 0 and the residue of read 1, where the latch nodes rest
+EXCURSION_AT = 2.2
+EDGE = 0.02
 
 
 def final_block():
     text = BENCH.read_text()
-    control = re.search(r'value="(\.control\n.*?\.endc)', text, re.S).group(1)
+    control = re.search(r'name=control .*?value="(\.control\n.*?\.endc)', text, re.S).group(1)
     control = control.replace("\\{", "{").replace("\\}", "}")
-    start = control.index("* final run with every read")
-    return control[start:]
+    return control[control.index("* final measurements"):]
+
+
+def sense_time(k):
+    return STARTS[k] + 0.43
+
+
+def edges():
+    """Crossing times at VDDH/2 in ns, keyed as the bench counts them: (line, rise or fall, number)."""
+    times = {("acc", "fall", 1): 0.25, ("accb", "rise", 1): 0.25, ("preb", "fall", 1): 0.30}
+    for k, start in enumerate(STARTS):
+        sense = sense_time(k)
+        times[("acc", "rise", k + 1)] = start
+        times[("accb", "fall", k + 1)] = start
+        times[("preb", "rise", k + 1)] = start + 0.03
+        times[("acc", "fall", k + 2)] = start + 0.4
+        times[("accb", "rise", k + 2)] = start + 0.4
+        times[("sae", "rise", k + 1)] = sense
+        times[("oeb", "fall", k + 1)] = sense + 0.1
+        times[("oeb", "rise", k + 1)] = sense + 0.6
+        times[("sae", "fall", k + 1)] = sense + 0.7
+        times[("preb", "fall", k + 2)] = sense + 0.75
+    return times
+
+
+def enable(line, times):
+    idle = {"acc": RAIL, "accb": 0, "preb": RAIL, "sae": 0, "oeb": RAIL}[line]
+    points = [(0, idle)]
+    for (name, kind, _), time in sorted(times.items(), key=lambda item: item[1]):
+        if name != line:
+            continue
+        low, high = (0, RAIL) if kind == "rise" else (RAIL, 0)
+        points += [(time - EDGE / 2, low), (time + EDGE / 2, high)]
+    return points
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.4g}n {value:.6g}" for time, value in points) + ")"
+    return "pwl(" + " ".join(f"{time:.6g}n {value:.6g}" for time, value in points) + ")"
 
 
-def deck(latencies_ps, dips, residue_mv=0.0, wrong_read=None, sae_edges=True):
-    """Waveforms of four reads: sae crosses VDDH/2 0.3 ns into each read, the read's output crosses it
-    latency_ps later, and the other output dips to the depths listed for that read."""
-    half = RAIL / 2
-    sae = [(0, 0)]
-    outputs = {"q": [(0, RAIL)], "qb": [(0, RAIL)]}
-    for read, start in enumerate(READ_STARTS):
-        fire = start + 0.3
-        if sae_edges:
-            sae += [(fire - 0.02, 0), (fire + 0.02, RAIL), (fire + 0.9, RAIL), (fire + 0.94, 0)]
-        falling = FALLING[read] if read != wrong_read else ("qb" if FALLING[read] == "q" else "q")
+def held(rest, levels):
+    """Rest level with a plateau at each (from, to, level), entered and left in 50 ps."""
+    points = [(0, rest)]
+    for begin, end, level in sorted(levels):
+        points += [(begin - 0.05, rest), (begin, level), (end, level), (end + 0.05, rest)]
+    return points
+
+
+def outputs(latencies_ps, dips, wrong_read):
+    drawn = {"q": [(0, RAIL)], "qb": [(0, RAIL)]}
+    for k, start in enumerate(STARTS):
+        sense = sense_time(k)
+        falling = FALLING[k]
+        if k == wrong_read:
+            falling = "qb" if falling == "q" else "q"
         steady = "qb" if falling == "q" else "q"
-        crossing = fire + latencies_ps[read] / 1000
-        outputs[falling] += [(crossing - 0.02, RAIL), (crossing, half), (crossing + 0.02, 0),
-                             (start + 1.5, 0), (start + 1.6, RAIL)]
-        depths = dips[read]
-        for number, depth in enumerate(depths):
-            moment = fire + 0.2 + 0.2 * number
-            outputs[steady] += [(moment - 0.05, RAIL), (moment, RAIL * (1 - depth / 100)), (moment + 0.05, RAIL)]
-    for name in outputs:
-        outputs[name].sort()
-    split = residue_mv / 1000
+        crossing = sense + latencies_ps[k] / 1000
+        drawn[falling] += [(crossing - 0.02, RAIL), (crossing, HALF), (crossing + 0.02, 0),
+                           (start + 1.5, 0), (start + 1.6, RAIL)]
+        for number, depth in enumerate(dips[k]):
+            moment = sense + 0.2 + 0.2 * number
+            drawn[steady] += [(moment - 0.05, RAIL), (moment, RAIL * (1 - depth / 100)), (moment + 0.05, RAIL)]
+    return {name: sorted(points) for name, points in drawn.items()}
+
+
+def deck(latencies_ps=(150, 200, 250, 300), dips=((0,), (0,), (0,), (0,)), inputs_mv=(100, 100, 100, 100),
+         latches_mv=(300, 300, 300, 300), residue_mv=0.0, excursions_mv=None, moves=None, wrong_read=None,
+         probes=PROBES):
+    times = edges()
+    times.update(moves or {})
+    times = {edge: time for edge, time in times.items() if time is not None}
+
+    # bitline and latch splits, signed so that each read sees its own figure
+    line_split = [(STARTS[k] + 0.1, STARTS[k] + 0.9, DIRECTION[k] * inputs_mv[k] / 1000) for k in range(4)]
+    latch_split = [(STARTS[k] + 0.25, STARTS[k] + 0.9, DIRECTION[k] * latches_mv[k] / 1000) for k in range(4)]
+    latch_split.append((STARTS[1] - 0.2, STARTS[1] + 0.1, residue_mv / 1000))
+
+    def side(rest, split, sign):
+        return [(time, rest + sign * level / 2) for time, level in held(0, split)]
+
+    levels = {"outl": side(LATCH_REST, latch_split, -1), "outr": side(LATCH_REST, latch_split, 1)}
+    for name, rest in RESTING.items():
+        levels[name] = [(0, rest)]
+
+    cell = []
+    for name in probes:
+        base = levels[name]
+        rest = LATCH_REST if name in ("outl", "outr") else RESTING[name]
+        excursion = (excursions_mv or {}).get(name)
+        if excursion is None:
+            cell.append(f"v{name} {name} 0 {pwl(base)}")
+            continue
+        peak = RAIL + excursion / 1000 - rest
+        bump = [(0, 0), (EXCURSION_AT - 0.05, 0), (EXCURSION_AT, peak), (EXCURSION_AT + 0.05, 0)]
+        cell.append(f"v{name} {name}_rest 0 {pwl(base)}")
+        cell.append(f"v{name}_bump {name} {name}_rest {pwl(bump)}")
+    cell = "\n".join(cell)
+
+    drawn = outputs(latencies_ps, dips, wrong_read)
+    starts = "\n".join(f"let starts[{k}] = {start}n" for k, start in enumerate(STARTS))
+    direction = "\n".join(f"let direction[{k}] = {value}" for k, value in enumerate(DIRECTION))
     return f"""* drawn waveforms for the final measurements of the latency bench
-.subckt els_sa sll slr sae saeb oeb q qb vddh vnw vss
-voutl outl 0 {pwl([(0, 1.2), (2.0, 1.2 - split), (2.7, 1.2 - split)])}
-voutr outr 0 1.2
+.subckt els_sa sll slr sae saeb acc accb preb oeb q qb vddh vnw vss
+{cell}
 .ends
-xdut sll slr sae saeb oeb q qb vddh vnw 0 els_sa
-vsae sae 0 {pwl(sae)}
-vq q 0 {pwl(outputs["q"])}
-vqb qb 0 {pwl(outputs["qb"])}
-vsll sll 0 1.1
-vslr slr 0 1.2
+xdut sll slr sae saeb acc accb preb oeb q qb vddh vnw 0 els_sa
 vh vddh 0 {RAIL}
+vnw vnw 0 {RAIL}
+vsaeb saeb 0 0
+vsll sll 0 {pwl(side(LINE_REST, line_split, -1))}
+vslr slr 0 {pwl(side(LINE_REST, line_split, 1))}
+vq q 0 {pwl(drawn["q"])}
+vqb qb 0 {pwl(drawn["qb"])}
+vacc acc 0 {pwl(enable("acc", times))}
+vaccb accb 0 {pwl(enable("accb", times))}
+vpreb preb 0 {pwl(enable("preb", times))}
+vsae sae 0 {pwl(enable("sae", times))}
+voeb oeb 0 {pwl(enable("oeb", times))}
 .control
-set half = {half}
+setplot const
+let starts = vector(4)
+{starts}
+let direction = vector(4)
+{direction}
+setplot
+set half = {HALF}
 set rail = {RAIL}
+set cycle = {CYCLE}e-9
+tran 1p 9n
 {final_block()}
 .end
 """
@@ -82,41 +180,154 @@ def numbers(values):
     return [float(value) for value in values]
 
 
+def is_number(value):
+    try:
+        float(value)
+    except ValueError:
+        return False
+    return True
+
+
+def margins(figures, k):
+    return {name: float(figures[f"margin_{name}_ps"][k]) for name in MARGINS}
+
+
 def test_figures_match_the_drawn_waveforms(tmp_path):
-    figures, _ = run(tmp_path, deck((150, 200, 250, 300), ((1,), (2,), (3,), (4,)), residue_mv=5))
-    assert numbers(figures["latency_ps"]) == pytest.approx([150, 200], abs=1)
-    assert numbers(figures["droop_pct"]) == pytest.approx([1, 2, 3, 4], abs=0.05)
-    assert numbers(figures["residue_mv"]) == pytest.approx([5], abs=0.1)
-    # reads 0 and 2 pull bl down and reads 1 and 3 pull blb down, so the split counts against the odd reads here
-    assert numbers(figures["input_mv"]) == pytest.approx([100, -100, 100, -100], abs=0.1)
+    figures, _ = run(tmp_path, deck(latencies_ps=(420, 130, 250, 300), dips=((3,), (4,), (5,), (6,)),
+                                    inputs_mv=(100, 90, 80, 70), latches_mv=(300, 250, 200, 150), residue_mv=5))
+    assert numbers(figures["latency_ps"]) == pytest.approx([420, 130], abs=0.5)
+    assert numbers(figures["droop_pct"]) == pytest.approx([3, 4, 5, 6], abs=0.01)
+    assert numbers(figures["residue_mv"]) == pytest.approx([5], abs=0.05)
+    assert numbers(figures["input_mv"]) == pytest.approx([100, 90, 80, 70], abs=0.05)
+    assert numbers(figures["latch_mv"]) == pytest.approx([300, 250, 200, 150], abs=0.05)
 
 
-def test_droop_just_past_the_limit(tmp_path):
-    figures, _ = run(tmp_path, deck((150, 200, 250, 300), ((10.1,), (9.9,), (0,), (0,))))
+def test_margins_of_the_drawn_schedule(tmp_path):
+    figures, _ = run(tmp_path, deck())
+    later = {"preset_acc": 780, "preset_accb": 780, "sense_acc": 30, "sense_accb": 30, "overlap_acc_min": 10,
+             "overlap_acc_max": 10, "overlap_accb_min": 10, "overlap_accb_max": 10, "output_preset": 150}
+    first = dict(later, preset_acc=50, preset_accb=50)
+    for k in range(4):
+        assert margins(figures, k) == pytest.approx(first if k == 0 else later, abs=0.1)
+
+
+@pytest.mark.parametrize("residue", [5, -5])
+def test_residue_of_either_sign(tmp_path, residue):
+    figures, _ = run(tmp_path, deck(residue_mv=residue))
+    assert numbers(figures["residue_mv"]) == pytest.approx([5], abs=0.05)
+
+
+def test_droop_just_past_ten_percent_and_just_under(tmp_path):
+    figures, _ = run(tmp_path, deck(dips=((10.1,), (9.9,), (0,), (0,))))
     droop = numbers(figures["droop_pct"])
-    assert droop[0] == pytest.approx(10.1, abs=0.05)
-    assert droop[1] == pytest.approx(9.9, abs=0.05)
+    assert droop[0] == pytest.approx(10.1, abs=0.01)
+    assert droop[1] == pytest.approx(9.9, abs=0.01)
 
 
 @pytest.mark.parametrize("dips", [(3, 7), (7, 3)])
 def test_droop_takes_the_deeper_dip_in_either_order(tmp_path, dips):
-    figures, _ = run(tmp_path, deck((150, 200, 250, 300), (dips, (0,), (0,), (0,))))
-    assert numbers(figures["droop_pct"])[0] == pytest.approx(7, abs=0.05)
+    figures, _ = run(tmp_path, deck(dips=((0,), dips, (0,), (0,))))
+    assert numbers(figures["droop_pct"]) == pytest.approx([0, 7, 0, 0], abs=0.01)
+
+
+@pytest.mark.parametrize("excursion, percent", [(181, 10.056), (179, 9.944)])
+def test_overshoot_just_past_ten_percent_and_just_under(tmp_path, excursion, percent):
+    figures, _ = run(tmp_path, deck(excursions_mv={"enr": excursion}))
+    assert numbers(figures["overshoot_mv_enr"]) == pytest.approx([excursion], abs=0.05)
+    assert numbers(figures["overshoot_pct"]) == pytest.approx([percent], abs=0.005)
+
+
+@pytest.mark.parametrize("excursions", [{"outr": 150, "enl": 120}, {"outr": 120, "enl": 150}])
+def test_overshoot_takes_the_larger_of_two_nodes(tmp_path, excursions):
+    figures, _ = run(tmp_path, deck(excursions_mv=excursions))
+    for node, excursion in excursions.items():
+        assert numbers(figures[f"overshoot_mv_{node}"]) == pytest.approx([excursion], abs=0.05)
+    assert numbers(figures["overshoot_pct"]) == pytest.approx([150 / 18], abs=0.005)
+
+
+@pytest.mark.parametrize("node", PROBES)
+def test_overshoot_is_caught_on_every_probed_node(tmp_path, node):
+    figures, _ = run(tmp_path, deck(excursions_mv={node: 90}))
+    assert numbers(figures[f"overshoot_mv_{node}"]) == pytest.approx([90], abs=0.05)
+    assert numbers(figures["overshoot_pct"]) == pytest.approx([5], abs=0.005)
+
+
+def test_nodes_below_the_rail_give_no_overshoot(tmp_path):
+    figures, _ = run(tmp_path, deck())
+    for node in PROBES:
+        assert numbers(figures[f"overshoot_mv_{node}"])[0] < -40
+    assert numbers(figures["overshoot_pct"]) == [0]
+
+
+def test_missing_probe_node_gives_no_overshoot(tmp_path):
+    figures, log = run(tmp_path, deck(probes=[node for node in PROBES if node != "enl"], excursions_mv={"foot": 50}))
+    assert "xdut.enl" in log and "Error" in log
+    assert not any(is_number(value) for value in figures.get("overshoot_pct", []))
+
+
+# Each edge is moved to a time that gives one read's margin exactly, and the sign tells which way the
+# margin goes when the edge comes later. The other reads must keep their figures.
+ORDERINGS = {
+    "preset_acc": (0, ("acc", "fall", 1), 0.30, -1),
+    "preset_accb": (0, ("accb", "rise", 1), 0.30, -1),
+    "sense_acc": (2, ("acc", "fall", 4), sense_time(2), -1),
+    "sense_accb": (2, ("accb", "rise", 4), sense_time(2), -1),
+    "overlap_acc_min": (1, ("acc", "rise", 2), STARTS[1] + 0.03 - 0.020, -1),
+    "overlap_acc_max": (1, ("acc", "rise", 2), STARTS[1] + 0.03 - 0.040, 1),
+    "overlap_accb_min": (1, ("accb", "fall", 2), STARTS[1] + 0.03 - 0.020, -1),
+    "overlap_accb_max": (1, ("accb", "fall", 2), STARTS[1] + 0.03 - 0.040, 1),
+    "output_preset": (3, ("oeb", "rise", 4), sense_time(3) + 0.75, -1),
+}
+
+
+@pytest.mark.parametrize("margin", [-2, 2])
+@pytest.mark.parametrize("name", ORDERINGS)
+def test_enable_order_just_wrong_fails_only_its_read(tmp_path, name, margin):
+    read, edge, zero, sign = ORDERINGS[name]
+    figures, _ = run(tmp_path, deck(moves={edge: zero + sign * margin / 1000}))
+    assert float(figures[f"margin_{name}_ps"][read]) == pytest.approx(margin, abs=0.1)
+    droop = figures["droop_pct"]
+    latency = figures["latency_ps"]
+    for k in range(4):
+        moved = k == read and margin < 0
+        assert (droop[k] == "failed") == moved
+        assert is_number(droop[k]) != moved
+        if k < 2:
+            assert (latency[k] == "failed") == moved
+            assert is_number(latency[k]) != moved
+
+
+@pytest.mark.parametrize("overlap_ps, passes", [(19, False), (21, True), (39, True), (41, False)])
+def test_overlap_window(tmp_path, overlap_ps, passes):
+    figures, _ = run(tmp_path, deck(moves={("preb", "rise", 2): STARTS[1] + overlap_ps / 1000}))
+    droop = figures["droop_pct"]
+    assert is_number(droop[1]) == passes
+    assert (figures["latency_ps"][1] == "failed") != passes
+    assert all(is_number(droop[k]) for k in (0, 2, 3))
+
+
+def test_read_without_a_next_preset_fails(tmp_path):
+    figures, log = run(tmp_path, deck(moves={("preb", "fall", 5): None}))
+    assert "next_preset" in log and "out of interval" in log
+    droop = figures["droop_pct"]
+    assert droop[3] == "failed"
+    assert all(is_number(value) for value in droop[:3])
+
+
+def test_read_without_a_sense_edge_fails(tmp_path):
+    figures, log = run(tmp_path, deck(moves={("sae", "rise", 2): None, ("sae", "fall", 2): None}))
+    assert "out of interval" in log
+    assert not is_number(figures["droop_pct"][1])
+    assert not is_number(figures["latency_ps"][1])
 
 
 def test_latency_is_not_taken_from_the_other_read(tmp_path):
-    figures, _ = run(tmp_path, deck((420, 130, 250, 300), ((0,), (0,), (0,), (0,))))
-    assert numbers(figures["latency_ps"]) == pytest.approx([420, 130], abs=1)
+    figures, _ = run(tmp_path, deck(latencies_ps=(130, 420, 250, 300)))
+    assert numbers(figures["latency_ps"]) == pytest.approx([130, 420], abs=0.5)
 
 
 def test_wrong_output_falling_gives_no_latency(tmp_path):
-    figures, log = run(tmp_path, deck((150, 200, 250, 300), ((0,), (0,), (0,), (0,)), wrong_read=1))
-    assert "fall1" in log and "out of interval" in log
-    assert figures["latency_ps"][0] != ""
-    assert figures["latency_ps"][1:] in ([], [""])
-
-
-def test_missing_sense_enable_gives_no_figures(tmp_path):
-    figures, log = run(tmp_path, deck((150, 200, 250, 300), ((0,), (0,), (0,), (0,)), sae_edges=False))
-    assert "sae0" in log and "out of interval" in log
-    assert all(value == "" for value in figures.get("latency_ps", []))
+    figures, log = run(tmp_path, deck(wrong_read=1))
+    assert "out of interval" in log and "v(qb)" in log
+    assert is_number(figures["latency_ps"][0])
+    assert not any(is_number(value) for value in figures["latency_ps"][1:])

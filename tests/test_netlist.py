@@ -22,12 +22,40 @@ def test_els_sa_netlist_matches_expectation():
 def test_els_sa_ports_and_wells():
     kit, sizes, _, _ = netlist.load_els_sa(CASES / "els_sa_small.toml")
     lines = netlist.els_sa_spice(kit, sizes, "test", "x").splitlines()
-    assert lines[1] == ".subckt els_sa sll slr sae saeb oeb q qb vddh vnw vss"
+    assert lines[1] == ".subckt els_sa sll slr sae saeb acc accb preb oeb q qb vddh vnw vss"
     devices = [line.split() for line in lines[2:-1]]
-    assert len(devices) == 20
+    assert len(devices) == 22
     for fields in devices:
         body_net = fields[4]
         assert body_net == ("vnw" if "pfet" in fields[5] else "vss")
+
+
+def test_preset_and_access_enables():
+    kit, sizes, _, _ = netlist.load_els_sa(CASES / "els_sa_small.toml")
+    devices = {fields[0]: fields[1:5] for fields in map(str.split, netlist.els_sa_spice(kit, sizes, "test", "x").splitlines()[2:-1])}
+    # drain, gate, source, body
+    assert devices["xmprl"] == ["outl", "preb", "vddh", "vnw"]
+    assert devices["xmprr"] == ["outr", "preb", "vddh", "vnw"]
+    assert devices["xmtnl"][1] == devices["xmtnr"][1] == "acc"
+    assert devices["xmtpl"][1] == devices["xmtpr"][1] == "accb"
+    assert devices["xmhead"][1] == "saeb" and devices["xmfoot"][1] == "sae"
+
+
+def test_column_wells_on_the_always_on_rail():
+    kit, sizes, _, _ = netlist.sizes_module.load(Path("design/sky130/column16.toml"), netlist.COLUMN_DEVICES)
+    lines = netlist.column16_spice(kit, sizes, "test", "x").splitlines()
+    pmos = [line.split() for line in lines if "pfet" in line]
+    assert len(pmos) == 5
+    assert all(fields[4] == "vnw" for fields in pmos)
+    assert ".subckt column16 bl blb " + " ".join(f"wl[{row}]" for row in range(16)) + " pchb vddh vddl vnw vss" in lines
+
+
+def test_access_nmos_at_minimum_width():
+    kit, sizes, _, _ = netlist.load_els_sa(Path("design/sky130/els_sa.toml"))
+    for name in ("mtnl", "mtnr"):
+        assert sizes[name].width == kit.wmin and sizes[name].fingers == 1
+    for name in ("mprl", "mprr"):
+        assert sizes[name].length >= 0.25
 
 
 def test_outputs_follow_the_stored_bit():
@@ -49,7 +77,7 @@ def test_column_has_sixteen_rows():
     text = netlist.column16_spice(kit, sizes, "test", "x")
     rows = [line for line in text.splitlines() if line.startswith("xrow")]
     assert len(rows) == 16
-    assert rows[15] == "xrow15 bl blb wl[15] vddh vss bitcell6t"
+    assert rows[15] == "xrow15 bl blb wl[15] vddh vnw vss bitcell6t"
 
 
 def test_missing_sizes_file():
@@ -117,8 +145,12 @@ def test_bank_load_stands_for_the_other_columns():
     bank = netlist.load_bank(Path("design/sky130/bank.toml"), kit)
     text = netlist.bank_spice(kit, sizes, scalars, bank, "test", "x")
     loads = {line.split()[0]: line for line in text.splitlines() if line.startswith("xload_")}
-    assert set(loads) == {"xload_sae_mfoot", "xload_sae_mtpl", "xload_sae_mtpr", "xload_saeb_mhead",
-                          "xload_saeb_mtnl", "xload_saeb_mtnr", "xload_oeb_mdenl", "xload_oeb_mdenr"}
+    assert set(loads) == {"xload_sae_mfoot", "xload_saeb_mhead", "xload_acc_mtnl", "xload_acc_mtnr",
+                          "xload_accb_mtpl", "xload_accb_mtpr", "xload_preb_mprl", "xload_preb_mprr",
+                          "xload_oeb_mdenl", "xload_oeb_mdenr"}
+    assert " preb " in loads["xload_preb_mprl"] and loads["xload_preb_mprl"].endswith("mult=63")
+    driver = [line for line in text.splitlines() if line.startswith(".subckt bank_driver")]
+    assert driver == [".subckt bank_driver sae_in saeb_in acc_in accb_in preb_in oeb_in sae saeb acc accb preb oeb vddh vbl vss"]
     # 63 columns besides the one in the bench; mnl is the only two-finger device of the small case
     assert loads["xload_sae_mfoot"].endswith("mult=63")
     assert " sae " in loads["xload_sae_mfoot"]

@@ -334,19 +334,30 @@ repeat 4
 end
 
 * final measurements
+* A failed measure leaves the old vector in place, so each one is cleared first and a missing
+* node leaves its peak at a marker that voids the figure.
 let finish = starts[3] + $cycle
-let overshoot = 0
+let peaks = vector(8)*0 - 1e3
+let count = 0
 foreach node outl outr outlb outrb head foot enl enr
+  unlet excursion peak
   let excursion = v(xdut.$node) - v(vddh)
   meas tran peak max excursion from=0.1n to=$&finish
+  let peaks[count] = peak
   let peak_mv = peak*1000
   echo overshoot_mv_$node = $&peak_mv
-  if peak > overshoot
-    let overshoot = peak
-  end
+  let count = count + 1
+end
+let overshoot = vecmax(peaks)
+if overshoot < 0
+  let overshoot = 0
 end
 let overshoot_pct = overshoot/$rail*100
-echo overshoot_pct = $&overshoot_pct
+if vecmin(peaks) < -100
+  echo overshoot_pct = failed
+else
+  echo overshoot_pct = $&overshoot_pct
+end
 
 foreach k 0 1 2 3
   let start = starts[$k]
@@ -361,6 +372,9 @@ foreach k 0 1 2 3
   end
   let first = $k + 1
   let second = $k + 2
+  let previous = start - $cycle
+  unlet acc_open accb_open acc_shut accb_shut acc_parked accb_parked preset_start preset_end
+  unlet next_preset sense output_off input sensed fall low residue latency droop input_mv latch_mv residue_mv
 
   * enable order at the pins, at VDDH/2
   meas tran acc_open when v(acc)=$half rise=$&first
@@ -374,7 +388,7 @@ foreach k 0 1 2 3
   meas tran next_preset when v(preb)=$half fall=$&second
   meas tran sense when v(sae)=$half rise=$&first
   meas tran output_off when v(oeb)=$half rise=$&first
-  let margin = vector(9)
+  let margin = vector(9)*0 - 1e3
   let margin[0] = preset_start - acc_parked
   let margin[1] = preset_start - accb_parked
   let margin[2] = sense - acc_shut
@@ -385,6 +399,26 @@ foreach k 0 1 2 3
   let margin[7] = 40p - (preset_end - accb_open)
   let margin[8] = next_preset - output_off
   let margin = margin*1e12
+
+  * every edge counted for this read must lie within a cycle of its start
+  let edges = vector(11)*0 - 1e3
+  let edges[0] = acc_open
+  let edges[1] = accb_open
+  let edges[2] = acc_shut
+  let edges[3] = accb_shut
+  let edges[4] = acc_parked
+  let edges[5] = accb_parked
+  let edges[6] = preset_start
+  let edges[7] = preset_end
+  let edges[8] = next_preset
+  let edges[9] = sense
+  let edges[10] = output_off
+  if vecmin(edges) < previous
+    let margin[0] = -1e3
+  end
+  if vecmax(edges) > finish
+    let margin[0] = -1e3
+  end
   let value = margin[0]
   echo margin_preset_acc_ps = $&value
   let value = margin[1]

@@ -14,6 +14,8 @@ mtnl = {w = 1.0, l = 0.15}
 mtnr = {w = 1.0, l = 0.15}
 mtpl = {w = 1.0, l = 0.15}
 mtpr = {w = 1.0, l = 0.15}
+mprl = {w = 1.5, l = 0.25}
+mprr = {w = 1.5, l = 0.25}
 mdenl = {w = 1.0, l = 0.15}
 mdenr = {w = 1.0, l = 0.15}
 mdpl = {w = 1.0, l = 0.15}
