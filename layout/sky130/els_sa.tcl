@@ -454,7 +454,7 @@ proc lmax {values} {
 # Devices
 array set kind {
     mnl n mnr n mfoot n mtnl n mtnr n mdnl n mdnr n msnl n msnr n
-    mpl p mpr p mhead p mtpl p mtpr p mdenl p mdenr p mdpl p mdpr p mspl p mspr p
+    mpl p mpr p mhead p mtpl p mtpr p mprl p mprr p mdenl p mdenr p mdpl p mdpr p mspl p mspr p
 }
 
 proc simple_width {device pad} {
@@ -612,49 +612,54 @@ foreach f [lrange $latch_order 1 end] n [pitches [size mnl l] $latch_pads] p [pi
 set stripe_inset [expr {$rule(diff_extension) - $rule(gate_to_diffcont)}]
 set latch_edge [expr {[island_width [size mpl l] $latch_pads $latch_steps] / 2 - $stripe_inset}]
 
-# Row 0: access gates and head switch, pads toward the bitline side; the access drains stay
-# outside the latch's rising columns
+# Row 0: access gates, presets and head switch, pads toward the bitline side; the access and
+# preset drains stay outside the latch's rising columns
 set gap_np [expr {$rule(well_enclosure) + $rule(well_ndiff)}]
 set y_row0 {dtop 0}
 set width [simple_width mhead top]
 simple mhead head vddh top [expr {-$width / 2}] $y_row0
-set inner(mtpl) [expr {max($width / 2 + $rule(diff_spacing), $latch_edge - $stripe_inset)}]
-simple mtpl sll outl top [expr {-$inner(mtpl) - [simple_width mtpl top]}] $y_row0
-simple mtpr slr outr top $inner(mtpl) $y_row0 1
+set inner(mprl) [expr {max($width / 2 + $rule(diff_spacing), $latch_edge - $stripe_inset)}]
+simple mprl outl vddh top [expr {-$inner(mprl) - [simple_width mprl top]}] $y_row0
+simple mprr outr vddh top $inner(mprl) $y_row0 1
+simple mtpl sll outl top [expr {[get mprl left] - $rule(diff_spacing) - [simple_width mtpl top]}] $y_row0
+simple mtpr slr outr top [expr {[get mprr right] + $rule(diff_spacing)}] $y_row0 1
 simple mtnl sll outl top [expr {[get mtpl left] - $gap_np - [simple_width mtnl top]}] $y_row0
 simple mtnr slr outr top [expr {[get mtpr right] + $gap_np}] $y_row0 1
-set row0 {mtnl mtpl mhead mtpr mtnr}
+set row0 {mtnl mtpl mprl mhead mprr mtpr mtnr}
 
 # Channel 0: bitline pins, head supply, enables
 set y_sl [expr {[row_top $row0] + $margin}]
 set y_vddh_top [expr {$y_sl + $pitch_level}]
-set y_saeb [expr {$y_sl + 2 * $pitch_level}]
-set y_sae_top [expr {$y_sl + 3 * $pitch_level}]
+set y_acc [expr {$y_sl + 2 * $pitch_level}]
+set y_accb [expr {$y_sl + 3 * $pitch_level}]
+set y_preb [expr {$y_sl + 4 * $pitch_level}]
+set y_saeb [expr {$y_sl + 5 * $pitch_level}]
 
 foreach {n p net} {mtnl mtpl sll mtnr mtpr slr} {
     set xs [concat [reach_net $n $net $y_sl] [reach_net $p $net $y_sl]]
     track $y_sl $xs
     track_pin $net [lmin $xs] $y_sl
 }
-set vddh_top_xs [reach_net mhead vddh $y_vddh_top]
+set vddh_top_xs [concat [reach_net mhead vddh $y_vddh_top] [reach_net mprl vddh $y_vddh_top] \
+    [reach_net mprr vddh $y_vddh_top]]
 
-set saeb_xs {}
-foreach {name net} {mtnl outl mhead head mtnr outr} {
-    lappend saeb_xs {*}[gate_columns $name top [stripe_xs $name $net] $y_saeb]
+foreach {pin_name y_track left right} [list acc $y_acc mtnl mtnr accb $y_accb mtpl mtpr \
+    preb $y_preb mprl mprr saeb $y_saeb mhead {}] {
+    set xs {}
+    foreach {name net} [list $left outl $right outr] {
+        if {$name eq {}} continue
+        if {$name eq "mhead"} {set net head}
+        lappend xs {*}[gate_columns $name top [stripe_xs $name $net] $y_track]
+    }
+    track $y_track $xs
+    track_pin $pin_name [lmin $xs] $y_track
 }
-track $y_saeb $saeb_xs
-track_pin saeb 0 $y_saeb
 
-set sae_top_xs {}
-foreach {name net} {mtpl outl mtpr outr} {
-    lappend sae_top_xs {*}[gate_columns $name top [stripe_xs $name $net] $y_sae_top]
-}
-
-# Channel 1: head node and the access drains
+# Channel 1: head node and the access and preset drains
 set y_head [expr {[row_bottom $row0] - $margin}]
 set y_out1 [expr {$y_head - $pitch_level}]
-set outl_xs [concat [reach_net mtnl outl $y_out1] [reach_net mtpl outl $y_out1]]
-set outr_xs [concat [reach_net mtnr outr $y_out1] [reach_net mtpr outr $y_out1]]
+set outl_xs [concat [reach_net mtnl outl $y_out1] [reach_net mtpl outl $y_out1] [reach_net mprl outl $y_out1]]
+set outr_xs [concat [reach_net mtnr outr $y_out1] [reach_net mtpr outr $y_out1] [reach_net mprr outr $y_out1]]
 set head_xs [reach_net mhead head $y_head]
 
 # Row 1: latch PMOS with mpl at the ends, pads on top; its leftmost outl drain and its outr
@@ -669,6 +674,7 @@ lappend head_xs {*}[reach_net pl head $y_head]
 track $y_out1 $outl_xs
 track $y_out1 $outr_xs
 track $y_head $head_xs
+track_pin head [lmin $head_xs] $y_head
 track_pin outl [lmin $outl_xs] $y_out1
 track_pin outr [lmax $outr_xs] $y_out1
 
@@ -730,6 +736,7 @@ set row3 {msnl mdnl mfoot mdnr msnr}
 
 lappend foot_xs {*}[reach_net mfoot foot $y_foot]
 track $y_foot $foot_xs
+track_pin foot [lmin $foot_xs] $y_foot
 foreach name $row3 {lappend vss_xs {*}[reach_net $name vss $y_vss]}
 set y_tap3 [expr {[get mfoot dbot] + $row3_height / 2}]
 foreach x [list [expr {-$x_tap}] $x_tap] {
@@ -793,7 +800,9 @@ set y_oeb [expr {$y_en - $pitch_level}]
 set y_vddh_bottom [expr {$y_en - 2 * $pitch_level}]
 
 foreach {dyn head net} {mdpl mdenl enl mdpr mdenr enr} {
-    track $y_en [concat [reach_net $dyn $net $y_en] [reach_net $head $net $y_en]]
+    set xs [concat [reach_net $dyn $net $y_en] [reach_net $head $net $y_en]]
+    track $y_en $xs
+    track_pin $net [lmin $xs] $y_en
 }
 bar mdenl bottom [lmin [get mdenl gates]] [lmax [get mdenr gates]]
 mcon 0 [pad_y mdenl bottom]
@@ -808,20 +817,16 @@ foreach x [list [expr {-$x_tap}] $x_tap] {
     tap n $x [row_dbot $row4] [get mdpl dtop] $y_tap4
 }
 
-# Spines past the rows: head supply and sense enable on the left, well bias on the right
+# Head supply spine past the rows on the left, well bias on the right
 set x_edge [expr {max($x_tap, [lindex [get pl taps] 1], [lindex [get nl taps] 1]) + $tap_half}]
 set x_edge [expr {max($x_edge, [get mtnr right])}]
-set x_sae [expr {-($x_edge + $rule(m1_space) + $via_half)}]
-set x_vddh [expr {$x_sae - 2 * $via_half - $rule(m1_space)}]
+set x_vddh [expr {-($x_edge + $rule(m1_space) + $via_half)}]
 set x_vnw [expr {$x_edge + $rule(m1_space) + $via_half}]
 
-rect metal1 [expr {$x_sae - $via_half}] $y_sae_bottom [expr {$x_sae + $via_half}] $y_sae_top
-track $y_sae_top [concat $x_sae $sae_top_xs]
-track $y_sae_bottom [concat $x_sae $sae_bottom_xs]
-# The track runs on past the right buffer as far as it comes from the left, so that the right
-# outputs cross it as the left ones do
-rect metal2 0 [expr {$y_sae_bottom - $via_half}] [expr {-$x_sae}] [expr {$y_sae_bottom + $via_half}]
-track_pin sae 0 $y_sae_top
+# The sense enable runs as far right of the axis as left, so that both outputs cross it alike
+track $y_sae_bottom $sae_bottom_xs
+rect metal2 [expr {-$x_outer}] [expr {$y_sae_bottom - $via_half}] $x_outer [expr {$y_sae_bottom + $via_half}]
+track_pin sae 0 $y_sae_bottom
 
 rect metal1 [expr {$x_vddh - $via_half}] $y_vddh_bottom [expr {$x_vddh + $via_half}] $y_vddh_top
 track $y_vddh_top [concat $x_vddh $vddh_top_xs]
