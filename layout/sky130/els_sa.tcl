@@ -612,15 +612,14 @@ foreach f [lrange $latch_order 1 end] n [pitches [size mnl l] $latch_pads] p [pi
 set stripe_inset [expr {$rule(diff_extension) - $rule(gate_to_diffcont)}]
 set latch_edge [expr {[island_width [size mpl l] $latch_pads $latch_steps] / 2 - $stripe_inset}]
 
-# Row 0: access gates, presets and head switch, pads toward the bitline side; the access and
-# preset drains stay outside the latch's rising columns
+# Row 0: access gates, presets and head switch, pads toward the bitline side
 set gap_np [expr {$rule(well_enclosure) + $rule(well_ndiff)}]
 set y_row0 {dtop 0}
 set width [simple_width mhead top]
 simple mhead head vddh top [expr {-$width / 2}] $y_row0
-set inner(mprl) [expr {max($width / 2 + $rule(diff_spacing), $latch_edge - $stripe_inset)}]
-simple mprl outl vddh top [expr {-$inner(mprl) - [simple_width mprl top]}] $y_row0
-simple mprr outr vddh top $inner(mprl) $y_row0 1
+set inner(mprl) [expr {$width / 2 + $rule(diff_spacing)}]
+simple mprl vddh outl top [expr {-$inner(mprl) - [simple_width mprl top]}] $y_row0
+simple mprr vddh outr top $inner(mprl) $y_row0 1
 simple mtpl sll outl top [expr {[get mprl left] - $rule(diff_spacing) - [simple_width mtpl top]}] $y_row0
 simple mtpr slr outr top [expr {[get mprr right] + $rule(diff_spacing)}] $y_row0 1
 simple mtnl sll outl top [expr {[get mtpl left] - $gap_np - [simple_width mtnl top]}] $y_row0
@@ -655,67 +654,97 @@ foreach {pin_name y_track left right} [list acc $y_acc mtnl mtnr accb $y_accb mt
     track_pin $pin_name [lmin $xs] $y_track
 }
 
-# Channel 1: head node and the access and preset drains
+# Channel 1: head node and top row drains, dynamic inverter heads, output enable, buffer supply
 set y_head [expr {[row_bottom $row0] - $margin}]
-set y_out1 [expr {$y_head - $pitch_level}]
-set outl_xs [concat [reach_net mtnl outl $y_out1] [reach_net mtpl outl $y_out1] [reach_net mprl outl $y_out1]]
-set outr_xs [concat [reach_net mtnr outr $y_out1] [reach_net mtpr outr $y_out1] [reach_net mprr outr $y_out1]]
+set y_en [expr {$y_head - $pitch_level}]
+set y_oeb [expr {$y_head - 2 * $pitch_level}]
+set y_vddh_mid [expr {$y_head - 3 * $pitch_level}]
+set outl_xs [concat [reach_net mtnl outl $y_head] [reach_net mtpl outl $y_head] [reach_net mprl outl $y_head]]
+set outr_xs [concat [reach_net mtnr outr $y_head] [reach_net mtpr outr $y_head] [reach_net mprr outr $y_head]]
 set head_xs [reach_net mhead head $y_head]
 
-# Row 1: latch PMOS with mpl at the ends, pads on top; its leftmost outl drain and its outr
-# drains rise
-latch_row pl mpl mpr top head n [list top [expr {$y_out1 - $margin}]] $latch_steps
-set outl_rise [lindex [stripes_of pl outl] 0]
-reach pl $outl_rise $y_out1
-set x_link [stripe_x pl $outl_rise]
-lappend outl_xs $x_link
-lappend outr_xs {*}[reach_net pl outr $y_out1]
+# Height of a device above its diffusion bottom, pads included
+proc rise {device pad} {
+    set wf [size $device wf]
+    if {$pad ne "top"} {return [expr {$wf + $::rule(gate_extension)}]}
+    expr {$wf + [pad_offset $::kind($device) $wf [size $device l]] + $::pad_poly_half}
+}
+
+set latch_rise [expr {max([rise mpl top], [rise mpr top])}]
+set y_p [expr {$y_vddh_mid - $margin - max($latch_rise, [rise mdpl bottom], [rise mspl bottom], [rise mdenl top])}]
+
+# Row 1: latch PMOS with mpl at the ends, pads on top, between the buffer PMOS of each side
+latch_row pl mpl mpr top head n [list dbot $y_p] $latch_steps
 lappend head_xs {*}[reach_net pl head $y_head]
-track $y_out1 $outl_xs
-track $y_out1 $outr_xs
 track $y_head $head_xs
 track_pin head [lmin $head_xs] $y_head
-track_pin outl [lmin $outl_xs] $y_out1
-track_pin outr [lmax $outr_xs] $y_out1
 
 # Row 2: latch NMOS close under the PMOS, with the roles turned over: mnr at the ends, pads below.
-# Each output then has the end drains of one row and the centre drains of the other, and the two
-# sides are wired as mirror images.
+# Each output then has the end drains of one row and the centre drains of the other.
 set gap_latch 0.30
 latch_row nl mnr mnl bottom foot p [list top [expr {[row_bottom {pl pl_dl pl_dr}] - $gap_latch}]] $latch_steps
 set y_gap [expr {([pad_y pl bottom] + [pad_y nl top]) / 2}]
+set y_pbar [pad_y pl bottom]
+set y_nbar [pad_y nl top]
 
-# Floorplan across the buffer rows, as distances from the axis
-set width_foot [simple_width mfoot bottom]
-set x_gutter [expr {max(abs([stripe_x nl 0]), $width_foot / 2 - $stripe_inset + $column_clear)}]
-set device_clear [expr {$x_gutter + $column_clear - $stripe_inset}]
-
-set inner(mdnl) [expr {max($device_clear, $width_foot / 2 + $rule(diff_spacing))}]
-set inner(msnl) [expr {$inner(mdnl) + [simple_width mdnl bottom] + $rule(diff_spacing)}]
-set inner(mdenl) [expr {$column_clear - $stripe_inset}]
-set inner(mdpl) [expr {max($inner(mdenl) + [simple_width mdenl bottom] + $rule(diff_spacing), $device_clear)}]
-set inner(mspl) [expr {$inner(mdpl) + [simple_width mdpl top] + $rule(diff_spacing)}]
-set outer_n [expr {$inner(msnl) + [simple_width msnl bottom]}]
-set outer_p [expr {$inner(mspl) + [simple_width mspl top]}]
-set x_outer [expr {max($outer_n, $outer_p) - $stripe_inset + $column_clear}]
-set x_tap [expr {max($x_outer + $column_clear, max($outer_n, $outer_p) + $rule(diff_spacing) + $tap_half)}]
-
-# Channel 3: latch outputs toward the buffers, foot node, ground
-set latch_n {nl nl_dl nl_dr}
-set y_out3 [expr {[row_bottom $latch_n] - $margin}]
-set y_foot [expr {$y_out3 - $pitch_level}]
-set y_vss [expr {$y_out3 - 2 * $pitch_level}]
-
-set outr_drop [lindex [stripes_of nl outr] end]
-reach nl $outr_drop $y_out3
-track $y_out3 [concat [reach_net nl outl $y_out3] [expr {-$x_gutter}]]
-track $y_out3 [list [stripe_x nl $outr_drop] $x_gutter]
-
-# Links between the latch rows: metal2 over the outermost drains, one for each output
-foreach x [list $x_link [expr {-$x_link}]] {
-    rect metal2 [expr {$x - $via_half}] $y_out3 [expr {$x + $via_half}] $y_out1
+# Latch links: outl rises from the NMOS centre drain to the PMOS bottom bar, and outr drops in
+# metal2 from the PMOS centre drain, over the next gate out, to the NMOS end drain
+proc nearest {name net sign} {
+    set best {}
+    foreach i [stripes_of $name $net] {
+        set x [stripe_x $name $i]
+        if {$best eq {} || abs($x) < abs([stripe_x $name $best]) - 1e-6 ||
+            (abs(abs($x) - abs([stripe_x $name $best])) < 1e-6 && $sign * $x > 0)} {set best $i}
+    }
+    return $best
 }
 
+set index [nearest nl outl -1]
+reach nl $index $y_pbar
+mcon [stripe_x nl $index] $y_pbar
+
+set index [nearest pl outr 1]
+set x_drop [stripe_x pl $index]
+set y_drop [expr {([lindex [get pl stripe_tops] $index] + [lindex [get pl stripe_bottoms] $index]) / 2}]
+set x_down [gate_x pl [expr {$index + 1}]]
+via_span $x_drop $x_drop $y_drop
+rect metal2 [expr {$x_drop - $via_long}] [expr {$y_drop - $via_half}] [expr {$x_down + $via_half}] [expr {$y_drop + $via_half}]
+rect metal2 [expr {$x_down - $via_half}] $y_nbar [expr {$x_down + $via_half}] $y_drop
+
+# Buffer columns beside the latch: spines of outl and outr just past the latch taps, with the
+# dynamic inverters next to them and the static inverters and inverter heads further out
+set x_tap_latch [expr {max([lindex [get pl taps] 1], [lindex [get nl taps] 1])}]
+set x_spine [expr {$x_tap_latch + $stripe_half + $rule(m1_space) + $mcon_long}]
+set inner(mdpl) [expr {$x_spine + $column_clear - $stripe_inset}]
+
+# The li strip joining the static inverter gates runs between that inverter and mdpl, clear of
+# the stripe li on both sides
+set li_space 0.17
+set inv_offset [expr {$mcon_half + $li_space + $mcon_half - $stripe_inset}]
+set inner(mspl) [up [expr {$inner(mdpl) + [simple_width mdpl bottom] + max($rule(diff_spacing), 2 * $inv_offset)}]]
+set inner(mdenl) [expr {$inner(mspl) + [simple_width mspl bottom] + $rule(diff_spacing)}]
+
+set y_nside [list dtop [get nl dtop]]
+set y_pside [list dbot [get pl dbot]]
+foreach {sign dyn_p dyn_n stat_p stat_n en_p outb out en} {
+    -1 mdpl mdnl mspl msnl mdenl outlb q enl
+    1 mdpr mdnr mspr msnr mdenr outrb qb enr
+} {
+    set flip [expr {$sign > 0}]
+    foreach {device first second pad y key} [list \
+        $dyn_p $en $outb bottom $y_pside mdpl \
+        $dyn_n $outb vss top $y_nside mdpl \
+        $stat_p $out vddh bottom $y_pside mspl \
+        $stat_n vss $out top $y_nside mspl \
+        $en_p vddh $en top $y_pside mdenl] {
+        set x [expr {$flip ? $inner($key) : -$inner($key) - [simple_width $device $pad]}]
+        simple $device $first $second $pad $x $y $flip
+    }
+}
+
+# Channel 3: foot node and ground
+set y_foot [expr {[row_bottom {nl nl_dl nl_dr}] - $margin}]
+set y_vss [expr {$y_foot - $pitch_level}]
 set foot_xs [reach_net nl foot $y_foot]
 set vss_xs {}
 foreach x [get nl taps] {
@@ -723,131 +752,93 @@ foreach x [get nl taps] {
     lappend vss_xs $x
 }
 
-# Row 3: foot switch and the buffer NMOS, pads toward the outputs
-set row3_height 0
-foreach device {mfoot mdnl msnl} {set row3_height [expr {max($row3_height, [size $device wf])}]}
-set y_row3 [list dbot [expr {$y_vss - $margin - $rule(gate_extension) - $row3_height}]]
-simple mfoot vss foot bottom [expr {-$width_foot / 2}] $y_row3
-simple mdnl vss outlb bottom [expr {-$inner(mdnl) - [simple_width mdnl bottom]}] $y_row3
-simple mdnr vss outrb bottom $inner(mdnl) $y_row3 1
-simple msnl vss q bottom [expr {-$inner(msnl) - [simple_width msnl bottom]}] $y_row3
-simple msnr vss qb bottom $inner(msnl) $y_row3 1
-set row3 {msnl mdnl mfoot mdnr msnr}
+# Buffer wiring, mirrored about the axis
+set y_q [expr {[get pl dbot] - $margin}]
+set y_outb [expr {[get nl dtop] + $margin}]
+set oeb_xs {}
+foreach {sign dyn_p dyn_n stat_p stat_n en_p outb out en latch} {
+    -1 mdpl mdnl mspl msnl mdenl outlb q enl outl
+    1 mdpr mdnr mspr msnr mdenr outrb qb enr outr
+} {
+    set x_side [expr {$sign * $x_spine}]
 
+    # Dynamic inverter gates to the spine, which rises to the top row drains
+    foreach {name pad y} [list $dyn_p bottom $y_pbar $dyn_n top $y_nbar] {
+        set xs [concat [get $name gates] $x_side]
+        bar $name $pad [lmin $xs] [lmax $xs]
+        mcon $x_side $y
+    }
+    column $x_side $y_nbar $y_head
+    lappend ${latch}_xs $x_side
+
+    # Dynamic node across the gap, then an li strip to both static inverter gates
+    set x_strip [expr {$sign < 0 ? [get $stat_p right] + $inv_offset : [get $stat_p left] - $inv_offset}]
+    set xs [concat [reach_net $dyn_p $outb $y_outb] [reach_net $dyn_n $outb $y_outb]]
+    rect metal1 [expr {min([lmin $xs], $x_strip) - $stripe_half}] [expr {$y_outb - $stripe_half}] \
+        [expr {max([lmax $xs], $x_strip) + $stripe_half}] [expr {$y_outb + $stripe_half}]
+    pin $outb metal1 [lindex $xs 0] $y_outb
+    mcon $x_strip $y_outb
+    rect li [expr {$x_strip - $mcon_half}] $y_nbar [expr {$x_strip + $mcon_half}] $y_pbar
+    foreach {name pad} [list $stat_p bottom $stat_n top] {
+        set xs [concat [get $name gates] $x_strip]
+        bar $name $pad [lmin $xs] [lmax $xs]
+    }
+
+    # Output across the gap
+    set xs [concat [reach_net $stat_p $out $y_q] [reach_net $stat_n $out $y_q]]
+    rect metal1 [expr {[lmin $xs] - $stripe_half}] [expr {$y_q - $stripe_half}] \
+        [expr {[lmax $xs] + $stripe_half}] [expr {$y_q + $stripe_half}]
+    pin $out metal1 [lindex $xs 0] $y_q
+
+    # Inverter head, its enable beyond the outer edge, buffer supply
+    set xs [concat [reach_net $dyn_p $en $y_en] [reach_net $en_p $en $y_en]]
+    track $y_en $xs
+    track_pin $en [lmin $xs] $y_en
+    set x_gate [expr {$sign < 0 ? [get $en_p left] - $column_clear + $stripe_inset : [get $en_p right] + $column_clear - $stripe_inset}]
+    lappend oeb_xs {*}[gate_columns $en_p top [list $x_gate] $y_oeb]
+    set row0_edge [expr {$sign < 0 ? [stripe_x mtnl 0] : [stripe_x mtnr end]}]
+    set x_vddh($sign) [expr {$sign * (max(abs($x_gate), abs($row0_edge)) + $column_clear)}]
+    set xs [concat [reach_net $stat_p vddh $y_vddh_mid] [reach_net $en_p vddh $y_vddh_mid] $x_vddh($sign)]
+    track $y_vddh_mid $xs
+    rect metal1 [expr {$x_vddh($sign) - $via_half}] $y_vddh_mid [expr {$x_vddh($sign) + $via_half}] $y_vddh_top
+
+    foreach name [list $dyn_n $stat_n] {lappend vss_xs {*}[reach_net $name vss $y_vss]}
+}
+track $y_oeb $oeb_xs
+track_pin oeb [lmin $oeb_xs] $y_oeb
+track $y_vddh_top [concat $x_vddh(-1) $vddh_top_xs $x_vddh(1)]
+track_pin vddh [lmin $vddh_top_xs] $y_vddh_top
+
+track $y_head $outl_xs
+track $y_head $outr_xs
+track_pin outl [lmin $outl_xs] $y_head
+track_pin outr [lmax $outr_xs] $y_head
+
+# Hops from the latch into the spines: outl from the PMOS end drain, outr from the NMOS end drain
+track $y_pbar [list [stripe_x pl 0] [expr {-$x_spine}]]
+track $y_nbar [list [stripe_x nl end] $x_spine]
+rect metal2 [expr {$x_down - $via_half}] [expr {$y_nbar - $via_half}] [stripe_x nl end] [expr {$y_nbar + $via_half}]
+
+# Row 3: foot switch under the latch, pads toward the sense enable
+simple mfoot vss foot bottom [expr {-[simple_width mfoot bottom] / 2}] [list top [expr {$y_vss - $margin}]]
 lappend foot_xs {*}[reach_net mfoot foot $y_foot]
+lappend vss_xs {*}[reach_net mfoot vss $y_vss]
 track $y_foot $foot_xs
 track_pin foot [lmin $foot_xs] $y_foot
-foreach name $row3 {lappend vss_xs {*}[reach_net $name vss $y_vss]}
-set y_tap3 [expr {[get mfoot dbot] + $row3_height / 2}]
-foreach x [list [expr {-$x_tap}] $x_tap] {
-    tap p $x [get mfoot dbot] [expr {[get mfoot dbot] + $row3_height}] $y_tap3
-    column $x $y_tap3 $y_vss
-    lappend vss_xs $x
-}
 track $y_vss $vss_xs
-track_pin vss 0 $y_vss
+track_pin vss [lmin $vss_xs] $y_vss
+set y_sae [expr {[row_bottom mfoot] - $margin}]
+set sae_xs [gate_columns mfoot bottom [stripe_xs mfoot foot] $y_sae]
+track $y_sae $sae_xs
+track_pin sae [lmin $sae_xs] $y_sae
 
-# Channel 4: outputs, buffer internal nodes, sense enable to the foot
-set y_q [expr {[row_bottom $row3] - $margin}]
-set y_outb [expr {$y_q - $pitch_level}]
-set y_sae_bottom [expr {$y_q - 2 * $pitch_level}]
-set sae_bottom_xs [gate_columns mfoot bottom [stripe_xs mfoot foot] $y_sae_bottom]
+pin vnw metal1 [lindex [get pl taps] 1] [expr {[get pl tap_y] + $mcon_long}]
 
-# Row 4: buffer PMOS, tops aligned under the channel
-set reach_p [expr {[pad_offset p [size mdpl wf] [size mdpl l]] + $::pad_poly_half}]
-set y_row4 [list dtop [expr {$y_sae_bottom - $margin - $reach_p}]]
-simple mdenl vddh enl bottom [expr {-$inner(mdenl) - [simple_width mdenl bottom]}] $y_row4
-simple mdenr vddh enr bottom $inner(mdenl) $y_row4 1
-simple mdpl enl outlb top [expr {-$inner(mdpl) - [simple_width mdpl top]}] $y_row4
-simple mdpr enr outrb top $inner(mdpl) $y_row4 1
-simple mspl vddh q top [expr {-$inner(mspl) - [simple_width mspl top]}] $y_row4
-simple mspr vddh qb top $inner(mspl) $y_row4 1
-set row4 {mspl mdpl mdenl mdenr mdpr mspr}
-
-foreach {sign n_inv p_inv n_dyn p_dyn out outb} {
-    -1 msnl mspl mdnl mdpl q outlb
-    1 msnr mspr mdnr mdpr qb outrb
-} {
-    set x_g [expr {$sign * $x_gutter}]
-    set x_o [expr {$sign * $x_outer}]
-
-    # Latch output down the gutter to both dynamic inverter gates
-    column $x_g [pad_y $p_dyn top] $y_out3
-    foreach {name pad} [list $n_dyn bottom $p_dyn top] {
-        bar $name $pad [lmin [concat [get $name gates] $x_g]] [lmax [concat [get $name gates] $x_g]]
-        mcon $x_g [pad_y $name $pad]
-    }
-
-    # Static inverter gates on the outer column
-    column $x_o [pad_y $p_inv top] [pad_y $n_inv bottom]
-    foreach {name pad} [list $n_inv bottom $p_inv top] {
-        bar $name $pad [lmin [concat [get $name gates] $x_o]] [lmax [concat [get $name gates] $x_o]]
-        mcon $x_o [pad_y $name $pad]
-    }
-
-    set xs [concat [reach_net $n_inv $out $y_q] [reach_net $p_inv $out $y_q]]
-    track $y_q $xs
-    track_pin $out [lmin $xs] $y_q
-
-    set xs [concat [reach_net $n_dyn $outb $y_outb] [reach_net $p_dyn $outb $y_outb] $x_o]
-    track $y_outb $xs
-    track_pin $outb [lmin $xs] $y_outb
-}
-
-# Channel 5: dynamic inverter heads, output enable, buffer supply
-set y_en [expr {[row_bottom $row4] - $margin}]
-set y_oeb [expr {$y_en - $pitch_level}]
-set y_vddh_bottom [expr {$y_en - 2 * $pitch_level}]
-
-foreach {dyn head net} {mdpl mdenl enl mdpr mdenr enr} {
-    set xs [concat [reach_net $dyn $net $y_en] [reach_net $head $net $y_en]]
-    track $y_en $xs
-    track_pin $net [lmin $xs] $y_en
-}
-bar mdenl bottom [lmin [get mdenl gates]] [lmax [get mdenr gates]]
-mcon 0 [pad_y mdenl bottom]
-column 0 $y_oeb [pad_y mdenl bottom]
-track $y_oeb 0
-track_pin oeb 0 $y_oeb
-set vddh_bottom_xs {}
-foreach name {mspl mdenl mdenr mspr} {lappend vddh_bottom_xs {*}[reach_net $name vddh $y_vddh_bottom]}
-
-set y_tap4 [expr {([get mdpl dtop] + [row_dbot $row4]) / 2}]
-foreach x [list [expr {-$x_tap}] $x_tap] {
-    tap n $x [row_dbot $row4] [get mdpl dtop] $y_tap4
-}
-
-# Head supply spine past the rows on the left, well bias on the right
-set x_edge [expr {max($x_tap, [lindex [get pl taps] 1], [lindex [get nl taps] 1]) + $tap_half}]
-set x_edge [expr {max($x_edge, [get mtnr right])}]
-set x_vddh [expr {-($x_edge + $rule(m1_space) + $via_half)}]
-set x_vnw [expr {$x_edge + $rule(m1_space) + $via_half}]
-
-# The sense enable runs as far right of the axis as left, so that both outputs cross it alike
-track $y_sae_bottom $sae_bottom_xs
-rect metal2 [expr {-$x_outer}] [expr {$y_sae_bottom - $via_half}] $x_outer [expr {$y_sae_bottom + $via_half}]
-track_pin sae 0 $y_sae_bottom
-
-rect metal1 [expr {$x_vddh - $via_half}] $y_vddh_bottom [expr {$x_vddh + $via_half}] $y_vddh_top
-track $y_vddh_top [concat $x_vddh $vddh_top_xs]
-track $y_vddh_bottom [concat $x_vddh $vddh_bottom_xs]
-track_pin vddh 0 $y_vddh_bottom
-
-set right_ntap [lindex [get pl taps] 1]
-foreach {x y} [list $right_ntap [get pl tap_y] $x_tap $y_tap4] {
-    rect metal1 $x [expr {$y - $mcon_long}] $x_vnw [expr {$y + $mcon_long}]
-}
-rect metal1 [expr {$x_vnw - $via_half}] $y_tap4 [expr {$x_vnw + $via_half}] [get pl tap_y]
-pin vnw metal1 $x_vnw [expr {([get pl tap_y] + $y_tap4) / 2}]
-
-# Wells: one over the latch PMOS and the access row, one over the buffer PMOS
+# Wells: one over the top row PMOS, one across the latch and buffer PMOS
 set well $rule(well_enclosure)
-set y_well_split [expr {([row_bottom $row0] + [row_top {pl pl_dl pl_dr}]) / 2}]
+set y_well_split [expr {[row_dbot {mtpl mprl mhead mprr mtpr}] - $well}]
 rect nwell [expr {[get mtpl left] - $well}] $y_well_split [expr {[get mtpr right] + $well}] [expr {[row_top $row0] + $well}]
-rect nwell [expr {[lindex [get pl taps] 0] - $tap_half - $well}] $y_gap \
-    [expr {[lindex [get pl taps] 1] + $tap_half + $well}] $y_well_split
-rect nwell [expr {-$x_tap - $tap_half - $well}] [expr {[row_bottom $row4] - $well}] \
-    [expr {$x_tap + $tap_half + $well}] [expr {[row_top $row4] + $well}]
+rect nwell [expr {[get mdenl left] - $well}] $y_gap [expr {[get mdenr right] + $well}] $y_well_split
 
 # Flat cell and outputs
 select clear
