@@ -461,13 +461,14 @@ proc simple_width {device pad} {
     island_width [size $device l] [lrepeat [size $device nf] $pad]
 }
 
-# One device on its own diffusion; flip puts the first net on the right
-proc simple {device first second pad x y {flip 0}} {
+# One device on its own diffusion; flip puts the first net on the right, and the stripes of
+# bare_net get li only
+proc simple {device first second pad x y {flip 0} {bare_net {}}} {
     set nf [size $device nf]
     set nets [alternate $first $second $nf]
     if {$flip} {set nets [lreverse $nets]}
     island $device $::kind($device) [size $device wf] [size $device l] \
-        [lrepeat $nf $device] [lrepeat $nf $pad] $nets $x $y
+        [lrepeat $nf $device] [lrepeat $nf $pad] $nets $x $y {} {} [indices $nets $bare_net]
 }
 
 proc stripe_xs {name net} {
@@ -535,12 +536,10 @@ proc latch_row {name ends centre end_side source tap_kind y steps} {
             lappend nets $drain([lindex $devices [expr {$k - 1}]])
         }
     }
-    # The drains carry their current in li. The centre drains are met at their middle: the metal1
-    # over them balances the longer li of the end drains of the taller row.
+    # The drains carry their current in li
     set drains [concat [indices $nets $drain($ends)] [indices $nets $drain($centre)]]
     set width [island_width $l $pads $steps]
     island $name $::kind($ends) $wfs $l $devices $pads $nets [expr {-$width / 2}] $y $steps $lifts $drains
-    dict set geo($name) middle [indices $nets $drain($centre)]
 
     # Dummies and taps; each dummy matches the end finger beside it
     set rail [expr {$tap_kind eq "n" ? "vnw" : "vss"}]
@@ -618,12 +617,12 @@ set y_row0 {dtop 0}
 set width [simple_width mhead top]
 simple mhead head vddh top [expr {-$width / 2}] $y_row0
 set inner(mprl) [expr {$width / 2 + $rule(diff_spacing)}]
-simple mprl vddh outl top [expr {-$inner(mprl) - [simple_width mprl top]}] $y_row0
-simple mprr vddh outr top $inner(mprl) $y_row0 1
-simple mtpl sll outl top [expr {[get mprl left] - $rule(diff_spacing) - [simple_width mtpl top]}] $y_row0
-simple mtpr slr outr top [expr {[get mprr right] + $rule(diff_spacing)}] $y_row0 1
-simple mtnl sll outl top [expr {[get mtpl left] - $gap_np - [simple_width mtnl top]}] $y_row0
-simple mtnr slr outr top [expr {[get mtpr right] + $gap_np}] $y_row0 1
+simple mprl vddh outl top [expr {-$inner(mprl) - [simple_width mprl top]}] $y_row0 0 outl
+simple mprr vddh outr top $inner(mprl) $y_row0 1 outr
+simple mtpl sll outl top [expr {[get mprl left] - $rule(diff_spacing) - [simple_width mtpl top]}] $y_row0 0 outl
+simple mtpr slr outr top [expr {[get mprr right] + $rule(diff_spacing)}] $y_row0 1 outr
+simple mtnl sll outl top [expr {[get mtpl left] - $gap_np - [simple_width mtnl top]}] $y_row0 0 outl
+simple mtnr slr outr top [expr {[get mtpr right] + $gap_np}] $y_row0 1 outr
 set row0 {mtnl mtpl mprl mhead mprr mtpr mtnr}
 
 # Channel 0: bitline pins, head supply, enables
@@ -654,14 +653,12 @@ foreach {pin_name y_track left right} [list acc $y_acc mtnl mtnr accb $y_accb mt
     track_pin $pin_name [lmin $xs] $y_track
 }
 
-# Channel 1: head node and top row drains, dynamic inverter heads, output enable, buffer supply
+# Channel 1: top row drains and, beside the latch, the dynamic inverter heads and buffer supply
 set y_head [expr {[row_bottom $row0] - $margin}]
 set y_en [expr {$y_head - $pitch_level}]
-set y_oeb [expr {$y_head - 2 * $pitch_level}]
-set y_vddh_mid [expr {$y_head - 3 * $pitch_level}]
+set y_vddh_mid [expr {$y_head - 2 * $pitch_level}]
 set outl_xs [concat [reach_net mtnl outl $y_head] [reach_net mtpl outl $y_head] [reach_net mprl outl $y_head]]
 set outr_xs [concat [reach_net mtnr outr $y_head] [reach_net mtpr outr $y_head] [reach_net mprr outr $y_head]]
-set head_xs [reach_net mhead head $y_head]
 
 # Height of a device above its diffusion bottom, pads included
 proc rise {device pad} {
@@ -670,25 +667,7 @@ proc rise {device pad} {
     expr {$wf + [pad_offset $::kind($device) $wf [size $device l]] + $::pad_poly_half}
 }
 
-set latch_rise [expr {max([rise mpl top], [rise mpr top])}]
-set y_p [expr {$y_vddh_mid - $margin - max($latch_rise, [rise mdpl bottom], [rise mspl bottom], [rise mdenl top])}]
-
-# Row 1: latch PMOS with mpl at the ends, pads on top, between the buffer PMOS of each side
-latch_row pl mpl mpr top head n [list dbot $y_p] $latch_steps
-lappend head_xs {*}[reach_net pl head $y_head]
-track $y_head $head_xs
-track_pin head [lmin $head_xs] $y_head
-
-# Row 2: latch NMOS close under the PMOS, with the roles turned over: mnr at the ends, pads below.
-# Each output then has the end drains of one row and the centre drains of the other.
-set gap_latch 0.30
-latch_row nl mnr mnl bottom foot p [list top [expr {[row_bottom {pl pl_dl pl_dr}] - $gap_latch}]] $latch_steps
-set y_gap [expr {([pad_y pl bottom] + [pad_y nl top]) / 2}]
-set y_pbar [pad_y pl bottom]
-set y_nbar [pad_y nl top]
-
-# Latch links: outl rises from the NMOS centre drain to the PMOS bottom bar, and outr drops in
-# metal2 from the PMOS centre drain, over the next gate out, to the NMOS end drain
+# Stripe of a net nearest the axis, on the side of sign in a tie
 proc nearest {name net sign} {
     set best {}
     foreach i [stripes_of $name $net] {
@@ -699,6 +678,36 @@ proc nearest {name net sign} {
     return $best
 }
 
+set latch_rise [expr {max([rise mpl top], [rise mpr top])}]
+set y_p [expr {$y_en - $margin - $latch_rise}]
+
+# Row 1: latch PMOS with mpl at the ends, pads on top, between the buffer PMOS of each side
+latch_row pl mpl mpr top head n [list dbot $y_p] $latch_steps
+
+# Head node straight up into the head switch, its halves joined in metal1; outl rises from the
+# left end drain to the top row drains
+set head_xs [reach_net pl head $y_head]
+foreach x_latch $head_xs x_switch [reach_net mhead head $y_head] {
+    rect metal1 [expr {min($x_latch, $x_switch) - $stripe_half}] [expr {$y_head - $stripe_half}] \
+        [expr {max($x_latch, $x_switch) + $stripe_half}] [expr {$y_head + $stripe_half}]
+}
+rect metal1 [expr {[lmin $head_xs] - $stripe_half}] [expr {$y_en - $stripe_half}] \
+    [expr {[lmax $head_xs] + $stripe_half}] [expr {$y_en + $stripe_half}]
+pin head metal1 [lmin $head_xs] $y_en
+reach pl 0 $y_head
+lappend outl_xs [stripe_x pl 0]
+
+# Row 2: latch NMOS close under the PMOS, with the roles turned over: mnr at the ends, pads below.
+# Each output then has the end drains of one row and the centre drains of the other.
+set gap_latch 0.30
+latch_row nl mnr mnl bottom foot p [list top [expr {[row_bottom {pl pl_dl pl_dr}] - $gap_latch}]] $latch_steps
+set y_gap [expr {([pad_y pl bottom] + [pad_y nl top]) / 2}]
+set y_pbar [pad_y pl bottom]
+set y_nbar [pad_y nl top]
+
+# Latch links: outl rises from the NMOS centre drain to the PMOS bottom bar. outr runs in metal2
+# from the PMOS centre drain to the next gate out, and there down to the NMOS end drain and up to
+# the top row drains.
 set index [nearest nl outl -1]
 reach nl $index $y_pbar
 mcon [stripe_x nl $index] $y_pbar
@@ -709,13 +718,14 @@ set y_drop [expr {([lindex [get pl stripe_tops] $index] + [lindex [get pl stripe
 set x_down [gate_x pl [expr {$index + 1}]]
 via_span $x_drop $x_drop $y_drop
 rect metal2 [expr {$x_drop - $via_long}] [expr {$y_drop - $via_half}] [expr {$x_down + $via_half}] [expr {$y_drop + $via_half}]
-rect metal2 [expr {$x_down - $via_half}] $y_nbar [expr {$x_down + $via_half}] $y_drop
+rect metal2 [expr {$x_down - $via_half}] $y_nbar [expr {$x_down + $via_half}] $y_head
 
 # Buffer columns beside the latch: spines of outl and outr just past the latch taps, with the
 # dynamic inverters next to them and the static inverters and inverter heads further out
 set x_tap_latch [expr {max([lindex [get pl taps] 1], [lindex [get nl taps] 1])}]
 set x_spine [expr {$x_tap_latch + $stripe_half + $rule(m1_space) + $mcon_long}]
-set inner(mdpl) [expr {$x_spine + $column_clear - $stripe_inset}]
+set x_side_well [expr {$x_tap_latch + $tap_half + $rule(well_ndiff)}]
+set inner(mdpl) [expr {max($x_spine + $column_clear - $stripe_inset, $x_side_well + $rule(well_enclosure))}]
 
 # The li strip joining the static inverter gates runs between that inverter and mdpl, clear of
 # the stripe li on both sides
@@ -724,8 +734,11 @@ set inv_offset [expr {$mcon_half + $li_space + $mcon_half - $stripe_inset}]
 set inner(mspl) [up [expr {$inner(mdpl) + [simple_width mdpl bottom] + max($rule(diff_spacing), 2 * $inv_offset)}]]
 set inner(mdenl) [expr {$inner(mspl) + [simple_width mspl bottom] + $rule(diff_spacing)}]
 
-set y_nside [list dtop [get nl dtop]]
-set y_pside [list dbot [get pl dbot]]
+# The buffer rows sit lower than the latch rows, under the two buffer tracks of channel 1
+set y_p_side [expr {$y_vddh_mid - $margin - max([rise mdpl bottom], [rise mspl bottom], [rise mdenl bottom])}]
+set y_p_side [expr {min($y_p_side, [get pl dbot])}]
+set y_pside [list dbot $y_p_side]
+set y_nside [list dtop [expr {$y_p_side - [get pl dbot] + [get nl dtop]}]]
 foreach {sign dyn_p dyn_n stat_p stat_n en_p outb out en} {
     -1 mdpl mdnl mspl msnl mdenl outlb q enl
     1 mdpr mdnr mspr msnr mdenr outrb qb enr
@@ -736,15 +749,16 @@ foreach {sign dyn_p dyn_n stat_p stat_n en_p outb out en} {
         $dyn_n $outb vss top $y_nside mdpl \
         $stat_p $out vddh bottom $y_pside mspl \
         $stat_n vss $out top $y_nside mspl \
-        $en_p vddh $en top $y_pside mdenl] {
+        $en_p vddh $en bottom $y_pside mdenl] {
         set x [expr {$flip ? $inner($key) : -$inner($key) - [simple_width $device $pad]}]
         simple $device $first $second $pad $x $y $flip
     }
 }
 
-# Channel 3: foot node and ground
-set y_foot [expr {[row_bottom {nl nl_dl nl_dr}] - $margin}]
-set y_vss [expr {$y_foot - $pitch_level}]
+# Channel 3: foot node, output enable, ground
+set y_foot [expr {min([row_bottom {nl nl_dl nl_dr}], [row_bottom {mdnl msnl}]) - $margin}]
+set y_oeb [expr {$y_foot - $pitch_level}]
+set y_vss [expr {$y_foot - 2 * $pitch_level}]
 set foot_xs [reach_net nl foot $y_foot]
 set vss_xs {}
 foreach x [get nl taps] {
@@ -753,8 +767,10 @@ foreach x [get nl taps] {
 }
 
 # Buffer wiring, mirrored about the axis
-set y_q [expr {[get pl dbot] - $margin}]
-set y_outb [expr {[get nl dtop] + $margin}]
+set y_q [expr {[get mdpl dbot] - $margin}]
+set y_outb [expr {[get mdnl dtop] + $margin}]
+set y_pbar_side [pad_y mdpl bottom]
+set y_nbar_side [pad_y mdnl top]
 set oeb_xs {}
 foreach {sign dyn_p dyn_n stat_p stat_n en_p outb out en latch} {
     -1 mdpl mdnl mspl msnl mdenl outlb q enl outl
@@ -763,13 +779,12 @@ foreach {sign dyn_p dyn_n stat_p stat_n en_p outb out en latch} {
     set x_side [expr {$sign * $x_spine}]
 
     # Dynamic inverter gates to the spine, which rises to the top row drains
-    foreach {name pad y} [list $dyn_p bottom $y_pbar $dyn_n top $y_nbar] {
+    foreach {name pad y} [list $dyn_p bottom $y_pbar_side $dyn_n top $y_nbar_side] {
         set xs [concat [get $name gates] $x_side]
         bar $name $pad [lmin $xs] [lmax $xs]
         mcon $x_side $y
     }
-    column $x_side $y_nbar $y_head
-    lappend ${latch}_xs $x_side
+    column $x_side $y_nbar_side [expr {max($y_pbar, $y_pbar_side)}]
 
     # Dynamic node across the gap, then an li strip to both static inverter gates
     set x_strip [expr {$sign < 0 ? [get $stat_p right] + $inv_offset : [get $stat_p left] - $inv_offset}]
@@ -778,7 +793,7 @@ foreach {sign dyn_p dyn_n stat_p stat_n en_p outb out en latch} {
         [expr {max([lmax $xs], $x_strip) + $stripe_half}] [expr {$y_outb + $stripe_half}]
     pin $outb metal1 [lindex $xs 0] $y_outb
     mcon $x_strip $y_outb
-    rect li [expr {$x_strip - $mcon_half}] $y_nbar [expr {$x_strip + $mcon_half}] $y_pbar
+    rect li [expr {$x_strip - $mcon_half}] $y_nbar_side [expr {$x_strip + $mcon_half}] $y_pbar_side
     foreach {name pad} [list $stat_p bottom $stat_n top] {
         set xs [concat [get $name gates] $x_strip]
         bar $name $pad [lmin $xs] [lmax $xs]
@@ -795,9 +810,10 @@ foreach {sign dyn_p dyn_n stat_p stat_n en_p outb out en latch} {
     track $y_en $xs
     track_pin $en [lmin $xs] $y_en
     set x_gate [expr {$sign < 0 ? [get $en_p left] - $column_clear + $stripe_inset : [get $en_p right] + $column_clear - $stripe_inset}]
-    lappend oeb_xs {*}[gate_columns $en_p top [list $x_gate] $y_oeb]
+    lappend oeb_xs {*}[gate_columns $en_p bottom [list $x_gate] $y_oeb]
     set row0_edge [expr {$sign < 0 ? [stripe_x mtnl 0] : [stripe_x mtnr end]}]
-    set x_vddh($sign) [expr {$sign * (max(abs($x_gate), abs($row0_edge)) + $column_clear)}]
+    set buffer_edge [expr {$sign < 0 ? [stripe_x $en_p 0] : [stripe_x $en_p end]}]
+    set x_vddh($sign) [expr {$sign * (max(abs($buffer_edge), abs($row0_edge)) + $column_clear)}]
     set xs [concat [reach_net $stat_p vddh $y_vddh_mid] [reach_net $en_p vddh $y_vddh_mid] $x_vddh($sign)]
     track $y_vddh_mid $xs
     rect metal1 [expr {$x_vddh($sign) - $via_half}] $y_vddh_mid [expr {$x_vddh($sign) + $via_half}] $y_vddh_top
@@ -811,6 +827,7 @@ track_pin vddh [lmin $vddh_top_xs] $y_vddh_top
 
 track $y_head $outl_xs
 track $y_head $outr_xs
+rect metal2 [expr {$x_down - $via_half}] [expr {$y_head - $via_half}] [lmin $outr_xs] [expr {$y_head + $via_half}]
 track_pin outl [lmin $outl_xs] $y_head
 track_pin outr [lmax $outr_xs] $y_head
 
@@ -834,11 +851,15 @@ track_pin sae [lmin $sae_xs] $y_sae
 
 pin vnw metal1 [lindex [get pl taps] 1] [expr {[get pl tap_y] + $mcon_long}]
 
-# Wells: one over the top row PMOS, one across the latch and buffer PMOS
+# Wells: one over the top row PMOS, and one across the latch and buffer PMOS that steps down
+# past the latch taps
 set well $rule(well_enclosure)
 set y_well_split [expr {[row_dbot {mtpl mprl mhead mprr mtpr}] - $well}]
 rect nwell [expr {[get mtpl left] - $well}] $y_well_split [expr {[get mtpr right] + $well}] [expr {[row_top $row0] + $well}]
-rect nwell [expr {[get mdenl left] - $well}] $y_gap [expr {[get mdenr right] + $well}] $y_well_split
+rect nwell [expr {-$x_side_well}] $y_gap $x_side_well $y_well_split
+set y_gap_side [expr {$y_gap - [get pl dbot] + [get mdpl dbot]}]
+rect nwell [expr {[get mdenl left] - $well}] $y_gap_side [expr {-$x_side_well}] $y_well_split
+rect nwell $x_side_well $y_gap_side [expr {[get mdenr right] + $well}] $y_well_split
 
 # Flat cell and outputs
 select clear
