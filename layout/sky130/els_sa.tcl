@@ -536,10 +536,11 @@ proc latch_row {name ends centre end_side source tap_kind y steps} {
             lappend nets $drain([lindex $devices [expr {$k - 1}]])
         }
     }
-    # The drains carry their current in li
-    set drains [concat [indices $nets $drain($ends)] [indices $nets $drain($centre)]]
+    # Every stripe carries its current in li, which keeps metal1 off the latch nodes' neighbours
     set width [island_width $l $pads $steps]
-    island $name $::kind($ends) $wfs $l $devices $pads $nets [expr {-$width / 2}] $y $steps $lifts $drains
+    set stripes {}
+    for {set i 0} {$i < [llength $nets]} {incr i} {lappend stripes $i}
+    island $name $::kind($ends) $wfs $l $devices $pads $nets [expr {-$width / 2}] $y $steps $lifts $stripes
 
     # Dummies and taps; each dummy matches the end finger beside it
     set rail [expr {$tap_kind eq "n" ? "vnw" : "vss"}]
