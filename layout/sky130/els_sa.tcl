@@ -461,14 +461,20 @@ proc simple_width {device pad} {
     island_width [size $device l] [lrepeat [size $device nf] $pad]
 }
 
-# One device on its own diffusion; flip puts the first net on the right, and the stripes of
-# bare_net get li only
-proc simple {device first second pad x y {flip 0} {bare_net {}}} {
+# One device on its own diffusion; flip puts the first net on the right. Stripes are in li only
+# unless the device is listed in strapped.
+set strapped {mhead mfoot}
+
+proc simple {device first second pad x y {flip 0}} {
     set nf [size $device nf]
     set nets [alternate $first $second $nf]
     if {$flip} {set nets [lreverse $nets]}
+    set bare {}
+    if {$device ni $::strapped} {
+        for {set i 0} {$i <= $nf} {incr i} {lappend bare $i}
+    }
     island $device $::kind($device) [size $device wf] [size $device l] \
-        [lrepeat $nf $device] [lrepeat $nf $pad] $nets $x $y {} {} [indices $nets $bare_net]
+        [lrepeat $nf $device] [lrepeat $nf $pad] $nets $x $y {} {} $bare
 }
 
 proc stripe_xs {name net} {
@@ -618,12 +624,12 @@ set y_row0 {dtop 0}
 set width [simple_width mhead top]
 simple mhead head vddh top [expr {-$width / 2}] $y_row0
 set inner(mprl) [expr {$width / 2 + $rule(diff_spacing)}]
-simple mprl vddh outl top [expr {-$inner(mprl) - [simple_width mprl top]}] $y_row0 0 outl
-simple mprr vddh outr top $inner(mprl) $y_row0 1 outr
-simple mtpl sll outl top [expr {[get mprl left] - $rule(diff_spacing) - [simple_width mtpl top]}] $y_row0 0 outl
-simple mtpr slr outr top [expr {[get mprr right] + $rule(diff_spacing)}] $y_row0 1 outr
-simple mtnl sll outl top [expr {[get mtpl left] - $gap_np - [simple_width mtnl top]}] $y_row0 0 outl
-simple mtnr slr outr top [expr {[get mtpr right] + $gap_np}] $y_row0 1 outr
+simple mprl vddh outl top [expr {-$inner(mprl) - [simple_width mprl top]}] $y_row0
+simple mprr vddh outr top $inner(mprl) $y_row0 1
+simple mtpl sll outl top [expr {[get mprl left] - $rule(diff_spacing) - [simple_width mtpl top]}] $y_row0
+simple mtpr slr outr top [expr {[get mprr right] + $rule(diff_spacing)}] $y_row0 1
+simple mtnl sll outl top [expr {[get mtpl left] - $gap_np - [simple_width mtnl top]}] $y_row0
+simple mtnr slr outr top [expr {[get mtpr right] + $gap_np}] $y_row0 1
 set row0 {mtnl mtpl mprl mhead mprr mtpr mtnr}
 
 # Channel 0: bitline pins, head supply, enables
