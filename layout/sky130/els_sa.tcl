@@ -791,7 +791,8 @@ foreach {sign dyn_p dyn_n stat_p stat_n en_p outb out en latch} {
         bar $name $pad [lmin $xs] [lmax $xs]
         mcon $x_side $y
     }
-    column $x_side $y_nbar_side [expr {max($y_pbar, $y_pbar_side)}]
+    set y_hop [expr {$sign < 0 ? $y_pbar : $y_nbar}]
+    column $x_side $y_nbar_side [expr {max($y_hop, $y_pbar_side)}]
 
     # Dynamic node across the gap, then an li strip to both static inverter gates
     set x_strip [expr {$sign < 0 ? [get $stat_p right] + $inv_offset : [get $stat_p left] - $inv_offset}]
