@@ -618,9 +618,10 @@ foreach f [lrange $latch_order 1 end] n [pitches [size mnl l] $latch_pads] p [pi
 set stripe_inset [expr {$rule(diff_extension) - $rule(gate_to_diffcont)}]
 set latch_edge [expr {[island_width [size mpl l] $latch_pads $latch_steps] / 2 - $stripe_inset}]
 
-# Row 0: access gates, presets and head switch, pads toward the bitline side
+# Row 0: access gates, presets and head switch, pads toward the bitline side and diffusions
+# flush at the bottom, where the latch nodes leave
 set gap_np [expr {$rule(well_enclosure) + $rule(well_ndiff)}]
-set y_row0 {dtop 0}
+set y_row0 {dbot 0}
 set width [simple_width mhead top]
 simple mhead head vddh top [expr {-$width / 2}] $y_row0
 set inner(mprl) [expr {$width / 2 + $rule(diff_spacing)}]
@@ -862,7 +863,7 @@ pin vnw metal1 [lindex [get pl taps] 1] [expr {[get pl tap_y] + $mcon_long}]
 # Wells: one over the top row PMOS, and one across the latch and buffer PMOS that steps down
 # past the latch taps
 set well $rule(well_enclosure)
-set y_well_split [expr {[row_dbot {mtpl mprl mhead mprr mtpr}] - $well}]
+set y_well_split [expr {min([row_dbot {mtpl mprl mhead mprr mtpr}] - $well, [row_dbot {mtnl mtnr}] - $rule(well_ndiff))}]
 rect nwell [expr {[get mtpl left] - $well}] $y_well_split [expr {[get mtpr right] + $well}] [expr {[row_top $row0] + $well}]
 rect nwell [expr {-$x_side_well}] $y_gap $x_side_well $y_well_split
 set y_gap_side [expr {$y_gap - [get pl dbot] + [get mdpl dbot]}]
