@@ -633,13 +633,13 @@ simple mtnl sll outl top [expr {[get mtpl left] - $gap_np - [simple_width mtnl t
 simple mtnr slr outr top [expr {[get mtpr right] + $gap_np}] $y_row0 1
 set row0 {mtnl mtpl mprl mhead mprr mtpr mtnr}
 
-# Channel 0: bitline pins, head supply, enables
+# Channel 0: bitline pins, head supply, enables; the head enable shares the bitline level
 set y_sl [expr {[row_top $row0] + $margin}]
 set y_vddh_top [expr {$y_sl + $pitch_level}]
 set y_acc [expr {$y_sl + 2 * $pitch_level}]
 set y_accb [expr {$y_sl + 3 * $pitch_level}]
 set y_preb [expr {$y_sl + 4 * $pitch_level}]
-set y_saeb [expr {$y_sl + 5 * $pitch_level}]
+set y_saeb $y_sl
 
 foreach {n p net} {mtnl mtpl sll mtnr mtpr slr} {
     set xs [concat [reach_net $n $net $y_sl] [reach_net $p $net $y_sl]]
