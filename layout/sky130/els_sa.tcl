@@ -845,8 +845,9 @@ track $y_pbar [list [stripe_x pl 0] [expr {-$x_spine}]]
 track $y_nbar [list [stripe_x nl end] $x_spine]
 rect metal2 [expr {$x_down - $via_half}] [expr {$y_nbar - $via_half}] [stripe_x nl end] [expr {$y_nbar + $via_half}]
 
-# Row 3: foot switch under the latch, pads toward the sense enable
-simple mfoot vss foot bottom [expr {-[simple_width mfoot bottom] / 2}] [list top [expr {$y_vss - $margin}]]
+# Row 3: foot switch right under the foot track, pads toward the sense enable; the enable and
+# ground tracks pass over it
+simple mfoot vss foot bottom [expr {-[simple_width mfoot bottom] / 2}] [list top [expr {$y_foot - $margin}]]
 lappend foot_xs {*}[reach_net mfoot foot $y_foot]
 lappend vss_xs {*}[reach_net mfoot vss $y_vss]
 track $y_foot $foot_xs
