@@ -715,10 +715,12 @@ set y_nbar [pad_y nl top]
 
 # Latch links: outl rises from the NMOS centre drain to the PMOS bottom bar. outr runs in metal2
 # from the PMOS centre drain to the next gate out, and there down to the NMOS end drain and up to
-# the top row drains.
+# the top row drains. The outl metal1 starts at the foot of the centre drain rather than at its
+# top: the extra length balances the longer metal2 of outr.
 set index [nearest nl outl -1]
-reach nl $index $y_pbar
-mcon [stripe_x nl $index] $y_pbar
+set x_link [stripe_x nl $index]
+column $x_link [expr {[get nl dbot] + $mcon_half + $rule(diff_surround)}] $y_pbar
+mcon $x_link $y_pbar
 
 set index [nearest pl outr 1]
 set x_drop [stripe_x pl $index]
