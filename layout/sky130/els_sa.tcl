@@ -461,8 +461,9 @@ proc simple_width {device pad} {
     island_width [size $device l] [lrepeat [size $device nf] $pad]
 }
 
-# One device on its own diffusion; flip puts the first net on the right. Stripes are in li only
-# unless the device is listed in strapped.
+# One device on its own diffusion; flip puts the first net on the right. Stripes are in li only,
+# which keeps metal1 away from the latch and dynamic nodes, except on the head and foot switches:
+# they carry the whole latch current.
 set strapped {mhead mfoot}
 
 proc simple {device first second pad x y {flip 0}} {
@@ -616,7 +617,6 @@ foreach f [lrange $latch_order 1 end] n [pitches [size mnl l] $latch_pads] p [pi
 }
 
 set stripe_inset [expr {$rule(diff_extension) - $rule(gate_to_diffcont)}]
-set latch_edge [expr {[island_width [size mpl l] $latch_pads $latch_steps] / 2 - $stripe_inset}]
 
 # Row 0: access gates, presets and head switch, pads toward the bitline side and diffusions
 # flush at the bottom, where the latch nodes leave
@@ -749,6 +749,7 @@ set y_p_side [expr {$y_vddh_mid - $margin - max([rise mdpl bottom], [rise mspl b
 set y_p_side [expr {min($y_p_side, [get pl dbot])}]
 set y_pside [list dbot $y_p_side]
 set y_nside [list dtop [expr {$y_p_side - [get pl dbot] + [get nl dtop]}]]
+
 foreach {sign dyn_p dyn_n stat_p stat_n en_p outb out en} {
     -1 mdpl mdnl mspl msnl mdenl outlb q enl
     1 mdpr mdnr mspr msnr mdenr outrb qb enr
@@ -782,13 +783,13 @@ set y_outb [expr {[get mdnl dtop] + $margin}]
 set y_pbar_side [pad_y mdpl bottom]
 set y_nbar_side [pad_y mdnl top]
 set oeb_xs {}
-foreach {sign dyn_p dyn_n stat_p stat_n en_p outb out en latch} {
-    -1 mdpl mdnl mspl msnl mdenl outlb q enl outl
-    1 mdpr mdnr mspr msnr mdenr outrb qb enr outr
+foreach {sign dyn_p dyn_n stat_p stat_n en_p outb out en} {
+    -1 mdpl mdnl mspl msnl mdenl outlb q enl
+    1 mdpr mdnr mspr msnr mdenr outrb qb enr
 } {
     set x_side [expr {$sign * $x_spine}]
 
-    # Dynamic inverter gates to the spine, which rises to the top row drains
+    # Dynamic inverter gates to the spine
     foreach {name pad y} [list $dyn_p bottom $y_pbar_side $dyn_n top $y_nbar_side] {
         set xs [concat [get $name gates] $x_side]
         bar $name $pad [lmin $xs] [lmax $xs]
