@@ -663,8 +663,11 @@ foreach {pin_name y_track left right} [list acc $y_acc mtnl mtnr accb $y_accb mt
 
 # Channel 1: top row drains and, beside the latch, the dynamic inverter heads and buffer supply
 set y_head [expr {[row_bottom $row0] - $margin}]
-set y_en [expr {$y_head - $pitch_level}]
-set y_vddh_mid [expr {$y_head - 2 * $pitch_level}]
+# The buffer supply runs next to the top row drains, so that the dynamic inverter heads keep
+# clear of outl and outr
+set y_link [expr {$y_head - $pitch_level}]
+set y_vddh_mid $y_link
+set y_en [expr {$y_head - 2 * $pitch_level}]
 set outl_xs [concat [reach_net mtnl outl $y_head] [reach_net mtpl outl $y_head] [reach_net mprl outl $y_head]]
 set outr_xs [concat [reach_net mtnr outr $y_head] [reach_net mtpr outr $y_head] [reach_net mprr outr $y_head]]
 
@@ -687,7 +690,7 @@ proc nearest {name net sign} {
 }
 
 set latch_rise [expr {max([rise mpl top], [rise mpr top])}]
-set y_p [expr {$y_en - $margin - $latch_rise}]
+set y_p [expr {$y_link - $margin - $latch_rise}]
 
 # Row 1: latch PMOS with mpl at the ends, pads on top, between the buffer PMOS of each side
 latch_row pl mpl mpr top head n [list dbot $y_p] $latch_steps
@@ -699,9 +702,9 @@ foreach x_latch $head_xs x_switch [reach_net mhead head $y_head] {
     rect metal1 [expr {min($x_latch, $x_switch) - $stripe_half}] [expr {$y_head - $stripe_half}] \
         [expr {max($x_latch, $x_switch) + $stripe_half}] [expr {$y_head + $stripe_half}]
 }
-rect metal1 [expr {[lmin $head_xs] - $stripe_half}] [expr {$y_en - $stripe_half}] \
-    [expr {[lmax $head_xs] + $stripe_half}] [expr {$y_en + $stripe_half}]
-pin head metal1 [lmin $head_xs] $y_en
+rect metal1 [expr {[lmin $head_xs] - $stripe_half}] [expr {$y_link - $stripe_half}] \
+    [expr {[lmax $head_xs] + $stripe_half}] [expr {$y_link + $stripe_half}]
+pin head metal1 [lmin $head_xs] $y_link
 reach pl 0 $y_head
 lappend outl_xs [stripe_x pl 0]
 
@@ -745,7 +748,7 @@ set inner(mspl) [up [expr {$inner(mdpl) + [simple_width mdpl bottom] + max($rule
 set inner(mdenl) [expr {$inner(mspl) + [simple_width mspl bottom] + $rule(diff_spacing)}]
 
 # The buffer rows sit lower than the latch rows, under the two buffer tracks of channel 1
-set y_p_side [expr {$y_vddh_mid - $margin - max([rise mdpl bottom], [rise mspl bottom], [rise mdenl bottom])}]
+set y_p_side [expr {$y_en - $margin - max([rise mdpl bottom], [rise mspl bottom], [rise mdenl bottom])}]
 set y_p_side [expr {min($y_p_side, [get pl dbot])}]
 set y_pside [list dbot $y_p_side]
 set y_nside [list dtop [expr {$y_p_side - [get pl dbot] + [get nl dtop]}]]
