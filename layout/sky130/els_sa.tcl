@@ -716,22 +716,23 @@ set y_gap [expr {([pad_y pl bottom] + [pad_y nl top]) / 2}]
 set y_pbar [pad_y pl bottom]
 set y_nbar [pad_y nl top]
 
-# Latch links: outl rises from the NMOS centre drain to the PMOS bottom bar. outr runs in metal2
-# from the PMOS centre drain to the next gate out, and there down to the NMOS end drain and up to
-# the top row drains. The outl metal1 starts at the foot of the centre drain rather than at its
-# top: the extra length balances the longer metal2 of outr.
+# Latch links: outl rises from the NMOS centre drain to the PMOS bottom bar. The PMOS top bar
+# (outr) runs on past the right end drain, as far as the dummy's li allows, and outr rises and
+# drops there in metal2: down to the NMOS end drain and up to the top row drains. The outl link
+# meets its drain at the middle rather than the top; the extra metal1 balances the longer metal2
+# of outr.
 set index [nearest nl outl -1]
-set x_link [stripe_x nl $index]
-column $x_link [expr {[get nl dbot] + $mcon_half + $rule(diff_surround)}] $y_pbar
-mcon $x_link $y_pbar
+dict set geo(nl) middle $index
+reach nl $index $y_pbar
+mcon [stripe_x nl $index] $y_pbar
 
-set index [nearest pl outr 1]
-set x_drop [stripe_x pl $index]
-set y_drop [expr {([lindex [get pl stripe_tops] $index] + [lindex [get pl stripe_bottoms] $index]) / 2}]
-set x_down [gate_x pl [expr {$index + 1}]]
-via_span $x_drop $x_drop $y_drop
-rect metal2 [expr {$x_drop - $via_long}] [expr {$y_drop - $via_half}] [expr {$x_down + $via_half}] [expr {$y_drop + $via_half}]
-rect metal2 [expr {$x_down - $via_half}] $y_nbar [expr {$x_down + $via_half}] $y_head
+set li_space 0.17
+set x_rise [expr {[lindex [get pl_dr stripes] 0] - 2 * $mcon_half - $li_space}]
+set y_ptop [pad_y pl top]
+bar pl top [gate_x pl end] $x_rise
+mcon $x_rise $y_ptop
+via_span $x_rise $x_rise $y_ptop
+rect metal2 [expr {$x_rise - $via_half}] $y_nbar [expr {$x_rise + $via_half}] $y_head
 
 # Buffer columns beside the latch: spines of outl and outr just past the latch taps, with the
 # dynamic inverters next to them and the static inverters and inverter heads further out
@@ -742,7 +743,6 @@ set inner(mdpl) [expr {max($x_spine + $column_clear - $stripe_inset, $x_side_wel
 
 # The li strip joining the static inverter gates runs between that inverter and mdpl, clear of
 # the stripe li on both sides
-set li_space 0.17
 set inv_offset [expr {$mcon_half + $li_space + $mcon_half - $stripe_inset}]
 set inner(mspl) [up [expr {$inner(mdpl) + [simple_width mdpl bottom] + max($rule(diff_spacing), 2 * $inv_offset)}]]
 set inner(mdenl) [expr {$inner(mspl) + [simple_width mspl bottom] + $rule(diff_spacing)}]
@@ -842,14 +842,13 @@ track_pin vddh [lmin $vddh_top_xs] $y_vddh_top
 
 track $y_head $outl_xs
 track $y_head $outr_xs
-rect metal2 [expr {$x_down - $via_half}] [expr {$y_head - $via_half}] [lmin $outr_xs] [expr {$y_head + $via_half}]
+rect metal2 [expr {$x_rise - $via_half}] [expr {$y_head - $via_half}] [lmin $outr_xs] [expr {$y_head + $via_half}]
 track_pin outl [lmin $outl_xs] $y_head
 track_pin outr [lmax $outr_xs] $y_head
 
 # Hops from the latch into the spines: outl from the PMOS end drain, outr from the NMOS end drain
 track $y_pbar [list [stripe_x pl 0] [expr {-$x_spine}]]
 track $y_nbar [list [stripe_x nl end] $x_spine]
-rect metal2 [expr {$x_down - $via_half}] [expr {$y_nbar - $via_half}] [stripe_x nl end] [expr {$y_nbar + $via_half}]
 
 # Row 3: foot switch right under the foot track, pads toward the sense enable; the enable and
 # ground tracks pass over it
