@@ -695,13 +695,9 @@ set y_p [expr {$y_link - $margin - $latch_rise}]
 # Row 1: latch PMOS with mpl at the ends, pads on top, between the buffer PMOS of each side
 latch_row pl mpl mpr top head n [list dbot $y_p] $latch_steps
 
-# Head node straight up into the head switch, its halves joined in metal1; outl rises from the
+# Head node: latch sources and head switch drains meet on one metal1 link; outl rises from the
 # left end drain to the top row drains
-set head_xs [reach_net pl head $y_head]
-foreach x_latch $head_xs x_switch [reach_net mhead head $y_head] {
-    rect metal1 [expr {min($x_latch, $x_switch) - $stripe_half}] [expr {$y_head - $stripe_half}] \
-        [expr {max($x_latch, $x_switch) + $stripe_half}] [expr {$y_head + $stripe_half}]
-}
+set head_xs [concat [reach_net pl head $y_link] [reach_net mhead head $y_link]]
 rect metal1 [expr {[lmin $head_xs] - $stripe_half}] [expr {$y_link - $stripe_half}] \
     [expr {[lmax $head_xs] + $stripe_half}] [expr {$y_link + $stripe_half}]
 pin head metal1 [lmin $head_xs] $y_link
@@ -719,12 +715,23 @@ set y_nbar [pad_y nl top]
 # Latch links: outl rises from the NMOS centre drain to the PMOS bottom bar. The PMOS top bar
 # (outr) runs on past the right end drain, as far as the dummy's li allows, and outr rises and
 # drops there in metal2: down to the NMOS end drain and up to the top row drains. The outl link
-# meets its drain at the middle rather than the top; the extra metal1 balances the longer metal2
-# of outr.
+# meets its drain at the middle rather than the top, or lower on a short drain where the cross
+# coupling contact leaves no room; the extra metal1 balances the longer metal2 of outr.
 set index [nearest nl outl -1]
-dict set geo(nl) middle $index
-reach nl $index $y_pbar
-mcon [stripe_x nl $index] $y_pbar
+set x_link [stripe_x nl $index]
+set bottom [lindex [get nl stripe_bottoms] $index]
+set top [lindex [get nl stripe_tops] $index]
+set inset [expr {$mcon_half + $rule(diff_surround)}]
+set y_low [expr {$bottom + $inset}]
+set pad_clear [expr {max($rule(contact_size) + $rule(mcon_space), 2 * $mcon_half + 0.06 + $rule(m1_space))}]
+set y_meet [expr {max(($top + $bottom) / 2, $y_low + $pad_clear)}]
+if {$y_meet > $top - $inset} {
+    set y_meet $y_low
+} else {
+    mcon $x_link $y_meet
+}
+column $x_link $y_meet $y_pbar
+mcon $x_link $y_pbar
 
 set li_space 0.17
 set x_rise [expr {[lindex [get pl_dr stripes] 0] - 2 * $mcon_half - $li_space}]
