@@ -192,6 +192,6 @@ Known weaknesses
 - The lag and the restore at ss_cold described above.
 - ``column16`` is simulated from its schematic, so the bitlines carry no wiring capacitance yet.
 - The layout is 205 um\ :sup:`2`, against the 60 um\ :sup:`2` stretch row. The buffers sit beside the latch rows, and the access gates, presets and head switch share one row above them. Apart from the latch pairs, every device has a diffusion of its own.
-- The extracted wiring capacitance is 4.695 fF on ``outl`` against 4.704 fF on ``outr``, and 1.314 and 1.307 fF on ``outlb`` and ``outrb``. Each figure is the sum of every capacitor on the net and its pieces in the netlist of ``signoff extract`` with ``parasitics = "rc"``. The energy row assumes about 2 fF on each latch node and 0.8 fF on each dynamic node, so the layout carries more than twice that. Cutting each part away in a scratch extraction puts about 2.5 fF of ``outl`` in the latch rows and their links, 1.1 fF in the access and preset drains with their track, and 0.9 fF in the dynamic inverter gates with their spine. Shorter routing alone cannot reach 2 fF at the present sizes.
-- With one ABBA row for each pair, the two sense nodes cannot be exact mirror images. ``outr`` reaches the upper row in metal2, and ``outl`` is balanced against it by metal1 over the full height of the NMOS centre drain. The balance was tuned on the present row heights and will drift with other finger widths.
-- The layout generator needs an even and equal finger count and an equal length within each latch pair. Unequal widths are drawn, and a sizes file with ``mnl`` at half width passed DRC, LVS and extraction in a scratch copy, with 4.629 and 4.647 fF on ``outl`` and ``outr``. Presets with 3 um fingers and access PMOS with 4 um fingers, and both at four fingers, also passed. A halved ``mpl`` or ``mpr`` would fall under the minimum finger width at the present sizes and was not tried.
+- The extracted wiring capacitance is 4.553 fF on ``outl`` against 4.551 fF on ``outr``, and 1.316 and 1.310 fF on ``outlb`` and ``outrb``. Each figure is the sum of every capacitor on the net and its pieces in the netlist of ``signoff extract`` with ``parasitics = "rc"``. The energy row assumes about 2 fF on each latch node and 0.8 fF on each dynamic node, so the layout carries more than twice that. Cutting each part away in a scratch extraction puts about 2.5 fF of ``outl`` in the latch rows and their links, 1.0 fF in the access and preset drains with their track, and 0.9 fF in the dynamic inverter gates with their spine. Shorter routing alone cannot reach 2 fF at the present sizes.
+- With one ABBA row for each pair, the two sense nodes cannot be exact mirror images. ``outr`` leaves the latch in metal2 past the PMOS right end drain, and ``outl`` is balanced against it by metal1 from the middle of the NMOS centre drain. The balance was tuned on the present row heights and will drift with other finger widths.
+- The layout generator needs an even and equal finger count and an equal length within each latch pair. Unequal widths are drawn, and a sizes file with ``mnl`` at half width passed DRC, LVS and extraction in a scratch copy, with 4.516 and 4.505 fF on ``outl`` and ``outr``. Presets with 3 um fingers and access PMOS with 4 um fingers (5.231 and 5.229 fF), both at four fingers, and a one-finger ``mhead`` also passed. A halved ``mpl`` or ``mpr`` would fall under the minimum finger width at the present sizes and was not tried.
