@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work, and a second set of cases was raised later by reading the plan and the specification. Each finding is listed with its failing case, its severity, the fix taken into the design, and the test or run that covers it. Where the part that covers it is not built yet, the row of ``signoff/pending`` that holds it is named instead.
+The plan was reviewed once before any design work, and a second set of cases was raised later by reading the plan and the specification. The change for the slow corner (the latch-node preset) went through further rounds, findings R13 to R31, which are listed after the first two tables. Each finding is listed with its failing case, its severity, the fix taken into the design, and the test or run that covers it. Where the part that covers it is not built yet, the row of ``signoff/pending`` that holds it is named instead.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - SKY130 at ss_cold: the access gates at the VDDL level pass the bitline split to the latch with a long lag, so a sense fired on 100 mV of bitline split saw about 1 mV on the latch and both outputs fell.
      - serious
      - The sense fires on the latch split, not on the bitline split. The latency bench closes the wordline where the bitline split settles at 100 mV and fires ``sae`` when the latch split reaches 95 mV.
-     - Latency bench (this release). Still open at ss_cold, where the lag has a time constant near 1 ns and the latch split does not reach the firing point inside the cycle: pending under ``els_sa_sky130:spec:latency/schematic``. The swing bench that compares the predicted SAE delay is pending under ``pukra:size:*``.
+     - Latency bench: ``sae`` fires where the latch split reaches 95% of the bitline split, and ``latch_mv`` prints the latch split at ``sae``. With the preset (R13) the latch split follows within tens of picoseconds at every corner, ss_cold included. The swing bench that compares the predicted SAE delay is pending under ``pukra:size:*``.
    * - R2
      - A gm ratio gave the latch PMOS a weight of 0.50 in the offset model, against 0.017 from a gate-shift bisection, so the offset prediction missed by 39%.
      - serious
@@ -29,7 +29,7 @@ First review
      - A foot switch four times longer added only 18 to 95 ps at ss_cold, so a cell with margin still meets latency with the fault.
      - serious
      - Pukra predicts the faulty latency. The fault stays a ``[[fault]]`` entry and a listed miss where it is not caught. The foot is never narrowed to catch it.
-     - Pending: ``els_sa_sky130:*`` (the fault entries are not written yet).
+     - The ``long_foot`` ``[[fault]]`` entry of ``signoff/els_sa_sky130.toml``. Its verdict stands in ``signoff/pending`` while the latency row is held on the schematic column.
    * - R4
      - A 13.9 mV offset budget fails the 40-sample rows by chance 35% of the time.
      - serious
@@ -69,7 +69,7 @@ First review
      - SKY130 at ss_cold: the latch nodes were still 189 mV apart 2 ns after a read, larger than the next read's input.
      - serious
      - The latency bench measures a read that follows a read of the opposite data one cycle earlier, and prints the residue.
-     - Latency bench, ``residue_mv`` (0.4 to 0.8 mV on the extracted cell at tt, ss_hot and ff_hot). Still open at ss_cold, where the schematic runs left 253 mV: pending under ``els_sa_sky130:spec:latency/schematic`` and ``els_sa_sky130:spec:output_droop/schematic``. The cause and the options are in ``doc/els_sa.rst``.
+     - Latency bench, ``residue_mv`` of the read after the opposite read, at every corner. The preset (R13) closes the ss_cold case; the figures are in ``doc/els_sa.rst``.
    * - R12
      - The first kickback definition measured the cell's own bitline discharge (about 1060 mV).
      - minor
@@ -120,3 +120,114 @@ These cases were found by reading the plan and the specification, without simula
      - serious
      - The gated rail must carry the other 63 cells and their outputs, with a fixed header width, and the datasheet must state both.
      - Pending: the wake bench under ``els_sa_sky130:*``.
+
+Slow corner, energy floor and the enable edges
+----------------------------------------------
+
+These findings came from the slow-corner study of the first cell, from the review of the preset that it led to, and from a sizing study of the preset sketch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - SKY130 at ss_cold: through transmission gates at the VDDL level the latch nodes neither followed the bitline split nor restored within the 2 ns cycle. Wider precharge, equalisers, less node capacitance, longer cycles and a VDDL well all still read wrong.
+     - serious
+     - Two PMOS (``mprl``, ``mprr``, gate ``preb``) preset the latch nodes to VDDH before every develop phase and after every sense. The access gates take enables of their own (``acc``, ``accb``) and are off during the preset.
+     - The cell netlist (``tests/test_netlist.py``) and the latency bench at ss_cold: both reads of opposite data right, ``residue_mv`` under 1 mV.
+   * - R14
+     - The preset lifts the bitlines above VDDL (to about 1.5 V at ss_cold), which forward-biased column PMOS drains whose wells sat on VDDL, and made the net VDDL energy of a read negative.
+     - serious
+     - Every PMOS well of ``column16`` sits on ``vnw``, the always-on VDDH (a new column pin). The energy row will count VDDL only where the net charge is positive.
+     - ``tests/test_netlist.py`` checks every column well. The energy bench is pending under ``els_sa_sky130:spec:energy``.
+   * - R15
+     - Enable edges push floating internal nodes above VDDH (``outlb`` to 2.21 V on a 1.98 V rail at ff_hot in the first cell).
+     - serious
+     - The locked overshoot row (stretch) holds the largest excursion of any internal node above the rail to 10% of VDDH.
+     - Latency bench, ``overshoot_pct`` over ``outl``, ``outr``, ``outlb``, ``outrb``, ``head``, ``foot``, ``enl`` and ``enr`` at every corner, with each node's figure in mV.
+   * - R16
+     - The first latency bench took about 38 transient runs a corner, so the sign-off of one kit alone used much of the CI budget.
+     - serious
+     - Every search inside a bench is limited by count. The latency bench takes four transient runs a corner: four sampled wordline pulses, a tracking run, and two corrections.
+     - The control block of ``xschem/latency.sch``; the CPU minutes of the whole run are in the closing note of each bench issue.
+   * - R17
+     - A 3/0.25 um preset left the floating latch nodes 12 to 14% above the rail when ``preb`` rose, and a 2/0.25 um preset left 23 mV of residue at ss_cold. A minimum-length preset would leak 70 nA in idle.
+     - serious
+     - The preset keeps L of at least 0.25 um on SKY130. Its width is set for the restore line (3 um for now), and the overlap of R25 removes the kick.
+     - ``tests/test_netlist.py`` (preset length), ``residue_mv`` and ``overshoot_mv_outl``/``overshoot_mv_outr`` of the latency bench. The static bench is pending under ``els_sa_sky130:spec:static_current``.
+   * - R18
+     - The dynamic output stage overshoots at every corner whatever the sizes: the node between ``mden`` and ``mdp`` floats and takes the kick of ``mden`` when ``oeb`` rises.
+     - serious
+     - The overshoot row is a stretch row, printed at every corner. No fix is in the design.
+     - ``overshoot_mv_enl``/``overshoot_mv_enr`` of the latency bench, and the hand check in ``tests/test_overshoot_hand.py``.
+   * - R19
+     - With the preset the study's cells drew 357 to 385 fJ at ff_hot; ``preb`` and ``accb`` alone took 70 fJ, and the access NMOS carried almost no current.
+     - serious
+     - The access NMOS is at the minimum width (0.42 um). The energy bench will print each enable pin's charge.
+     - ``tests/test_netlist.py`` (access NMOS width). The energy bench is pending under ``els_sa_sky130:spec:energy``.
+   * - R20
+     - The fault runs were left out of the CI count.
+     - serious
+     - Each kit's whole run, faults included, gets at most 40 CPU minutes, and the closing note of every bench issue gives the figure.
+     - The CPU minutes of ``signoff run signoff/els_sa_sky130.toml`` in the closing note.
+   * - R21
+     - On SG13G2 the idle leakage of the preset, which has VDDH minus VDDL across it, was not bounded.
+     - minor
+     - The SG13G2 preset length comes from its off-current table.
+     - Pending under ``els_sa_sg13g2:*`` and ``pukra:size:*``.
+   * - R22
+     - The plan quoted the SKY130 off current at L = 0.25 um 16 times low.
+     - minor
+     - The device tables carry the drain voltage of every off current.
+     - Pending under ``pukra:fit:*``.
+   * - R23
+     - With the preset as the idle state, a head switch shorted in the layout draws no current, so its planted fault would pass.
+     - serious
+     - The cell idles as the reference's does: access gates on, preset off, latch nodes at VDDL. Every access begins with a preset.
+     - The latency bench starts from that idle state. The static bench and the shorted-head fault are pending under ``els_sa_sky130:spec:static_current``.
+   * - R24
+     - An offset bench with ideal bitline sources senses from VDDL, not from the common level of a real read, and the released split overstates the offset by a factor of 2.8.
+     - serious
+     - The offset bench releases precharged bitlines and prints the settled split at ``sae`` at the trip point.
+     - Pending under ``els_sa_sky130:spec:offset_sigma`` and ``els_sa_sky130:spec:offset_3sigma``.
+   * - R25
+     - With the preset ending before the access gates open, the floating latch nodes were kicked 176 to 272 mV above the rail.
+     - serious
+     - The access gates open 20 to 40 ps before ``preb`` rises (30 ps at the pins in the bench), and the wordline rises as the preset ends.
+     - Latency bench: ``margin_overlap_acc_min_ps``, ``margin_overlap_acc_max_ps`` and the same for ``accb`` at every read and corner; a negative margin fails the read.
+   * - R26
+     - The series enable PMOS ``mden`` floats and overshoots. A switched rail in its place removed the excursion with an ideal rail.
+     - serious
+     - ``mden`` stays; the rail is a studied alternative (R28 to R30).
+     - ``overshoot_pct`` at every corner.
+   * - R27
+     - Minimal sizes drew 237 fJ at ff_hot without wiring; the first layout's wiring (6.7 fF a latch node, 2.7 fF a dynamic node) raised it to 284 fJ and broke the ss_cold restore.
+     - serious
+     - A budget line holds the wiring to about 2 fF on each latch node and 0.8 fF on each dynamic node.
+     - The extracted wiring of ``outl``, ``outr``, ``outlb`` and ``outrb`` is reported in ``doc/els_sa.rst`` against the line. Where it is not met it stands in ``signoff/pending``.
+   * - R28
+     - A real rail driver for 64 columns took back the latency gain of the switched rail (594 to 324 ps at ss_cold for 20 to 160 um drivers).
+     - serious
+     - The rail is not adopted.
+     - None needed while ``mden`` stays.
+   * - R29
+     - At 3 fF and 1.3 fF of wiring the energy row failed, and a count of the rail's charge on rising edges only missed about 23 fJ.
+     - serious
+     - The wiring line is about 2 fF and 0.8 fF. The energy bench counts the positive charge into every enable pin over the whole cycle.
+     - Pending under ``els_sa_sky130:spec:energy``.
+   * - R30
+     - A rail driver would leak about 258 nA a column outside the static bench.
+     - minor
+     - The rail is not adopted.
+     - None needed while ``mden`` stays.
+   * - R31
+     - With a rail, the wake fault was caught only through the common-mode dip at ff_hot.
+     - minor
+     - The rail is not adopted. The wake faults run at every corner.
+     - Pending under ``els_sa_sky130:spec:wake``.
+

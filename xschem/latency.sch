@@ -147,13 +147,9 @@ let direction[2] = 1
 let direction[3] = -1
 let starts = vector(4)
 let tw = vector(4)
-let ta = vector(4)
-let reach = vector(4)
-let tw_tracked = vector(4)
-let point_w = vector(13)*0 - 1
-let point_q = vector(13)*0 - 1
-let point_run = vector(13)*0
-set points = 0
+let lags = vector(4)*0 - 1
+let point_w = vector(12)*0 - 1
+let point_q = vector(12)*0 - 1
 setplot
 
 * timing from the bench parameters
@@ -168,8 +164,8 @@ end
 
 * The first run samples the settled split at four wordline pulses that bracket the goals at every
 * corner, one a read, with the access gates held open long after the wordline.
-let tw[0] = 50p
-let tw[1] = 75p
+let tw[0] = 40p
+let tw[1] = 70p
 let tw[2] = 110p
 let tw[3] = 170p
 foreach k 0 1 2 3
@@ -179,7 +175,7 @@ foreach k 0 1 2 3
   alterparam ta$k = $&value
 end
 
-* four runs: the samples, a tracking run, and two corrections of the wordline
+* four runs: the samples, then three steps of each read's wordline pulse
 set run = 1
 repeat 4
   reset
@@ -214,44 +210,45 @@ repeat 4
     foreach k 0 1 2 3
       let start = starts[$k]
       let early = start - 0.1n
-      let goal = target[$k]
       let split = direction[$k]*(v(slr)-v(sll))
       let latch = direction[$k]*(v(xdut.outr)-v(xdut.outl))
       let n = $k + 1
       meas tran sense when v(sae)=$half rise=$&n
       meas tran settled find split at=$&sense
-      let width = tw[$k]
       let root = 0
       if settled > 0
         let root = sqrt(settled)
       end
-      let point_w[$points] = width
-      let point_q[$points] = root
-      let point_run[$points] = $run
-      let next = $points + 1
-      set points = $&next
+      let slot = ($run - 1)*4 + $k
+      set slot = $&slot
+      let point_w[$slot] = tw[$k]
+      let point_q[$slot] = root
+      let width_ps = tw[$k]*1e12
+      let split_mv = settled*1000
+      echo search: run $run read $k wordline $&width_ps ps split $&split_mv mV
 
-      * tracking run, with the access gates held open: the time for the latch split to reach 95%
-      * of the bitline split just before the gates close
-      if $run = 2
+      * Samples with a clear split give the lag from the end of the wordline pulse to the latch
+      * split reaching 95% of the bitline split just before the access gates close.
+      if $run = 1
         let m = $k + 2
         meas tran shut when v(acc)=$half fall=$&m
         let before = shut - 20p
         meas tran plateau find split at=$&before
-        let fire = 0.95*plateau
-        let reach[$k] = ta[$k]
-        if plateau > goal/2
+        if plateau > 0.02
+          let fire = 0.95*plateau
           meas tran tracked when latch=$&fire rise=1 from=$&early
-          let reach[$k] = tracked - start
+          let lags[$k] = tracked - start - tw[$k]
         end
-        let tw_tracked[$k] = width
       end
     end
 
-    * next wordline pulse of each read, interpolated in the square root of the settled split
-    * between the nearest samples below and above the goal
+    * Each read's next pulse, interpolated in the square root of the settled split, which grows
+    * about linearly with the width of a short wordline pulse.
+    let lag = vecmax(lags)
     foreach k 0 1 2 3
       let want = sqrt(target[$k])
+      * the nearest samples below and above the goal, among the first two runs or all three
+      let last = 4*$run - 1
       let low_w = 0
       let low_q = 0
       let high_w = 1
@@ -260,44 +257,30 @@ repeat 4
       let found_high = 0
       let widest = 0
       let narrowest = 1
-      let oldest = $run
-      foreach pass 1 2 3
-        if found_low + found_high < 2
-          let found_low = 0
-          let found_high = 0
-          let low_w = 0
-          let high_w = 1
-          if $pass = 2
-            let oldest = 2
-          end
-          if $pass = 3
-            let oldest = 1
-          end
-          foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12
-            let w = point_w[$index]
-            let root = point_q[$index]
-            let made = point_run[$index]
-            if made >= oldest
-              if root <= want
-                if w >= low_w
-                  let low_w = w
-                  let low_q = root
-                  let found_low = 1
-                end
+      foreach index 0 1 2 3 4 5 6 7 8 9 10 11
+        let w = point_w[$index]
+        let root = point_q[$index]
+        if $index <= last
+          if root >= 0
+            if root <= want
+              if w >= low_w
+                let low_w = w
+                let low_q = root
+                let found_low = 1
               end
-              if root >= want
-                if w <= high_w
-                  let high_w = w
-                  let high_q = root
-                  let found_high = 1
-                end
+            end
+            if root >= want
+              if w <= high_w
+                let high_w = w
+                let high_q = root
+                let found_high = 1
               end
-              if w > widest
-                let widest = w
-              end
-              if w < narrowest
-                let narrowest = w
-              end
+            end
+            if w > widest
+              let widest = w
+            end
+            if w < narrowest
+              let narrowest = w
             end
           end
         end
@@ -307,25 +290,34 @@ repeat 4
         let next_width = 0.7*narrowest
         if found_low
           let next_width = (low_w + high_w)/2
-          if high_w > low_w
-            if high_q > low_q
-              let next_width = low_w + (want - low_q)*(high_w - low_w)/(high_q - low_q)
-            end
+          if high_q > low_q
+            let next_width = low_w + (want - low_q)*(high_w - low_w)/(high_q - low_q)
           end
         end
       end
 
-      let tw[$k] = next_width
-      if $run = 1
-        let ta[$k] = next_width + 0.35n
-      else
-        let ta[$k] = reach[$k] + next_width - tw_tracked[$k]
+      * before the last run, a secant through the read's own two pulses that share the access
+      * timing, unless it reaches further than their spacing
+      if $run = 3
+        let now = 8 + $k
+        let before = 4 + $k
+        set now = $&now
+        set before = $&before
+        let w1 = point_w[$before]
+        let q1 = point_q[$before]
+        let w2 = point_w[$now]
+        let q2 = point_q[$now]
+        if abs(q2 - q1) > 1e-3
+          let secant = w2 + (want - q2)*(w2 - w1)/(q2 - q1)
+          if abs(secant - w2) <= abs(w2 - w1)
+            let next_width = secant
+          end
+        end
       end
-
-
-      let value = tw[$k]
+      let tw[$k] = next_width
+      let value = next_width
       alterparam tw$k = $&value
-      let value = ta[$k]
+      let value = next_width + lag
       alterparam ta$k = $&value
     end
   end
