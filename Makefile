@@ -36,8 +36,10 @@ build/benches/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	mkdir -p build/benches $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/benches $<
 
+# the wiring report reads the netlist that signoff extracted
 signoff: all
 	signoff run signoff/els_sa_$(KIT).toml
+	$(PYTHON) -m pukra wiring build/signoff/els_sa_$(KIT)/netlists/els_sa.spice
 
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q

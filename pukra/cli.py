@@ -3,7 +3,7 @@ import sys
 
 from .kits import KitError
 from .sizes import SizesError
-from . import netlist
+from . import netlist, wiring
 
 
 def main(argv=None):
@@ -15,12 +15,17 @@ def main(argv=None):
     write.add_argument("--design", default="design", help="folder of the sizes files (default: design)")
     write.add_argument("--build", default="build", help="output folder (default: build)")
 
+    extracted = commands.add_parser("wiring", help="report the wiring of the sense and dynamic nodes of an extracted els_sa")
+    extracted.add_argument("netlist")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "netlist":
             for path in netlist.write_all(args.kit, args.design, args.build):
                 print(f"wrote {path}")
-    except (KitError, SizesError) as error:
+        elif args.command == "wiring":
+            print(wiring.report(args.netlist))
+    except (KitError, SizesError, wiring.WiringError) as error:
         print(f"pukra: error: {error}", file=sys.stderr)
         return 2
     return 0
