@@ -580,8 +580,9 @@ proc latch_row {name ends centre end_side source tap_kind y steps} {
         set columns [stripe_xs $name $drain($other)]
         bar $name $side($device) [lmin [concat $xs $columns]] [lmax [concat $xs $columns]]
         foreach i [stripes_of $name $drain($other)] {
-            reach $name $i $y
-            mcon [stripe_x $name $i] $y
+            set x [stripe_x $name $i]
+            set edge [expr {$side($device) eq "top" ? [lindex [get $name stripe_tops] $i] : [lindex [get $name stripe_bottoms] $i]}]
+            rect li [expr {$x - $::mcon_half}] [expr {min($edge, $y)}] [expr {$x + $::mcon_half}] [expr {max($edge, $y)}]
         }
     }
 }
@@ -678,31 +679,17 @@ proc rise {device pad} {
     expr {$wf + [pad_offset $::kind($device) $wf [size $device l]] + $::pad_poly_half}
 }
 
-# Stripe of a net nearest the axis, on the side of sign in a tie
-proc nearest {name net sign} {
-    set best {}
-    foreach i [stripes_of $name $net] {
-        set x [stripe_x $name $i]
-        if {$best eq {} || abs($x) < abs([stripe_x $name $best]) - 1e-6 ||
-            (abs(abs($x) - abs([stripe_x $name $best])) < 1e-6 && $sign * $x > 0)} {set best $i}
-    }
-    return $best
-}
-
 set latch_rise [expr {max([rise mpl top], [rise mpr top])}]
 set y_p [expr {$y_link - $margin - $latch_rise}]
 
 # Row 1: latch PMOS with mpl at the ends, pads on top, between the buffer PMOS of each side
 latch_row pl mpl mpr top head n [list dbot $y_p] $latch_steps
 
-# Head node: latch sources and head switch drains meet on one metal1 link; outl rises from the
-# left end drain to the top row drains
+# Head node: latch sources and head switch drains meet on one metal1 link
 set head_xs [concat [reach_net pl head $y_link] [reach_net mhead head $y_link]]
 rect metal1 [expr {[lmin $head_xs] - $stripe_half}] [expr {$y_link - $stripe_half}] \
     [expr {[lmax $head_xs] + $stripe_half}] [expr {$y_link + $stripe_half}]
 pin head metal1 [lmin $head_xs] $y_link
-reach pl 0 $y_head
-lappend outl_xs [stripe_x pl 0]
 
 # Row 2: latch NMOS close under the PMOS, with the roles turned over: mnr at the ends, pads below.
 # Each output then has the end drains of one row and the centre drains of the other.
@@ -711,35 +698,45 @@ latch_row nl mnr mnl bottom foot p [list top [expr {[row_bottom {pl pl_dl pl_dr}
 set y_gap [expr {([pad_y pl bottom] + [pad_y nl top]) / 2}]
 set y_pbar [pad_y pl bottom]
 set y_nbar [pad_y nl top]
-
-# Latch links: outl rises from the NMOS centre drain to the PMOS bottom bar. The PMOS top bar
-# (outr) runs on past the right end drain, as far as the dummy's li allows, and outr rises and
-# drops there in metal2: down to the NMOS end drain and up to the top row drains. The outl link
-# meets its drain at the middle rather than the top, or lower on a short drain where the cross
-# coupling contact leaves no room; the extra metal1 balances the longer metal2 of outr.
-set index [nearest nl outl -1]
-set x_link [stripe_x nl $index]
-set bottom [lindex [get nl stripe_bottoms] $index]
-set top [lindex [get nl stripe_tops] $index]
-set inset [expr {$mcon_half + $rule(diff_surround)}]
-set y_low [expr {$bottom + $inset}]
-set pad_clear [expr {max($rule(contact_size) + $rule(mcon_space), 2 * $mcon_half + 0.06 + $rule(m1_space))}]
-set y_meet [expr {max(($top + $bottom) / 2, $y_low + $pad_clear)}]
-if {$y_meet > $top - $inset} {
-    set y_meet $y_low
-} else {
-    mcon $x_link $y_meet
-}
-column $x_link $y_meet $y_pbar
-mcon $x_link $y_pbar
-
-set li_space 0.17
-set x_rise [expr {[lindex [get pl_dr stripes] 0] - 2 * $mcon_half - $li_space}]
 set y_ptop [pad_y pl top]
+set y_nbot [pad_y nl bottom]
+
+# Latch links: each output leaves its bars past the row ends, outl to the left and outr to the
+# right, and runs in metal2 from the NMOS bottom bar level up to the top row drains. The bars stop
+# short of the dummy li on the pad side.
+set li_space 0.17
+set x_rise [expr {min([lindex [get pl_dr stripes] 0], [lindex [get nl_dr stripes] 0]) - 2 * $mcon_half - $li_space}]
+bar pl bottom [expr {-$x_rise}] [stripe_x pl 0]
+bar nl bottom [expr {-$x_rise}] [gate_x nl 0]
 bar pl top [gate_x pl end] $x_rise
-mcon $x_rise $y_ptop
-via_span $x_rise $x_rise $y_ptop
-rect metal2 [expr {$x_rise - $via_half}] $y_nbar [expr {$x_rise + $via_half}] $y_head
+bar nl top [stripe_x nl end] $x_rise
+foreach {x y} [list [expr {-$x_rise}] $y_pbar [expr {-$x_rise}] $y_nbot $x_rise $y_ptop $x_rise $y_nbar] {
+    mcon $x $y
+    via_span $x $x $y
+}
+foreach x [list [expr {-$x_rise}] $x_rise] {
+    rect metal2 [expr {$x - $via_half}] $y_nbot [expr {$x + $via_half}] $y_head
+}
+
+# Source columns cross both bars of their row, so that foot and head pass over one bar of each
+# output. The bars toward the foot track and the head link still see more of those nets, outl in
+# the NMOS row and outr in the PMOS row, so the columns are widened toward the end drains by an
+# amount that evens out the extracted coupling.
+set overhang 0.10
+set lean_foot 0.13
+set lean_head 0.20
+
+proc lean_column {x y1 y2 lean} {
+    set grow [expr {$x > 0 ? $lean : -$lean}]
+    rect metal1 [expr {$x - $::stripe_half + min($grow, 0)}] $y1 [expr {$x + $::stripe_half + max($grow, 0)}] $y2
+}
+
+foreach x [stripe_xs nl foot] {
+    lean_column $x [get nl dbot] [expr {$y_nbar + $mcon_half + $overhang}] $lean_foot
+}
+foreach x [stripe_xs pl head] {
+    lean_column $x [expr {$y_pbar - $mcon_half - $overhang}] [get pl dtop] $lean_head
+}
 
 # Buffer columns beside the latch: spines of outl and outr just past the latch taps, with the
 # dynamic inverters next to them and the static inverters and inverter heads further out
@@ -805,8 +802,7 @@ foreach {sign dyn_p dyn_n stat_p stat_n en_p outb out en} {
         bar $name $pad [lmin $xs] [lmax $xs]
         mcon $x_side $y
     }
-    set y_hop [expr {$sign < 0 ? $y_pbar : $y_nbar}]
-    column $x_side $y_nbar_side [expr {max($y_hop, $y_pbar_side)}]
+    column $x_side $y_nbar_side [expr {max($y_nbar, $y_pbar_side)}]
 
     # Dynamic node across the gap, then an li strip to both static inverter gates
     set x_strip [expr {$sign < 0 ? [get $stat_p right] + $inv_offset : [get $stat_p left] - $inv_offset}]
@@ -849,13 +845,16 @@ track_pin vddh [lmin $vddh_top_xs] $y_vddh_top
 
 track $y_head $outl_xs
 track $y_head $outr_xs
+rect metal2 [lmax $outl_xs] [expr {$y_head - $via_half}] [expr {-$x_rise + $via_half}] [expr {$y_head + $via_half}]
 rect metal2 [expr {$x_rise - $via_half}] [expr {$y_head - $via_half}] [lmin $outr_xs] [expr {$y_head + $via_half}]
 track_pin outl [lmin $outl_xs] $y_head
 track_pin outr [lmax $outr_xs] $y_head
 
-# Hops from the latch into the spines: outl from the PMOS end drain, outr from the NMOS end drain
-track $y_pbar [list [stripe_x pl 0] [expr {-$x_spine}]]
-track $y_nbar [list [stripe_x nl end] $x_spine]
+# Hops from the latch links into the spines
+foreach sign {-1 1} {
+    vias $y_nbar [list [expr {$sign * $x_spine}]]
+    rect metal2 [expr {$sign * $x_rise}] [expr {$y_nbar - $via_half}] [expr {$sign * $x_spine}] [expr {$y_nbar + $via_half}]
+}
 
 # Row 3: foot switch right under the foot track, pads toward the sense enable; the enable and
 # ground tracks pass over it
