@@ -6,7 +6,9 @@ els_sa on SKY130
 Circuit
 -------
 
-A cross-coupled pair (``mnl``, ``mnr``, ``mpl``, ``mpr``) holds the two sense nodes ``outl`` and ``outr``. Transmission gates (``mtnl``/``mtpl`` and ``mtnr``/``mtpr``) connect the nodes to the bitline pins ``sll`` and ``slr`` while ``sae`` is low. The head switch ``mhead`` (gate ``saeb``) and the foot switch ``mfoot`` (gate ``sae``) power the latch during the sense. Each node drives a dynamic inverter whose output (``outlb``, ``outrb``) is held low by the node itself between reads and can only rise once ``oeb`` is low. A static inverter turns that rising edge into the falling edge of the output.
+A cross-coupled pair (``mnl``, ``mnr``, ``mpl``, ``mpr``) holds the two sense nodes ``outl`` and ``outr``. Transmission gates (``mtnl``/``mtpl`` and ``mtnr``/``mtpr``) connect the nodes to the bitline pins ``sll`` and ``slr``, on enables of their own (``acc`` and ``accb``). Two PMOS (``mprl``, ``mprr``, gate ``preb``) preset both nodes to VDDH before every develop phase and after every sense. The head switch ``mhead`` (gate ``saeb``) and the foot switch ``mfoot`` (gate ``sae``) power the latch during the sense. Each node drives a dynamic inverter whose output (``outlb``, ``outrb``) is held low by the node itself and can only rise once ``oeb`` is low. A static inverter turns that rising edge into the falling edge of the output.
+
+The preset was added because the first cell, which restored its nodes to VDDL through the access gates, gave no figure at ss_cold. There the transmission gates sit in a dead band near VDDL, so the latch split lagged the bitline split with a time constant near 1 ns and a read after a read of opposite data started from 253 mV of residue (design review R11 and R13). With the nodes preset to VDDH, the access PMOS has its source on the node when the gates open and conducts well, so the nodes fall into the bitlines from above and the latch split follows the bitline split within tens of picoseconds at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -20,9 +22,15 @@ A cross-coupled pair (``mnl``, ``mnr``, ``mpl``, ``mpr``) holds the two sense no
    * - ``sae``, ``saeb``
      - input
      - sense enable and its complement, VDDH level
+   * - ``acc``, ``accb``
+     - input
+     - access gate enable and its complement; high (low) in idle and while the split develops
+   * - ``preb``
+     - input
+     - latch-node preset, active low
    * - ``oeb``
      - input
-     - output enable, active low, falls after ``sae`` rises
+     - output enable, active low, falls after the latch's common-mode dip
    * - ``q``, ``qb``
      - output
      - high between reads, exactly one falls in each read
@@ -35,6 +43,8 @@ A cross-coupled pair (``mnl``, ``mnr``, ``mpl``, ``mpr``) holds the two sense no
    * - ``vss``
      - supply
      - ground
+
+The bank's enable driver supplies every enable, so the cell holds no enable logic. Every n-well of the cell and of ``column16`` sits on ``vnw``.
 
 ``outlb`` drives ``q`` and ``outrb`` drives ``qb``, so that ``q`` carries the stored bit:
 
@@ -57,10 +67,76 @@ A cross-coupled pair (``mnl``, ``mnr``, ``mpl``, ``mpr``) holds the two sense no
      - ``q``
      - 0
 
-First sizes
------------
+Phases
+------
 
-The sizes in ``design/sky130/els_sa.toml`` come from a hand calculation against the budgets of the plan and a few sketch simulations. The sizing model replaces them once ``pukra size`` exists. Widths are totals, in um.
+Between accesses the cell idles as the reference's cell does, with the access gates on and the latch nodes at the bitline level. A shorted head switch then shows as static current, because the latch PMOS see VDDL on their gates (R23). Each access passes through the preset, develop and sense phases, and every sense is followed by a preset. After the last read of a burst the cell returns to idle by turning the access gates on once the preset is complete.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - ``acc``
+     - ``accb``
+     - ``preb``
+     - ``sae``
+     - ``saeb``
+     - ``oeb``
+     - Latch nodes
+   * - idle
+     - high
+     - low
+     - high
+     - low
+     - high
+     - high
+     - at the bitline level (VDDL)
+   * - preset
+     - low
+     - high
+     - low
+     - low
+     - high
+     - high
+     - pulled to VDDH, bitlines precharged to VDDL
+   * - develop
+     - high
+     - low
+     - high
+     - low
+     - high
+     - high
+     - fall from VDDH into the bitlines, the split follows the bitline split
+   * - sense
+     - low
+     - high
+     - high
+     - high
+     - low
+     - high, then low
+     - regenerate to VDDH and ground
+   * - power-down
+     - low
+     - high
+     - high
+     - low
+     - high
+     - high
+     - float with ``vddh`` collapsed
+
+The order of the edges matters. These are the orderings at the pins, each taken where the edge crosses VDDH/2:
+
+- the access gates are off before the preset starts (``acc`` falls and ``accb`` rises before ``preb`` falls);
+- the access gates are off before ``sae`` rises;
+- the access gates open 20 to 40 ps before ``preb`` rises, so the nodes are never left floating at VDDH when the preset lets go (R25);
+- ``oeb`` rises before the next preset starts.
+
+The wordline rises as the preset ends. While ``preb`` is still low, the preset PMOS drive the nodes and, through the open access gates, the bitlines, so a cell that starts to pull earlier only fights them.
+
+Sizes
+-----
+
+The sizes in ``design/sky130/els_sa.toml`` come from a hand calculation against the budgets of the plan and from sketch simulations of the review. The sizing model replaces them once ``pukra size`` exists. Widths are totals, in um.
 
 .. list-table::
    :header-rows: 1
@@ -81,11 +157,14 @@ The sizes in ``design/sky130/els_sa.toml`` come from a hand calculation against 
      - 4 / 0.15 (2)
      - regeneration current at ss_cold
    * - ``mtpl``, ``mtpr``
-     - 4 / 0.15 (2)
-     - lag of the latch split and restore of the nodes
+     - 2 / 0.15 (2)
+     - tracking from the preset level; the PMOS carries the current
    * - ``mtnl``, ``mtnr``
-     - 2 / 0.15 (1)
-     - pulls the low node up from ground during restore
+     - 0.42 / 0.15 (1)
+     - minimum width: with the nodes above the bitlines its gate drive is small, and its gate charge costs energy (R19)
+   * - ``mprl``, ``mprr``
+     - 3 / 0.25 (2)
+     - restore to VDDH within the cycle; off in idle with VDDH minus VDDL across it, so at least 0.25 um long (R17)
    * - ``mdenl``, ``mdenr``
      - 2 / 0.25 (2)
      - off between reads, same length rule as the head switch
@@ -102,23 +181,39 @@ The sizes in ``design/sky130/els_sa.toml`` come from a hand calculation against 
      - 2 / 0.15 (2)
      - pulls the 20 fF output load down
 
-Offset. The budget is 12 mV of sigma in all, with 11 mV for the latch NMOS pair. The plan's first measurements of nfet_01v8 gave Avt from 7.1 mV um at 1/0.15 to 4.8 mV um at 2/0.5. We take 6 mV um at L = 0.2 um. One device at W·L = 0.6 um\ :sup:`2` then has sigma(Vth) = 6 / sqrt(0.6) = 7.7 mV, and the pair sqrt(2) times that, 10.9 mV. With the NMOS weight of 0.9 from the review's gate-shift runs, the pair contributes 9.9 mV. Adding the 4 mV line for the access gates and routing in quadrature gives 10.7 mV, and the mean plus 3 sigma stays under 36 mV as long as the systematic offset is below 4 mV. The offset bench is not built yet, so this figure is not measured.
+Offset. The budget is 12 mV of sigma in all, with 11 mV for the latch NMOS pair. The plan's first measurements of nfet_01v8 gave Avt from 7.1 mV um at 1/0.15 to 4.8 mV um at 2/0.5. We take 6 mV um at L = 0.2 um. One device at W·L = 0.6 um\ :sup:`2` then has sigma(Vth) = 6 / sqrt(0.6) = 7.7 mV, and the pair sqrt(2) times that, 10.9 mV. With the NMOS weight of 0.85 referred to the settled split (R24), the pair contributes 9.3 mV. Adding the 4 mV line for the access gates and routing in quadrature gives 10.1 mV. The offset bench is not built yet, so this figure is not measured.
 
-Latency. The budget at ss_cold is 250 ps of regeneration, 150 ps for output enable and buffer, and 100 ps of margin. Sketch runs of the cell alone, with ideal enables and 100 mV on the latch, gave 485 ps at ss_cold with 2/0.3 um latch NMOS and 1 um dynamic PMOS. Shorter latch devices (0.2 um), 2 um dynamic inverter PMOS and a 1 um latch PMOS at the minimum length brought this to 300 to 340 ps. The oe delay is 100 ps after ``sae``.
+Preset. After a sense one node sits at ground and must be back at VDDH before the next develop phase, about 0.8 ns later on the 2 ns cycle. We take 10 to 20 fF on the node: the latch drains and opposite gates, the access and preset drains, the dynamic inverter gates and 4.5 fF of extracted wiring. An operating-point run of a 3/0.25 um pfet_01v8 at ss and -40 C with 1.62 V on its gate gave 160 uA with 1.62 V across it and 8.5 uA with 20 mV across it (2.4 kOhm). The node then slews up in 0.1 to 0.2 ns and settles with a time constant of 25 to 50 ps, so it is within 10 mV of VDDH after about 0.4 ns. The review sketches agree: 3 um left 1 mV of residue at ss_cold, 2 um left 23 mV (R17).
 
-Static current. Between reads ``mhead``, ``mdenl``, ``mdenr``, ``mfoot``, ``msnl`` and ``msnr`` are off. pfet_01v8 at ff and 125 C leaks 224 nA/um at L = 0.15 um and 31 pA/um at L = 0.25 um, and nfet_01v8 0.21 nA/um at L = 0.15 um (operating-point runs of 1 um devices). Every PMOS that is off between reads is therefore 0.25 um long. The sum is about 1.8 nA against the 20 nA row. The static bench is not built yet.
+Access gates. With the nodes preset to VDDH, the access PMOS has its source on the node and about 1 V of gate drive when it opens, so 2 um track the bitline split within tens of picoseconds even at ss_cold. The sketches used 1 to 4 um. A wider gate adds junction to the node and gate charge to ``accb``.
 
-Restore. After a read the high node falls from VDDH back to VDDL through the access PMOS, whose source is then the node, which is quick. The low node has to climb from ground to VDDL. At ss_cold it crosses a dead band of the transmission gate: with the gate at 1.62 V the NMOS stops conducting near 0.75 V, and the PMOS, whose source sits at the 1.08 V bitline and whose well is at 1.62 V, has little overdrive. A DC run of a 1 um pair gave only 1.2 to 2 uA between 0.8 and 1.0 V. This is the failing case of review finding R11, and it is still open (see below).
+Latency. The budget at ss_cold is 250 ps of regeneration, 150 ps for output enable and buffer, and 100 ps of margin. The latch now senses from the common level that the preset nodes and the bitlines settle to (about 1.5 V at ss_cold), which is higher than the VDDL level of the first cell, so the NMOS pair starts with more gate drive. The ``oeb`` delay stays at 100 ps after ``sae``.
+
+Static current. Between reads ``mhead``, ``mdenl``, ``mdenr``, ``mfoot``, ``msnl`` or ``msnr``, and the preset pair are off. pfet_01v8 at ff and 125 C leaks 224 nA/um at L = 0.15 um and 31 pA/um at L = 0.25 um, and nfet_01v8 0.21 nA/um at L = 0.15 um (operating-point runs of 1 um devices). Every PMOS that is off between reads is therefore 0.25 um long. The preset pair sees VDDH on its source and VDDL on its drain in idle. With the plan's 290 pA for 1 um at L = 0.25 um with 0.66 V across it, each 3 um preset leaks about 0.9 nA at ff_hot, and the sum of the first cell's 1.8 nA and the pair is about 3.5 nA against the 20 nA row. The static bench is not built yet.
 
 The column
 ----------
 
-``column16`` is our own 6T cell in sixteen rows under the logic rules, with a VDDL precharge and equaliser at its foot. The cell uses a 0.42/0.5 um pass gate, a 0.84/0.15 um pull-down and a 0.42/0.3 um pull-up, so the read current develops the 100 mV split over some tens of picoseconds rather than a few. The precharge devices are 4 um and the equaliser 2 um, which restore the bitlines after the charge that the latch nodes give back. The column's layout comes later, so its wiring capacitance is not in the runs yet.
+``column16`` is our own 6T cell in sixteen rows under the logic rules, with a VDDL precharge and equaliser at its foot. The cell uses a 0.42/0.5 um pass gate, a 0.84/0.15 um pull-down and a 0.42/0.3 um pull-up. The precharge devices are 4 um and the equaliser 2 um. Every PMOS well of the column, the cells' pull-ups included, sits on the column's ``vnw`` pin, because the preset lifts the bitlines above VDDL during a read (to about 1.5 V at ss_cold) and a well on VDDL would forward-bias the precharge drains (R14). The column's layout comes later, so its wiring capacitance is not in the runs yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - ``bl``, ``blb``
+     - bitline pair, to ``sll`` and ``slr``
+   * - ``wl[0:15]``
+     - wordlines, VDDH level
+   * - ``pchb``
+     - precharge and equalise, active low
+   * - ``vddh``, ``vddl``, ``vnw``, ``vss``
+     - cell rail, precharge rail, well bias, ground
 
 The latency bench
 -----------------
 
-The bench (``xschem/latency.sch``) loads the cell with ``column16`` and 20 fF on each output. The enables come from a bank driver built of kit devices and loaded with the gates of 63 more cells. Four reads follow each other on a 2 ns cycle:
+The bench (``xschem/latency.sch``) loads the cell with ``column16`` and 20 fF on each output. Every enable comes from a bank driver built of kit devices (``bank_driver``, written by ``pukra netlist`` from ``design/sky130/bank.toml``), loaded with the gates of 63 more cells. The wordlines and the precharge have drivers of their own. Four reads follow each other on a 2 ns cycle, after an idle start and a preset:
 
 .. list-table::
    :header-rows: 1
@@ -144,12 +239,24 @@ The bench (``xschem/latency.sch``) loads the cell with ``column16`` and 20 fF on
      - 12 mV, 6 sigma less 5 sigma of opposing offset
      - ``droop_pct``
 
-Every row but row 1 stores 0, so the fifteen unselected cells leak against read 1. For each read the bench first bisects the wordline pulse so that the bitline split settles at the input once the bitlines have shared their charge with the sense nodes. It then fires ``sae`` where the latch split reaches 95% of the input, corrected for the delay of the enable driver. ``latency_ps`` runs from ``sae`` at VDDH/2 to the falling output at VDDH/2, and ``droop_pct`` is the largest dip of the other output as a share of VDDH. A read that drops the wrong output has no falling edge to measure, so the run fails. ``residue_mv`` is the latch split carried into read 1 when its wordline rises. ``input_mv`` is the bitline split at ``sae``, which is larger than the input because the sense nodes still lag the bitlines there.
+Every row but row 1 stores 0, so the fifteen unselected cells leak against read 1 and read 3. The input of a read is the settled bitline split at ``sae``: the wordline pulse is set so that the split, once the bitlines and the sense nodes have shared their charge and the access gates have closed, is at the read's target. ``sae`` fires where the latch split has reached 95% of the bitline split, with the access gates closed 30 ps before. ``latency_ps`` runs from ``sae`` at VDDH/2 to the falling output at VDDH/2, and ``droop_pct`` is the largest dip of the other output as a share of VDDH. A read that drops the wrong output has no falling edge to measure, so the run fails.
+
+The bench prints, for every read, ``input_mv`` (the bitline split at ``sae``) and ``latch_mv`` (the latch split at ``sae``), and the margin of each enable ordering in ps (``margin_preset_acc_ps``, ``margin_sense_acc_ps``, ``margin_overlap_acc_min_ps``, ``margin_overlap_acc_max_ps``, ``margin_output_preset_ps`` and the same for ``accb``). A read with a negative margin, or whose edges are not within a cycle of its start, prints ``failed`` in place of its figures. ``residue_mv`` is the latch split carried into read 1 when its access gates open. ``overshoot_pct`` is the largest excursion above ``vddh`` of any of ``outl``, ``outr``, ``outlb``, ``outrb``, ``head``, ``foot``, ``enl`` and ``enr`` over the whole run, as a share of VDDH, with each node's peak printed as ``overshoot_mv_NODE``.
+
+The bench takes four transient runs a corner, all in one ngspice run:
+
+1. Four wordline pulses of 40, 70, 110 and 170 ps, one a read, with the access gates held open for 350 ps after each. They bracket every target at every corner, give the driver delays, and give the time from the end of a pulse to the latch split reaching 95% of the bitline split.
+2. and 3. Each read's pulse is interpolated between the nearest samples below and above its target, in the square root of the settled split, which grows about linearly with the width of a short pulse. The access gates now close at the tracking time found in run 1.
+4. The final run. Its pulses come from a secant through each read's own samples of runs 2 and 3, which share the access timing. It prints the figures.
+
+Each driver's delay from input to pin is measured in every run, and each input edge is placed so that its pin crosses VDDH/2 at the planned time. A short wordline pulse at the fast corners does not reach the full rail. That is the price of a 12 mV input from a column whose cell develops about 4 mV/ps, and it is why the search works on the pulse width at the driver input rather than at the pin.
 
 Results
 -------
 
-The sign-off run ``signoff run signoff/els_sa_sky130.toml`` on SKY130 extracts ``els_sa`` from its layout with wire resistance and capacitance (``parasitics = "rc"``). Because ``column16`` has no layout yet, signoff holds the bench to its item ``latency/schematic``, which uses the extracted ``els_sa`` with the schematic ``column16``. These are its figures:
+``signoff run signoff/els_sa_sky130.toml`` on SKY130 extracts ``els_sa`` from its layout with wire resistance and capacitance (``parasitics = "rc"``). Because ``column16`` has no layout yet, signoff holds the bench to its item ``latency/schematic``, which uses the extracted ``els_sa`` with the schematic ``column16``.
+
+These are its figures (every read right at every corner; input splits of reads 0 and 1 from 94.4 to 100.2 mV):
 
 .. list-table::
    :header-rows: 1
@@ -158,40 +265,90 @@ The sign-off run ``signoff run signoff/els_sa_sky130.toml`` on SKY130 extracts `
      - latency_ps (read 0, read 1)
      - droop_pct (reads 0 to 3)
      - residue_mv
+     - overshoot_pct
+     - least margin, ps
    * - tt
-     - 262, 256
-     - 0.19, 0.36, 0.19, 0.41
-     - 0.67
+     - 293, 272
+     - 0.19, 0.30, 0.19, 0.33
+     - 2.3
+     - 19.9
+     - 9.9
    * - ss_hot
-     - 365, 357
-     - 0.17, 0.65, 0.67, 1.88
-     - 0.43
+     - 363, 338
+     - 0.20, 0.32, 0.22, 0.35
+     - 2.0
+     - 19.4
+     - 9.9
    * - ss_cold
-     - no figure
-     - no figure
-     - no figure
+     - 375, 347
+     - 0.23, 0.43, 0.33, 0.44
+     - 2.5
+     - 21.0
+     - 9.9
    * - ff_hot
-     - 201, 193
-     - 0.21, 0.29, 0.21, 0.34
-     - 0.79
+     - 255, 243
+     - 0.18, 0.37, 0.21, 3.30
+     - 2.6
+     - 19.0
+     - 10.0
 
-For comparison, the schematic netlists of both cells (``signoff sim signoff/els_sa_sky130.toml latency --schematic``, run with 0.5 um output precharge devices before they were widened) gave 199 and 189 ps at tt, 260 and 245 ps at ss_hot and 166 and 163 ps at ff_hot, with droop under 1.2% and residues under 0.5 mV. Extraction adds roughly 20 to 40% to the latency.
+The least margin is the overlap window of the access gates and the preset, which the bench sets to 30 ps at the pins, 10 ps from each end of the 20 to 40 ps window. The droop of the 12 mV read at ff_hot set the ``oeb`` delay: with 100 ps it was 26% there, so both dynamic inverters still switched during the common-mode dip, and 130 ps brought it to 3.3% (160 ps gave 0.6%). The 30 ps cost latency at every corner.
 
-The output precharge devices ``mdnl`` and ``mdnr`` were 0.5 um wide in the first layout. With them, the extracted cell at ss_hot read the 12 mV case the wrong way round. The ``sae`` edge erased the 14 mV of latch split, the nodes then resolved slowly from about 2 mV while their common level sat near 0.75 V, and both dynamic inverters turned on, so both outputs fell (``droop_pct`` 100). The previous read's output ``q`` was also still at 0.57 V when the next read began. At 1 um the dynamic inverters switch only once their node falls further, and the outputs recover within the cycle. ``signoff sim signoff/els_sa_sky130.toml latency --corner ss_hot`` then gave 1.88% droop for that read, at a cost of about 15 ps of latency.
+Compared at the 100 ps ``oeb`` delay, extraction adds 22 to 61 ps to the latency, most at the slow corners. The residue of 2 to 3 mV is the latch split when the access gates open for read 1, after the preset; on the schematic netlists it is under 0.3 mV.
 
-At ss_cold the run has no figure. The transmission gates pass the bitline split to the sense nodes with a time constant near 1 ns there. In a run of the extracted cell with the wordline held until the bitline split peaked at 307 mV, the latch split was 61 mV 70 ps after the wordline closed, 95 mV after about 400 ps and 124 mV after 1.2 ns. With the wordline closed where the bitline split settles at 100 mV, the latch split does not reach the 95 mV firing point inside the 2 ns cycle, so the firing time is undefined and the run stops. On the schematic netlists the first read still fired (289 ps of latency), but the second read met 253 mV of residue left by the first and failed.
+The schematic netlists of both cells (``signoff sim signoff/els_sa_sky130.toml latency --schematic --corner C`` for each corner, run with the 100 ps ``oeb`` delay) read every read right at all four corners:
 
-To see what the cell does once the latch has its 95 mV, we ran the first read of the extracted ss_cold deck by itself with the wordline held for about 253 mV of bitline split at ``sae`` (a deck of its own, built from the run folder of ``signoff run``, ngspice, ss, -40 C). The latch split then reached 95 mV about 400 ps after the wordline closed, and the read took 433 ps from ``sae`` to ``q``, with 0.18% droop on ``qb``. That is not the bench's definition, because the bitline input is 253 mV rather than 100 mV, so it is not a figure of the row. It does show that regeneration and the output stage fit the 500 ps line at ss_cold with 67 ps to spare.
+.. list-table::
+   :header-rows: 1
 
-Both symptoms have the same cause. At ss_cold the access NMOS, with its gate at 1.62 V, stops conducting once a node passes about 0.75 V. The access PMOS has its source at the 1.08 V bitline and its well at 1.62 V, so it has little overdrive left. A DC run of a 1 um pair of the two (operating point per step, ss, -40 C) gave 1.2 to 2 uA between 0.8 and 1.0 V. Wider gates do not help much because their junctions add to the node capacitance. On the schematic netlists, with the access PMOS swept from 4 to 24 um and a 0.5 ns sense window, 110 to 190 mV of residue was left at the next ``sae``. Tying the PMOS well to the bitline would give about three times the current, but the drain junction would then be forward biased by VDDH minus VDDL during every sense. Closing this corner needs a change of the architecture, such as an equalising device across the sense nodes with an enable of its own or a longer read cycle at the slow corner, and that change must go through a design review first.
+   * - Corner
+     - latency_ps (read 0, read 1)
+     - droop_pct, largest
+     - residue_mv
+     - overshoot_pct
+   * - tt
+     - 229, 215
+     - 0.08
+     - 0.1
+     - 21.6
+   * - ss_hot
+     - 286, 267
+     - 0.09
+     - 0.03
+     - 22.2
+   * - ss_cold
+     - 291, 268
+     - 0.09
+     - 0.28
+     - 27.0
+   * - ff_hot
+     - 200, 192
+     - 0.10
+     - 0.0001
+     - 20.2
+
+The whole run took CPU-MINUTES.
+
+Overshoot. The largest excursion is on ``enl`` and ``enr``, the nodes between ``mden`` and ``mdp``. When ``oeb`` rises on the side whose latch node stays high, ``mdp`` is off and the node floats at VDDH while ``mden``'s gate overlap and channel charge kick it up. ``tests/test_overshoot_hand.py`` compares the simulated kick with a hand calculation from the operating-point capacitances: 504 mV simulated against 695 mV by hand at tt, schematic. The overshoot row is a stretch row, and this excursion is a property of the dynamic output stage (R18), so the row is listed as missed. The latch nodes overshoot by 7%, the head node by up to 17%.
+
+Layout
+------
+
+``layout/sky130/els_sa.tcl`` draws the cell in Magic from the sizes file. The latch pairs are common-centroid ABBA rows with a dummy at each end, the access gates, the presets and the head switch share one row above them, and the buffers sit beside the latch rows on short spines. The pins and the internal nets ``outl``, ``outr``, ``outlb``, ``outrb``, ``head``, ``foot``, ``enl`` and ``enr`` are labelled on metal, so that benches can probe them in the extracted cell.
+
+``pukra wiring NETLIST`` reports the extracted capacitance of the sense and dynamic nodes against the wiring line of the plan's budgets, and the largest difference between the coupling of the two sides of each pair to a switching net. ``make signoff`` prints it after the sign-off run.
+
+WIRING-REPORT
 
 Known weaknesses
 ----------------
 
-- The dynamic nodes ``outlb`` and ``outrb`` are pushed above VDDH when ``oeb`` rises, by the gate overlap and channel charge of ``mden`` through the conducting ``mdp``. In one read of the extracted cell (decks built from the ``signoff run`` folders, wordline and ``sae`` at fixed times) ``outlb`` peaked at 2.01 V at tt and 2.21 V at ff_hot, about 0.22 V over the rail. The static inverters see that on their gates until the node is discharged in the restore. signoff does not check voltages across devices, and we have not sized this away yet.
-- The lag and the restore at ss_cold described above.
-- ``column16`` is simulated from its schematic, so the bitlines carry no wiring capacitance yet.
-- The layout is 205 um\ :sup:`2`, against the 60 um\ :sup:`2` stretch row. The buffers sit beside the latch rows, and the access gates, presets and head switch share one row above them. Apart from the latch pairs, every device has a diffusion of its own.
-- The extracted wiring capacitance is 4.553 fF on ``outl`` against 4.551 fF on ``outr``, and 1.316 and 1.310 fF on ``outlb`` and ``outrb``. Each figure is the sum of every capacitor on the net and its pieces in the netlist of ``signoff extract`` with ``parasitics = "rc"``. The energy row assumes about 2 fF on each latch node and 0.8 fF on each dynamic node, so the layout carries more than twice that. Cutting each part away in a scratch extraction puts about 2.5 fF of ``outl`` in the latch rows and their links, 1.0 fF in the access and preset drains with their track, and 0.9 fF in the dynamic inverter gates with their spine. Shorter routing alone cannot reach 2 fF at the present sizes.
-- With one ABBA row for each pair, the two sense nodes cannot be exact mirror images. ``outr`` leaves the latch in metal2 past the PMOS right end drain, and ``outl`` is balanced against it by metal1 from the middle of the NMOS centre drain. The balance was tuned on the present row heights and will drift with other finger widths.
-- The layout generator needs an even and equal finger count and an equal length within each latch pair. Unequal widths are drawn, and a sizes file with ``mnl`` at half width passed DRC, LVS and extraction in a scratch copy, with 4.516 and 4.505 fF on ``outl`` and ``outr``. Presets with 3 um fingers and access PMOS with 4 um fingers (5.231 and 5.229 fF), both at four fingers, and a one-finger ``mhead`` also passed. A halved ``mpl`` or ``mpr`` would fall under the minimum finger width at the present sizes and was not tried.
+- The overshoot stretch row is missed by about a factor of 2 at every corner, on the nodes between ``mden`` and ``mdp`` (R18). The static inverters and ``mdp`` see up to 0.4 V above the rail on their terminals. signoff does not check voltages across devices.
+- The extracted wiring carries about 2.3 times the plan's line on the sense nodes and 1.6 times on the dynamic nodes, so the energy row will be hard (R27). The latch rows alone hold more than the line.
+- The layout is 205 um\ :sup:`2`, against the 60 um\ :sup:`2` stretch row. Apart from the latch pairs, every device has a diffusion of its own.
+- The mirror balance of the latch nodes is tuned on the present row heights (the widths of the foot and head columns in particular) and will drift with other finger widths. ``pukra wiring`` prints the largest difference after each sign-off run. Before it was balanced, a 0.22 fF difference in the coupling to ``foot`` made the 12 mV read resolve the wrong way at every corner.
+- The layout generator needs an even and equal finger count and an equal length within each latch pair. Unequal widths are drawn (a half-width ``mnl`` passed DRC, LVS and extraction in a scratch copy).
+- The wordline search lands within 1% of the 100 mV input at tt, ss_hot and ff_hot, but at ss_cold read 0 settles at 94 mV and the 72 mV read at 64 mV. A fifth run would close this; the budget is four. Every read prints its real input as ``input_mv``.
+- A short wordline pulse at the fast corners is a runt that does not reach the rail, because the schematic column develops its split at about 4 mV/ps. The column's wiring will slow that down.
+- The ``sae`` edge and the closing access gates move the bitline split by about 10% between the latch's isolation and ``sae``, so the settled split at ``sae`` is somewhat larger than the split the latch holds (``latch_mv``).
+- ``column16`` is simulated from its schematic, so the bitlines carry no wiring capacitance yet, and the long-foot fault cannot be judged. On the schematic netlists the faulty foot (0.6 um) read in 311 and 305 ps at ss_cold against 291 and 268 ps intact, and in 234 ps at tt, so it would not be caught (R3).

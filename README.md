@@ -1,6 +1,6 @@
 # Pukra
 
-Pukra sizes the read path of a dual-rail SRAM. The bitlines precharge from the low rail (VDDL) to save energy, while the sense amplifier, its enables and its output stage run from the high rail (VDDH). The cell that Pukra sizes is `els_sa`, a level-shifting voltage-latch sense amplifier of the DSTA-VLSA type: a cross-coupled latch with head and foot switches, transmission-gate access to the bitlines, and a dynamic output buffer that only ever makes a falling output edge. We prove the tool by designing that one cell on SKY130 and on SG13G2 from one topology, through layout, extraction and sign-off.
+Pukra sizes the read path of a dual-rail SRAM. The bitlines precharge from the low rail (VDDL) to save energy, while the sense amplifier, its enables and its output stage run from the high rail (VDDH). The cell that Pukra sizes is `els_sa`, a level-shifting voltage-latch sense amplifier of the DSTA-VLSA type: a cross-coupled latch with head and foot switches, transmission-gate access to the bitlines on enables of their own, two PMOS that preset the latch nodes to VDDH before every develop phase, and a dynamic output buffer that only ever makes a falling output edge. We prove the tool by designing that one cell on SKY130 and on SG13G2 from one topology, through layout, extraction and sign-off.
 
 | Kit | NMOS | PMOS | VDDH | VDDL |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ The kits are read from `$PDK_ROOT` (`/opt/pdk` on our machines).
 
 | Path | Contents |
 |---|---|
-| `pukra/` | kit table, topology, sizes reader and netlist writer (`python -m pukra netlist sky130`) |
+| `pukra/` | kit table, topology, sizes reader, netlist writer (`python -m pukra netlist sky130`) and the wiring report of an extracted cell (`python -m pukra wiring NETLIST`) |
 | `design/sky130/` | sizes of `els_sa`, of the `column16` bitline load and of the bench drivers |
 | `layout/sky130/els_sa.tcl` | Magic generator of the cell, reading the sizes |
 | `xschem/` | symbols and the latency testbench |
