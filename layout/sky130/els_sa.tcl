@@ -702,8 +702,11 @@ set y_ptop [pad_y pl top]
 set y_nbot [pad_y nl bottom]
 
 # Latch links: each output leaves its bars past the row ends, outl to the left and outr to the
-# right, and runs in metal2 from the NMOS bottom bar level up to the top row drains. The bars stop
-# short of the dummy li on the pad side.
+# right, and runs in metal2 up to the top row drains. outl starts at the NMOS bottom bar. outr
+# carries on below its NMOS bar for just over half of that drop, which keeps its share of the foot
+# coupling while its two long NMOS end drains already give it the larger load to ground. The bars
+# stop short of the dummy li on the pad side.
+set tail_share 0.54
 set li_space 0.17
 set x_rise [expr {min([lindex [get pl_dr stripes] 0], [lindex [get nl_dr stripes] 0]) - 2 * $mcon_half - $li_space}]
 bar pl bottom [expr {-$x_rise}] [stripe_x pl 0]
@@ -714,16 +717,16 @@ foreach {x y} [list [expr {-$x_rise}] $y_pbar [expr {-$x_rise}] $y_nbot $x_rise 
     mcon $x $y
     via_span $x $x $y
 }
-foreach x [list [expr {-$x_rise}] $x_rise] {
-    rect metal2 [expr {$x - $via_half}] $y_nbot [expr {$x + $via_half}] $y_head
-}
+set y_tail [expr {$y_nbar - $tail_share * ($y_nbar - $y_nbot)}]
+rect metal2 [expr {-$x_rise - $via_half}] $y_nbot [expr {-$x_rise + $via_half}] $y_head
+rect metal2 [expr {$x_rise - $via_half}] $y_tail [expr {$x_rise + $via_half}] $y_head
 
 # Source columns cross both bars of their row, so that foot and head pass over one bar of each
 # output. The bars toward the foot track and the head link still see more of those nets, outl in
 # the NMOS row and outr in the PMOS row, so the columns are widened toward the end drains by an
 # amount that evens out the extracted coupling.
 set overhang 0.10
-set lean_foot 0.13
+set lean_foot 0.27
 set lean_head 0.20
 
 proc lean_column {x y1 y2 lean} {
@@ -773,10 +776,11 @@ foreach {sign dyn_p dyn_n stat_p stat_n en_p outb out en} {
     }
 }
 
-# Channel 3: foot node, output enable, ground
+# Channel 3: foot node, ground, output enable. Ground runs next to the foot so that it shields the
+# latch outputs from oeb, which outl would otherwise see more of through its bottom bar.
 set y_foot [expr {min([row_bottom {nl nl_dl nl_dr}], [row_bottom {mdnl msnl}]) - $margin}]
-set y_oeb [expr {$y_foot - $pitch_level}]
-set y_vss [expr {$y_foot - 2 * $pitch_level}]
+set y_vss [expr {$y_foot - $pitch_level}]
+set y_oeb [expr {$y_foot - 2 * $pitch_level}]
 set foot_xs [reach_net nl foot $y_foot]
 set vss_xs {}
 foreach x [get nl taps] {
