@@ -139,7 +139,7 @@ These findings came from the slow-corner study of the first cell, from the revie
      - SKY130 at ss_cold: through transmission gates at the VDDL level the latch nodes neither followed the bitline split nor restored within the 2 ns cycle. Wider precharge, equalisers, less node capacitance, longer cycles and a VDDL well all still read wrong.
      - serious
      - Two PMOS (``mprl``, ``mprr``, gate ``preb``) preset the latch nodes to VDDH before every develop phase and after every sense. The access gates take enables of their own (``acc``, ``accb``) and are off during the preset.
-     - The cell netlist (``tests/test_netlist.py``) and the latency bench at ss_cold: both reads of opposite data right, ``residue_mv`` under 1 mV.
+     - The cell netlist (``tests/test_netlist.py``) and the latency bench at every corner: both reads of opposite data right, ``residue_mv`` 2.5 mV at ss_cold on the extracted cell (under 0.3 mV on the schematic).
    * - R14
      - The preset lifts the bitlines above VDDL (to about 1.5 V at ss_cold), which forward-biased column PMOS drains whose wells sat on VDDL, and made the net VDDL energy of a read negative.
      - serious
@@ -153,7 +153,7 @@ These findings came from the slow-corner study of the first cell, from the revie
    * - R16
      - The first latency bench took about 38 transient runs a corner, so the sign-off of one kit alone used much of the CI budget.
      - serious
-     - Every search inside a bench is limited by count. The latency bench takes four transient runs a corner: four sampled wordline pulses, a tracking run, and two corrections.
+     - Every search inside a bench is limited by count. The latency bench takes four transient runs a corner: one that samples four wordline pulses and the tracking time, and three steps of each read's pulse.
      - The control block of ``xschem/latency.sch``; the CPU minutes of the whole run are in the closing note of each bench issue.
    * - R17
      - A 3/0.25 um preset left the floating latch nodes 12 to 14% above the rail when ``preb`` rose, and a 2/0.25 um preset left 23 mV of residue at ss_cold. A minimum-length preset would leak 70 nA in idle.

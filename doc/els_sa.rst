@@ -256,7 +256,7 @@ Results
 
 ``signoff run signoff/els_sa_sky130.toml`` on SKY130 extracts ``els_sa`` from its layout with wire resistance and capacitance (``parasitics = "rc"``). Because ``column16`` has no layout yet, signoff holds the bench to its item ``latency/schematic``, which uses the extracted ``els_sa`` with the schematic ``column16``.
 
-These are its figures (every read right at every corner; input splits of reads 0 and 1 from 94.4 to 100.2 mV):
+These are its figures (every read right at every corner; input splits of reads 0 and 1 from 94.8 to 100.2 mV):
 
 .. list-table::
    :header-rows: 1
@@ -268,31 +268,31 @@ These are its figures (every read right at every corner; input splits of reads 0
      - overshoot_pct
      - least margin, ps
    * - tt
-     - 293, 272
-     - 0.19, 0.30, 0.19, 0.33
-     - 2.3
-     - 19.9
+     - 292, 271
+     - 0.18, 0.30, 0.17, 0.33
+     - 2.2
+     - 19.7
      - 9.9
    * - ss_hot
-     - 363, 338
-     - 0.20, 0.32, 0.22, 0.35
-     - 2.0
-     - 19.4
+     - 362, 337
+     - 0.19, 0.31, 0.21, 0.35
+     - 1.9
+     - 19.2
      - 9.9
    * - ss_cold
-     - 375, 347
-     - 0.23, 0.43, 0.33, 0.44
+     - 374, 347
+     - 0.22, 0.42, 0.33, 0.44
      - 2.5
-     - 21.0
+     - 20.6
      - 9.9
    * - ff_hot
-     - 255, 243
-     - 0.18, 0.37, 0.21, 3.30
-     - 2.6
-     - 19.0
+     - 254, 242
+     - 0.18, 0.37, 0.21, 0.39
+     - 2.4
+     - 18.8
      - 10.0
 
-The least margin is the overlap window of the access gates and the preset, which the bench sets to 30 ps at the pins, 10 ps from each end of the 20 to 40 ps window. The droop of the 12 mV read at ff_hot set the ``oeb`` delay: with 100 ps it was 26% there, so both dynamic inverters still switched during the common-mode dip, and 130 ps brought it to 3.3% (160 ps gave 0.6%). The 30 ps cost latency at every corner.
+The least margin is the overlap window of the access gates and the preset, which the bench sets to 30 ps at the pins, 10 ps from each end of the 20 to 40 ps window. The droop of the 12 mV read at ff_hot set the ``oeb`` delay. On an earlier layout, whose latch nodes differed by 0.08 fF, a 100 ps delay left 26% droop there: both dynamic inverters still switched during the common-mode dip. 130 ps brought it to 3.3% and 160 ps to 0.6%. On the balanced layout 100 ps leaves 0.49% (``signoff sim signoff/els_sa_sky130.toml latency --corner ff_hot`` with the delay edited), but we keep 130 ps as margin against such asymmetries and against mismatch beyond the 5 sigma that the read stands for. The 30 ps cost latency at every corner.
 
 Compared at the 100 ps ``oeb`` delay, extraction adds 22 to 61 ps to the latency, most at the slow corners. The residue of 2 to 3 mV is the latch split when the access gates open for read 1, after the preset; on the schematic netlists it is under 0.3 mV.
 
@@ -327,9 +327,9 @@ The schematic netlists of both cells (``signoff sim signoff/els_sa_sky130.toml l
      - 0.0001
      - 20.2
 
-The whole run took CPU-MINUTES.
+The whole run, the long_foot fault included, took 6.9 CPU minutes (411 s user and 4 s system from ``/usr/bin/time -v make signoff``, 1 min 53 s of wall time on 8 cores).
 
-Overshoot. The largest excursion is on ``enl`` and ``enr``, the nodes between ``mden`` and ``mdp``. When ``oeb`` rises on the side whose latch node stays high, ``mdp`` is off and the node floats at VDDH while ``mden``'s gate overlap and channel charge kick it up. ``tests/test_overshoot_hand.py`` compares the simulated kick with a hand calculation from the operating-point capacitances: 504 mV simulated against 695 mV by hand at tt, schematic. The overshoot row is a stretch row, and this excursion is a property of the dynamic output stage (R18), so the row is listed as missed. The latch nodes overshoot by 7%, the head node by up to 17%.
+Overshoot. The largest excursion is on ``enl`` and ``enr``, the nodes between ``mden`` and ``mdp``. When ``oeb`` rises on the side whose latch node stays high, ``mdp`` is off and the node floats at VDDH while ``mden``'s gate overlap and channel charge kick it up. ``tests/test_overshoot_hand.py`` compares the simulated kick on a schematic deck of the cell at tt with a hand calculation from its operating-point capacitances: 504 mV simulated against 695 mV by hand. The overshoot row is a stretch row, and this excursion is a property of the dynamic output stage (R18), so the row is listed as missed. On the extracted cell the latch nodes rise 5 to 8% above the rail and the head node 12 to 16%.
 
 Layout
 ------
@@ -338,7 +338,22 @@ Layout
 
 ``pukra wiring NETLIST`` reports the extracted capacitance of the sense and dynamic nodes against the wiring line of the plan's budgets, and the largest difference between the coupling of the two sides of each pair to a switching net. ``make signoff`` prints it after the sign-off run.
 
-WIRING-REPORT
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Extracted wiring, fF
+     - Line, fF
+   * - ``outl``, ``outr``
+     - 4.568, 4.569
+     - 2
+   * - ``outlb``, ``outrb``
+     - 1.312, 1.311
+     - 0.8
+
+The figures are from the netlist that ``signoff run`` extracted with ``parasitics = "rc"``. The line is missed by about 2.6 fF on each sense node and 0.5 fF on each dynamic node. Cutting each part away in a scratch extraction put about 2.5 fF of ``outl`` in the latch rows and their links, 1.0 fF in the access and preset drains with their track, and 0.9 fF in the dynamic inverter gates with their spine, so shorter routing alone cannot reach 2 fF at the present sizes. The coupling of ``outl`` and ``outr`` to every switching net differs by at most 0.006 fF (``saeb``), and the totals by 0.001 fF.
+
+Both latch rows are ABBA rows with a dummy and a tap at each end, ``mpl`` at the ends of the PMOS row and ``mnr`` at the ends of the NMOS row. In each row the drains join the other device's gate bar in li. ``outl`` leaves both rows past the left row end and ``outr`` past the right, each rising in metal2 to the drain track of the top row. The foot columns cross both NMOS bars in metal1 and drop to the foot track, with ground and then ``oeb`` below it, so that ground shields the latch from ``oeb``. The head columns cross both PMOS bars and meet the head switch drains on one metal1 link. The widths of the foot and head columns and the length of ``outr``'s metal2 below its lowest contact are tuned for the mirror balance.
 
 Known weaknesses
 ----------------
