@@ -245,9 +245,7 @@ The bench prints, for every read, ``input_mv`` (the bitline split at ``sae``) an
 
 The bench takes four transient runs a corner, all in one ngspice run:
 
-1. Four wordline pulses of 40, 70, 110 and 170 ps, one a read, with the access gates held open for 350 ps after each. They bracket every target at every corner, give the driver delays, and give the time from the end of a pulse to the latch split reaching 95% of the bitline split.
-2. and 3. Each read's pulse is interpolated between the nearest samples below and above its target, in the square root of the settled split, which grows about linearly with the width of a short pulse. The access gates now close at the tracking time found in run 1.
-4. The final run. Its pulses come from a secant through each read's own samples of runs 2 and 3, which share the access timing. It prints the figures.
+The first run gives each read a different wordline pulse (40, 70, 110 and 170 ps) and holds the access gates open for 350 ps after it. These samples bracket every target at every corner, and they give the driver delays and the time from the end of a pulse to the latch split reaching 95% of the bitline split. In the second and third runs each read's pulse is interpolated between the nearest samples below and above its target, in the square root of the settled split, which grows about linearly with the width of a short pulse, and the access gates close at the tracking time of the first run. The fourth run takes its pulses from a secant through each read's own samples of the second and third runs, which share the access timing, unless the secant reaches further than their spacing, and prints the figures.
 
 Each driver's delay from input to pin is measured in every run, and each input edge is placed so that its pin crosses VDDH/2 at the planned time. A short wordline pulse at the fast corners does not reach the full rail. That is the price of a 12 mV input from a column whose cell develops about 4 mV/ps, and it is why the search works on the pulse width at the driver input rather than at the pin.
 
