@@ -5,7 +5,6 @@ from . import topology
 from .kits import get_kit
 
 SCALARS = ("oe_delay_ps", "output_load_ff")
-BANK_SCALARS = ("columns",)
 BUFFERS = ("sae", "acc", "accb", "preb", "oeb", "wl", "pch")
 BANK_DEVICES = tuple(f"{line}_{stage}" for line in BUFFERS for stage in ("first", "last"))
 COLUMN_DEVICES = tuple(name for name, *_ in topology.BITCELL + topology.COLUMN_PRECHARGE)
