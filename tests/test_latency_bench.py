@@ -200,6 +200,7 @@ def test_figures_match_the_drawn_waveforms(tmp_path):
     assert numbers(figures["residue_mv"]) == pytest.approx([5], abs=0.05)
     assert numbers(figures["input_mv"]) == pytest.approx([100, 90, 80, 70], abs=0.05)
     assert numbers(figures["latch_mv"]) == pytest.approx([300, 250, 200, 150], abs=0.05)
+    assert numbers(figures["common_v"]) == pytest.approx([LATCH_REST] * 4, abs=0.001)
 
 
 def test_margins_of_the_drawn_schedule(tmp_path):

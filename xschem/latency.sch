@@ -366,7 +366,8 @@ foreach k 0 1 2 3
   let second = $k + 2
   let previous = start - $cycle
   unlet acc_open accb_open acc_shut accb_shut acc_parked accb_parked preset_start preset_end
-  unlet next_preset sense output_off input sensed fall low residue latency droop input_mv latch_mv residue_mv
+  unlet next_preset sense output_off input sensed level common fall low residue latency droop input_mv latch_mv
+  unlet residue_mv
 
   * enable order at the pins, at VDDH/2
   meas tran acc_open when v(acc)=$half rise=$&first
@@ -433,6 +434,8 @@ foreach k 0 1 2 3
   * input, latency and droop of the read
   meas tran input find split at=$&sense
   meas tran sensed find latch at=$&sense
+  let level = (v(xdut.outr) + v(xdut.outl))/2
+  meas tran common find level at=$&sense
   meas tran fall when v($falling)=$half fall=1 from=$&sense to=$&finish
   meas tran low min v($steady) from=$&sense to=$&finish
   let input_mv = input*1000
@@ -441,6 +444,7 @@ foreach k 0 1 2 3
   let droop = ($rail - low)/$rail*100
   echo input_mv = $&input_mv
   echo latch_mv = $&latch_mv
+  echo common_v = $&common
   if vecmin(margin) < 0
     echo read $k has a negative enable margin
     echo droop_pct = failed
