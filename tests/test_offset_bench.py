@@ -117,8 +117,6 @@ def gate_shift_moves(kit_figures):
     return shifted - plain
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: this cell senses from about 1.67 V, where the latch PMOS are "
-                                       "off, and its NMOS weight came out at 1.03 against the sketch's 0.85")
 def test_gate_shift_on_mnl_moves_the_offset_by_the_sketch_weight(kit_figures):
     # A higher gate on mnl pulls outl down harder, so the cell reads a falling outl until slr is below sll.
     assert gate_shift_moves(kit_figures) == pytest.approx(-0.85 * 10, rel=0.2)
