@@ -159,7 +159,7 @@ These findings came from the slow-corner study of the first cell, from the revie
      - A 3/0.25 um preset left the floating latch nodes 12 to 14% above the rail when ``preb`` rose, and a 2/0.25 um preset left 23 mV of residue at ss_cold. A minimum-length preset would leak 70 nA in idle.
      - serious
      - The preset keeps L of at least 0.25 um on SKY130. Its width is set for the restore line (3 um for now), and the overlap of R25 removes the kick.
-     - ``tests/test_netlist.py`` (preset length), ``residue_mv`` and ``overshoot_mv_outl``/``overshoot_mv_outr`` of the latency bench. The static bench is pending under ``els_sa_sky130:spec:static_current``.
+     - ``tests/test_netlist.py`` (preset length), ``residue_mv`` and ``overshoot_mv_outl``/``overshoot_mv_outr`` of the latency bench, and ``static_na`` of the static bench at every corner, which holds the preset's idle leakage (on the schematic ``column16`` until the column has a layout).
    * - R18
      - The dynamic output stage overshoots at every corner whatever the sizes: the node between ``mden`` and ``mdp`` floats and takes the kick of ``mden`` when ``oeb`` rises.
      - serious
@@ -189,7 +189,7 @@ These findings came from the slow-corner study of the first cell, from the revie
      - With the preset as the idle state, a head switch shorted in the layout draws no current, so its planted fault would pass.
      - serious
      - The cell idles as the reference's does: access gates on, preset off, latch nodes at VDDL. Every access begins with a preset.
-     - The latency bench starts from that idle state. The static bench and the shorted-head fault are pending under ``els_sa_sky130:spec:static_current``.
+     - The latency and static benches start from that idle state. The ``head_short`` fault, a metal1 strap across ``mhead`` in the layout, fails ``static_current`` at ff_hot while the intact cell meets it (on the schematic ``column16`` until the column has a layout).
    * - R24
      - An offset bench with ideal bitline sources senses from VDDL, not from the common level of a real read, and the released split overstates the offset by a factor of 2.8.
      - serious

@@ -189,7 +189,7 @@ Access gates. With the nodes preset to VDDH, the access PMOS has its source on t
 
 Latency. The budget at ss_cold is 250 ps of regeneration, 150 ps for output enable and buffer, and 100 ps of margin. The latch now senses from the common level that the preset nodes and the bitlines settle to (about 1.5 V at ss_cold), which is higher than the VDDL level of the first cell, so the NMOS pair starts with more gate drive. The ``oeb`` delay stays at 100 ps after ``sae``.
 
-Static current. Between reads ``mhead``, ``mdenl``, ``mdenr``, ``mfoot``, ``msnl`` or ``msnr``, and the preset pair are off. pfet_01v8 at ff and 125 C leaks 224 nA/um at L = 0.15 um and 31 pA/um at L = 0.25 um, and nfet_01v8 0.21 nA/um at L = 0.15 um (operating-point runs of 1 um devices). Every PMOS that is off between reads is therefore 0.25 um long. The preset pair sees VDDH on its source and VDDL on its drain in idle. With the plan's 290 pA for 1 um at L = 0.25 um with 0.66 V across it, each 3 um preset leaks about 0.9 nA at ff_hot, and the sum of the first cell's 1.8 nA and the pair is about 3.5 nA against the 20 nA row. The static bench is not built yet.
+Static current. Between reads ``mhead``, ``mdenl``, ``mdenr``, ``mfoot``, ``msnl`` or ``msnr``, and the preset pair are off. pfet_01v8 at ff and 125 C leaks 224 nA/um at L = 0.15 um and 31 pA/um at L = 0.25 um, and nfet_01v8 0.21 nA/um at L = 0.15 um (operating-point runs of 1 um devices). Every PMOS that is off between reads is therefore 0.25 um long. The preset pair sees VDDH on its source and VDDL on its drain in idle. With the plan's 290 pA for 1 um at L = 0.25 um with 0.66 V across it, each 3 um preset leaks about 0.9 nA at ff_hot, and the sum of the first cell's 1.8 nA and the pair is about 3.5 nA against the 20 nA row. The static bench measures less than half of that at ff_hot (see The static bench below).
 
 The column
 ----------
@@ -329,6 +329,102 @@ The whole run, the long_foot fault included, took 6.9 CPU minutes (411 s user an
 
 Overshoot. The largest excursion is on ``enl`` and ``enr``, the nodes between ``mden`` and ``mdp``. When ``oeb`` rises on the side whose latch node stays high, ``mdp`` is off and the node floats at VDDH while ``mden``'s gate overlap and channel charge kick it up. ``tests/test_overshoot_hand.py`` compares the simulated kick on a schematic deck of the cell at tt with a hand calculation from its operating-point capacitances: 504 mV simulated against 695 mV by hand. The overshoot row is a stretch row, and this excursion is a property of the dynamic output stage (R18), so the row is listed as missed. On the extracted cell the latch nodes rise 5 to 8% above the rail and the head node 12 to 16%.
 
+The static bench
+----------------
+
+The static bench (``xschem/static.sch``) has the cell, ``column16``, the drivers, the supplies and the output loads of the latency bench. The cell's ``vddh``, ``vnw``, ``sll`` and ``slr`` pins each reach their supply or bitline through a 0 V source of their own, so the cell's currents are counted apart from those of the column and the drivers. The bench starts in idle and reads row 0 (stored 0) once, as read 0 of the latency bench does but with a fixed 200 ps wordline pulse, which reads right at every corner. The preset follows the sense. One cycle (2 ns) after the access gates opened for the develop phase, with the preset complete, they open again and ``preb`` rises 30 ps later. The column precharge is back on 0.1 ns after ``sae``, as in the latency bench. A 10 ms idle tail follows.
+
+``static_na`` is the sum of the magnitudes of the four pin currents at the end of the tail, and the parts are printed as ``static_vddh_na``, ``static_vnw_na``, ``static_sll_na`` and ``static_slr_na``. A part that cannot be measured (a sense source missing, for example) prints ``failed`` and voids the sum, and so does a read that does not drop ``q`` alone. ``input_mv`` is the bitline split at ``sae``. Current that enters through ``vnw`` and leaves through a bitline pin is counted twice, which errs on the safe side.
+
+The bench takes two transient runs a corner. The first gives each driver's delay, and the second places every input edge so that its pin crosses VDDH/2 at the planned time. The second edge of a line starts its driver from another state, and at ff_hot it landed within 3 ps of its time. The longest step of the second run is a 200th of the tail, so the simulator takes long steps once nothing switches. With such steps the trapezoidal rule left the currents of the sense sources ringing by about 20 uA from step to step (ff_hot, schematic netlists), so the bench integrates with Gear.
+
+We chose the tail from the way the figure settles. Plain ngspice runs of the bench deck, with the extracted ``els_sa`` that signoff wrote, the schematic ``column16`` and the kit's combined model library, printed the figure at decades of time after the access gates reopen. The table gives its distance from the figure at 10 ms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time in idle
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - 10 us
+     - -1.9%
+     - -5.5%
+     - +18%
+     - +0.5%
+   * - 100 us
+     - -5.1%
+     - +0.06%
+     - -10.7%
+     - -0.01%
+   * - 1 ms
+     - 0.00%
+     - 0.00%
+     - 0.00%
+     - 0.00%
+
+The figure does not settle from one side. At tt and ss_cold it is still 5 to 11% off after 100 us, because the floating head, foot, ``enl`` and ``enr`` nodes settle on leakage currents of picoamperes there (at tt they still move by tens of millivolts between 10 us and 1 ms). From 1 ms on it stays within 0.01% at every corner, so the 10 ms tail leaves a factor of 10. The tail costs little, since its steps grow with it. On the schematic netlists at ff_hot the bench agrees with an operating point of the idle state to four digits (1.4829 nA, ``tests/test_static_bench.py``), so the tail reaches the idle state's DC solution.
+
+The figures below come from ``signoff sim signoff/els_sa_sky130.toml static --corner C`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance (``parasitics = "rc"``) and the schematic ``column16``. The row holds at every corner on this item, ``static_current/schematic``, and stays pending until the column has a layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - static_na
+     - vddh, nA
+     - vnw, nA
+     - sll, nA
+     - slr, nA
+     - input_mv
+   * - tt
+     - 0.036
+     - 0.0082
+     - 0.025
+     - 0.0014
+     - 0.0014
+     - 520
+   * - ss_hot
+     - 0.318
+     - 0.078
+     - 0.203
+     - 0.0054
+     - 0.031
+     - 237
+   * - ss_cold
+     - 0.028
+     - 0.0065
+     - 0.019
+     - 0.0011
+     - 0.0011
+     - 415
+   * - ff_hot
+     - 1.62
+     - 1.02
+     - 0.210
+     - 0.177
+     - 0.213
+     - 582
+
+The head switch shorted in the layout (``tests/faults/head_short.patch``, a metal1 strap from the drains of ``mhead`` to its source) is caught. ``signoff run signoff/els_sa_sky130.toml --only faults -j 2`` rebuilt the patched copy, extracted it in the same way and simulated the row with the schematic ``column16``. With ``head`` on ``vddh`` the latch PMOS see VDDH minus VDDL between source and gate in idle and drive current into the bitlines. An extraction of the patched GDS in Magic shows the drains and source of both ``mhead`` fingers on one net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - static_na with head_short
+   * - tt
+     - 1042
+   * - ss_hot
+     - 3109
+   * - ss_cold
+     - 4.35
+   * - ff_hot
+     - 33890
+
+The four ``signoff sim`` runs took 8.2 to 9.1 CPU seconds each (user and system time from ``/usr/bin/time -v``). The run of the faults took 417 CPU seconds, most of it in the latency runs of the long_foot fault and of its clean copy. The whole run, ``signoff run signoff/els_sa_sky130.toml -j 2`` with both faults, took 377 CPU seconds (6.3 CPU minutes) and gave the same static figures.
+
 Layout
 ------
 
@@ -365,3 +461,7 @@ Known weaknesses
 - A short wordline pulse at the fast corners is a runt that does not reach the rail, because the schematic column develops its split at about 4 mV/ps. The column's wiring will slow that down.
 - The ``sae`` edge and the closing access gates move the bitline split by about 10% between the latch's isolation and ``sae``, so the settled split at ``sae`` is somewhat larger than the split the latch holds (``latch_mv``).
 - ``column16`` is simulated from its schematic, so the bitlines carry no wiring capacitance yet, and the long-foot fault cannot be judged. On the schematic netlists the faulty foot (0.6 um) read in 311 and 305 ps at ss_cold against 291 and 268 ps intact, and in 234 ps at tt, so it would not be caught (R3).
+- The static figures come from the schematic ``column16`` as well, so ``static_current`` stays pending although every corner meets it on ``static_current/schematic``.
+- The shorted head switch stays under the 20 nA row at ss_cold. The fault is caught by the three other corners, ff_hot among them.
+- The static bench counts current that enters through ``vnw`` and leaves through a bitline pin in both parts. It integrates with Gear and the latency bench with the trapezoidal rule.
+- The static figure at ff_hot is less than half of the hand estimate. We have not broken it down device by device, nor traced why the ``sll`` and ``slr`` parts differ by a factor of 6 at ss_hot.
