@@ -231,8 +231,9 @@ proc alternate {first second count} {
 # Islands: fingers of one diffusion, left to right from x; y is {edge value} with edge dtop, dbot or top.
 # wfs holds one finger width for all fingers or one per finger, and lifts raise single fingers above
 # the island bottom, so that fingers of unequal width keep their pad sides flush with the island.
-# Stripes listed in bare get no metal1 of their own.
-proc island {name kind wfs l devices pads nets x y {steps {}} {lifts {}} {bare {}}} {
+# Stripes listed in bare get no metal1 of their own. The diffusion breaks before each finger listed
+# in breaks, which then starts a stripe of its own.
+proc island {name kind wfs l devices pads nets x y {steps {}} {lifts {}} {bare {}} {breaks {}}} {
     global rule geo
     set count [llength $devices]
     if {[llength $wfs] == 1} {set wfs [lrepeat $count $wfs]}
@@ -255,27 +256,37 @@ proc island {name kind wfs l devices pads nets x y {steps {}} {lifts {}} {bare {
     set gates {}
     set finger_bottoms {}
     set finger_tops {}
+    set west 0
     for {set i 0} {$i < $count} {incr i} {
         if {$i > 0} {
             set gate [expr {$gate + [lindex $steps [expr {$i - 1}]]}]
+            incr west
         }
+        if {$i in $breaks} {incr west}
         set finger_bottom [expr {$bottom + [lindex $lifts $i]}]
         set sides {}
-        if {$i in $bare} {lappend sides west}
-        if {$i + 1 in $bare} {lappend sides east}
+        if {$west in $bare} {lappend sides west}
+        if {$west + 1 in $bare} {lappend sides east}
         place_finger [lindex $devices $i]_$name$i $kind [lindex $wfs $i] $l [lindex $pads $i] $gate $finger_bottom $sides
         lappend gates $gate
         lappend finger_bottoms $finger_bottom
         lappend finger_tops [expr {$finger_bottom + [lindex $wfs $i]}]
     }
 
-    # A stripe between two fingers spans the diffusion both share
+    # A stripe between two fingers spans the diffusion both share; across a break each finger has
+    # its own
     set half [expr {$l / 2.0 + $rule(gate_to_diffcont)}]
     set stripes [list [expr {[lindex $gates 0] - $half}]]
     set stripe_bottoms [list [lindex $finger_bottoms 0]]
     set stripe_tops [list [lindex $finger_tops 0]]
     for {set i 1} {$i < $count} {incr i} {
         set j [expr {$i - 1}]
+        if {$i in $breaks} {
+            lappend stripes [expr {[lindex $gates $j] + $half}] [expr {[lindex $gates $i] - $half}]
+            lappend stripe_bottoms [lindex $finger_bottoms $j] [lindex $finger_bottoms $i]
+            lappend stripe_tops [lindex $finger_tops $j] [lindex $finger_tops $i]
+            continue
+        }
         lappend stripes [expr {([lindex $gates $j] + [lindex $gates $i]) / 2.0}]
         lappend stripe_bottoms [expr {max([lindex $finger_bottoms $j], [lindex $finger_bottoms $i])}]
         lappend stripe_tops [expr {min([lindex $finger_tops $j], [lindex $finger_tops $i])}]
@@ -290,7 +301,8 @@ proc island {name kind wfs l devices pads nets x y {steps {}} {lifts {}} {bare {
         dbot $bottom dtop $top \
         pad_top [expr {$top + $offset}] pad_bottom [expr {$bottom - $offset}] \
         reach $reach gates $gates pads $pads devices $devices \
-        stripes $stripes stripe_bottoms $stripe_bottoms stripe_tops $stripe_tops nets $nets bare $bare middle {}]
+        stripes $stripes stripe_bottoms $stripe_bottoms stripe_tops $stripe_tops nets $nets bare $bare middle {} \
+        breaks $breaks]
     bridge_pads $name
 }
 
@@ -337,14 +349,14 @@ proc row_bottom {names} {
     return $bottom
 }
 
-# Adjacent pads on one side belong to one device: join them in poly and li
+# Adjacent pads on one side belong to one device: join them in poly and li, except across a break
 proc bridge_pads {name} {
     set pads [get $name pads]
     set gates [get $name gates]
     set poly_half $::pad_poly_half
     for {set i 1} {$i < [llength $pads]} {incr i} {
         set side [lindex $pads $i]
-        if {$side ne [lindex $pads [expr {$i - 1}]]} continue
+        if {$side ne [lindex $pads [expr {$i - 1}]] || $i in [get $name breaks]} continue
         set y [pad_y $name $side]
         set x1 [lindex $gates [expr {$i - 1}]]
         set x2 [lindex $gates $i]
@@ -535,19 +547,27 @@ proc latch_row {name ends centre end_side source tap_kind y steps} {
         lappend wfs [size $device wf]
         lappend lifts $lift($device)
     }
+    # Neighbours of two devices share a source. Neighbours of one device are cut apart, so that
+    # every drain is a row end or faces a break and both outputs own the same drain junctions.
     set nets [list $drain([lindex $devices 0])]
-    for {set k 1} {$k <= [llength $devices]} {incr k} {
-        if {$k % 2} {
-            lappend nets $source
+    set breaks {}
+    for {set i 1} {$i < [llength $devices]} {incr i} {
+        set previous [lindex $devices [expr {$i - 1}]]
+        set device [lindex $devices $i]
+        if {$device eq $previous} {
+            lappend nets $drain($previous) $drain($device)
+            lappend breaks $i
         } else {
-            lappend nets $drain([lindex $devices [expr {$k - 1}]])
+            lappend nets $source
         }
     }
+    lappend nets $drain([lindex $devices end])
+
     # Every stripe carries its current in li, which keeps metal1 off the latch nodes' neighbours
     set width [island_width $l $pads $steps]
     set stripes {}
     for {set i 0} {$i < [llength $nets]} {incr i} {lappend stripes $i}
-    island $name $::kind($ends) $wfs $l $devices $pads $nets [expr {-$width / 2}] $y $steps $lifts $stripes
+    island $name $::kind($ends) $wfs $l $devices $pads $nets [expr {-$width / 2}] $y $steps $lifts $stripes $breaks
 
     # Dummies and taps; each dummy matches the end finger beside it
     set rail [expr {$tap_kind eq "n" ? "vnw" : "vss"}]
@@ -606,13 +626,16 @@ proc latch_step {ends centre step} {
 set latch_order [centroid_order [size mnl nf]]
 set latch_pads {}
 foreach f $latch_order {lappend latch_pads [expr {$f eq "E" ? "top" : "bottom"}]}
+set break_step [up [expr {max([size mnl l], [size mpl l]) + 2 * $rule(diff_extension) + $rule(diff_spacing)}]]
 set latch_steps {}
 set previous [lindex $latch_order 0]
 foreach f [lrange $latch_order 1 end] n [pitches [size mnl l] $latch_pads] p [pitches [size mpl l] $latch_pads] {
-    if {$f ne $previous} {
-        set n [latch_step mnr mnl $n]
-        set p [latch_step mpl mpr $p]
+    if {$f eq $previous} {
+        lappend latch_steps $break_step
+        continue
     }
+    set n [latch_step mnr mnl $n]
+    set p [latch_step mpl mpr $p]
     lappend latch_steps [expr {max($n, $p)}]
     set previous $f
 }
@@ -692,7 +715,7 @@ rect metal1 [expr {[lmin $head_xs] - $stripe_half}] [expr {$y_link - $stripe_hal
 pin head metal1 [lmin $head_xs] $y_link
 
 # Row 2: latch NMOS close under the PMOS, with the roles turned over: mnr at the ends, pads below.
-# Each output then has the end drains of one row and the centre drains of the other.
+# Each output then has the end drains of one row and the drains beside the break of the other.
 set gap_latch 0.30
 latch_row nl mnr mnl bottom foot p [list top [expr {[row_bottom {pl pl_dl pl_dr}] - $gap_latch}]] $latch_steps
 set y_gap [expr {([pad_y pl bottom] + [pad_y nl top]) / 2}]
@@ -703,10 +726,9 @@ set y_nbot [pad_y nl bottom]
 
 # Latch links: each output leaves its bars past the row ends, outl to the left and outr to the
 # right, and runs in metal2 up to the top row drains. outl starts at the NMOS bottom bar. outr
-# carries on below its NMOS bar for just over half of that drop, which keeps its share of the foot
-# coupling while its two long NMOS end drains already give it the larger load to ground. The bars
-# stop short of the dummy li on the pad side.
-set tail_share 0.54
+# carries on below its NMOS bar for a little over half of that drop, which evens out the foot
+# coupling and the totals of the two outputs. The bars stop short of the dummy li on the pad side.
+set tail_share 0.57
 set li_space 0.17
 set x_rise [expr {min([lindex [get pl_dr stripes] 0], [lindex [get nl_dr stripes] 0]) - 2 * $mcon_half - $li_space}]
 bar pl bottom [expr {-$x_rise}] [stripe_x pl 0]
@@ -726,8 +748,8 @@ rect metal2 [expr {$x_rise - $via_half}] $y_tail [expr {$x_rise + $via_half}] $y
 # the NMOS row and outr in the PMOS row, so the columns are widened toward the end drains by an
 # amount that evens out the extracted coupling.
 set overhang 0.10
-set lean_foot 0.27
-set lean_head 0.20
+set lean_foot 0.34
+set lean_head 0.32
 
 proc lean_column {x y1 y2 lean} {
     set grow [expr {$x > 0 ? $lean : -$lean}]
@@ -874,7 +896,19 @@ set sae_xs [gate_columns mfoot bottom [stripe_xs mfoot foot] $y_sae]
 track $y_sae $sae_xs
 track_pin sae [lmin $sae_xs] $y_sae
 
-pin vnw metal1 [lindex [get pl taps] 1] [expr {[get pl tap_y] + $mcon_long}]
+# Well strap: both latch PMOS taps meet on metal3 over the latch, so that the well under mpl and mpr
+# is fed from both ends and not through the well from one side
+set y_strap [get pl tap_y]
+set via2_half 0.14
+set via2_pad 0.19
+foreach x [get pl taps] {
+    via_span $x $x $y_strap
+    rect via2 [expr {$x - $via2_half}] [expr {$y_strap - $via2_half}] [expr {$x + $via2_half}] [expr {$y_strap + $via2_half}]
+    rect metal2 [expr {$x - $via2_pad}] [expr {$y_strap - $via2_pad}] [expr {$x + $via2_pad}] [expr {$y_strap + $via2_pad}]
+}
+lassign [get pl taps] x_strap_left x_strap_right
+rect metal3 [expr {$x_strap_left - $via2_pad}] [expr {$y_strap - $via2_pad}] [expr {$x_strap_right + $via2_pad}] [expr {$y_strap + $via2_pad}]
+pin vnw metal3 0 $y_strap
 
 # Wells: one over the top row PMOS, and one across the latch and buffer PMOS that steps down
 # past the latch taps
