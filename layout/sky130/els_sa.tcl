@@ -31,6 +31,7 @@ foreach key {contact_size poly_surround diff_surround gate_to_diffcont diff_exte
 }
 array set rule {
     m1_space 0.14
+    m2_space 0.14
     mcon_space 0.19
     well_enclosure 0.18
     well_ndiff 0.34
@@ -41,6 +42,8 @@ array set rule {
 set stripe_half [expr {$rule(contact_size) / 2 + 0.03}]
 set via_half 0.13
 set via_long 0.16
+set via2_half 0.14
+set via2_pad 0.19
 set mcon_half 0.085
 set mcon_long 0.145
 set pitch_level 0.46
@@ -518,40 +521,43 @@ proc centroid_order {nf} {
     return $order
 }
 
-# Latch row: the pair with a dummy and a tap at each end, on the given gate steps; islands NAME,
-# NAME_dl, NAME_dr. The end device has its gate pads on end_side and the centre device on the other
-# side. The narrower device keeps its pad side flush with the wider one, so that each gate bar
-# clears all the diffusion of the row.
-proc latch_row {name ends centre end_side source tap_kind y steps} {
+# Latch row: the pair with a tap at each end and in each break and a dummy beyond each end tap, on
+# the given gate steps; islands NAME, NAME_dl, NAME_dr. In the left half the end device has its
+# gate pads on end_side and the centre device on the other side; the right half is the left half
+# turned by 180 degrees. The dummies have their pads on dummy_side. The narrower device keeps its
+# pad side flush with the wider one, so that each gate bar clears all the diffusion of the row.
+proc latch_row {name ends centre end_side dummy_side source tap_kind y steps} {
     global rule geo tap_half drain
     set nf [size $ends nf]
     set l [size $ends l]
-    set centre_side [expr {$end_side eq "top" ? "bottom" : "top"}]
-    set side($ends) $end_side
-    set side($centre) $centre_side
-    set lift($ends) 0.0
-    set lift($centre) 0.0
+    set other_side [expr {$end_side eq "top" ? "bottom" : "top"}]
     set narrow [expr {[size $ends wf] < [size $centre wf] ? $ends : $centre}]
     set wide [expr {$narrow eq $ends ? $centre : $ends}]
-    if {$side($narrow) eq "top"} {
-        set lift($narrow) [expr {[size $wide wf] - [size $narrow wf]}]
-    }
     set devices {}
     set pads {}
     set wfs {}
     set lifts {}
-    foreach f [centroid_order $nf] {
+    set order [centroid_order $nf]
+    set count [llength $order]
+    for {set i 0} {$i < $count} {incr i} {
+        set f [lindex $order $i]
         set device [expr {$f eq "E" ? $ends : $centre}]
+        set pad [expr {($f eq "E") == ($i < $count / 2) ? $end_side : $other_side}]
+        set lift 0.0
+        if {$device eq $narrow && $pad eq "top"} {
+            set lift [expr {[size $wide wf] - [size $narrow wf]}]
+        }
         lappend devices $device
-        lappend pads $side($device)
+        lappend pads $pad
         lappend wfs [size $device wf]
-        lappend lifts $lift($device)
+        lappend lifts $lift
     }
+
     # Neighbours of two devices share a source. Neighbours of one device are cut apart, so that
     # every drain is a row end or faces a break and both outputs own the same drain junctions.
     set nets [list $drain([lindex $devices 0])]
     set breaks {}
-    for {set i 1} {$i < [llength $devices]} {incr i} {
+    for {set i 1} {$i < $count} {incr i} {
         set previous [lindex $devices [expr {$i - 1}]]
         set device [lindex $devices $i]
         if {$device eq $previous} {
@@ -569,42 +575,68 @@ proc latch_row {name ends centre end_side source tap_kind y steps} {
     for {set i 0} {$i < [llength $nets]} {incr i} {lappend stripes $i}
     island $name $::kind($ends) $wfs $l $devices $pads $nets [expr {-$width / 2}] $y $steps $lifts $stripes $breaks
 
-    # Dummies and taps; each dummy matches the end finger beside it
+    # Taps and dummies. A tap sits next to each row end and in each break, so that every drain faces
+    # a tap across the same gap and every finger has the same way to its rail. The dummies stand
+    # outside the end taps, as far from the end fingers as the fingers across a break are apart.
     set rail [expr {$tap_kind eq "n" ? "vnw" : "vss"}]
-    set wf [size $ends wf]
-    set dummy_width [island_width $l $end_side]
-    set y_dummy [list dbot [expr {[get $name dbot] + $lift($ends)}]]
-    island ${name}_dl $::kind($ends) $wf $l dummy $end_side [list $rail $rail] \
-        [expr {[get $name left] - $rule(diff_spacing) - $dummy_width}] $y_dummy
-    island ${name}_dr $::kind($ends) $wf $l dummy $end_side [list $rail $rail] \
-        [expr {[get $name right] + $rule(diff_spacing)}] $y_dummy
     set height [expr {[get $name dtop] - [get $name dbot]}]
     set tap_height [expr {max($height, $rule(contact_size) + 2 * $rule(tap_enclosure))}]
     set mid [expr {([get $name dbot] + [get $name dtop]) / 2}]
     set y1 [expr {$mid - $tap_height / 2}]
     set y2 [expr {$mid + $tap_height / 2}]
-    set left_tap [expr {[get ${name}_dl left] - $rule(diff_spacing) - $tap_half}]
-    set right_tap [expr {[get ${name}_dr right] + $rule(diff_spacing) + $tap_half}]
-    tap $tap_kind $left_tap $y1 $y2 $mid
-    tap $tap_kind $right_tap $y1 $y2 $mid
+    set left_tap [expr {[get $name left] - $rule(diff_spacing) - $tap_half}]
+    set right_tap [expr {[get $name right] + $rule(diff_spacing) + $tap_half}]
+    set middle_taps {}
+    foreach i $breaks {
+        lappend middle_taps [expr {([gate_x $name [expr {$i - 1}]] + [gate_x $name $i]) / 2}]
+    }
+    foreach x [concat $left_tap $middle_taps $right_tap] {
+        tap $tap_kind $x $y1 $y2 $mid
+    }
+    set wf [size $ends wf]
+    set dummy_width [island_width $l $dummy_side]
+    set y_left [list dbot [expr {[get $name dbot] + [lindex $lifts 0]}]]
+    set y_right [list dbot [expr {[get $name dbot] + [lindex $lifts end]}]]
+    island ${name}_dl $::kind($ends) $wf $l dummy $dummy_side [list $rail $rail] \
+        [expr {$left_tap - $tap_half - $rule(diff_spacing) - $dummy_width}] $y_left
+    island ${name}_dr $::kind($ends) $wf $l dummy $dummy_side [list $rail $rail] \
+        [expr {$right_tap + $tap_half + $rule(diff_spacing)}] $y_right
     tie_dummy ${name}_dl $left_tap
     tie_dummy ${name}_dr $right_tap
     dict set geo($name) taps [list $left_tap $right_tap]
+    dict set geo($name) middle_taps $middle_taps
     dict set geo($name) tap_y $mid
 
-    # Cross coupling: each gate bar meets the other device's drains
-    foreach {device other} [list $ends $centre $centre $ends] {
-        set y [pad_y $name $side($device)]
-        set xs {}
-        foreach i [pads_of $name $device] {lappend xs [gate_x $name $i]}
-        set columns [stripe_xs $name $drain($other)]
-        bar $name $side($device) [lmin [concat $xs $columns]] [lmax [concat $xs $columns]]
-        foreach i [stripes_of $name $drain($other)] {
-            set x [stripe_x $name $i]
-            set edge [expr {$side($device) eq "top" ? [lindex [get $name stripe_tops] $i] : [lindex [get $name stripe_bottoms] $i]}]
-            rect li [expr {$x - $::mcon_half}] [expr {min($edge, $y)}] [expr {$x + $::mcon_half}] [expr {max($edge, $y)}]
+    # Cross coupling: in each half, each gate bar meets the other device's drains
+    set bars {}
+    foreach half {-1 1} {
+        foreach device [list $ends $centre] other [list $centre $ends] {
+            set xs {}
+            foreach i [pads_of $name $device] {
+                if {[gate_x $name $i] * $half > 0} {
+                    lappend xs [gate_x $name $i]
+                    set side [lindex $pads $i]
+                }
+            }
+            set y [pad_y $name $side]
+            set columns {}
+            foreach i [stripes_of $name $drain($other)] {
+                set x [stripe_x $name $i]
+                if {$x * $half < 0} continue
+                lappend columns $x
+                set edge [expr {$side eq "top" ? [lindex [get $name stripe_tops] $i] : [lindex [get $name stripe_bottoms] $i]}]
+                rect li [expr {$x - $::mcon_half}] [expr {min($edge, $y)}] [expr {$x + $::mcon_half}] [expr {max($edge, $y)}]
+            }
+            bar $name $side [lmin [concat $xs $columns]] [lmax [concat $xs $columns]]
+            lappend bars [list $half $side $drain($other) [lmin [concat $xs $columns]] [lmax [concat $xs $columns]]]
         }
     }
+    dict set geo($name) bars $bars
+
+    # The drains on both sides of the middle break belong to one output
+    set middle [expr {$count / 2 + [lsearch $breaks [expr {$count / 2}]]}]
+    dict set geo($name) joined $drain([lindex $devices [expr {$count / 2}]])
+    dict set geo($name) centre [list [stripe_x $name $middle] [stripe_x $name [expr {$middle + 1}]]]
 }
 
 # Latch pairs interleave in one row each, and both rows share one gate pitch so that their drains
@@ -626,7 +658,7 @@ proc latch_step {ends centre step} {
 set latch_order [centroid_order [size mnl nf]]
 set latch_pads {}
 foreach f $latch_order {lappend latch_pads [expr {$f eq "E" ? "top" : "bottom"}]}
-set break_step [up [expr {max([size mnl l], [size mpl l]) + 2 * $rule(diff_extension) + $rule(diff_spacing)}]]
+set break_step [up [expr {max([size mnl l], [size mpl l]) + 2 * $rule(diff_extension) + 2 * $rule(diff_spacing) + 2 * $tap_half}]]
 set latch_steps {}
 set previous [lindex $latch_order 0]
 foreach f [lrange $latch_order 1 end] n [pitches [size mnl l] $latch_pads] p [pitches [size mpl l] $latch_pads] {
@@ -705,8 +737,8 @@ proc rise {device pad} {
 set latch_rise [expr {max([rise mpl top], [rise mpr top])}]
 set y_p [expr {$y_link - $margin - $latch_rise}]
 
-# Row 1: latch PMOS with mpl at the ends, pads on top, between the buffer PMOS of each side
-latch_row pl mpl mpr top head n [list dbot $y_p] $latch_steps
+# Row 1: latch PMOS with mpl at the ends, between the buffer PMOS of each side
+latch_row pl mpl mpr bottom top head n [list dbot $y_p] $latch_steps
 
 # Head node: latch sources and head switch drains meet on one metal1 link
 set head_xs [concat [reach_net pl head $y_link] [reach_net mhead head $y_link]]
@@ -714,60 +746,61 @@ rect metal1 [expr {[lmin $head_xs] - $stripe_half}] [expr {$y_link - $stripe_hal
     [expr {[lmax $head_xs] + $stripe_half}] [expr {$y_link + $stripe_half}]
 pin head metal1 [lmin $head_xs] $y_link
 
-# Row 2: latch NMOS close under the PMOS, with the roles turned over: mnr at the ends, pads below.
-# Each output then has the end drains of one row and the drains beside the break of the other.
+# Row 2: latch NMOS close under the PMOS, with the roles turned over: mnr at the ends. Each output
+# then has the end drains of one row and the drains beside the middle break of the other.
 set gap_latch 0.30
-latch_row nl mnr mnl bottom foot p [list top [expr {[row_bottom {pl pl_dl pl_dr}] - $gap_latch}]] $latch_steps
+latch_row nl mnr mnl bottom bottom foot p [list top [expr {[row_bottom {pl pl_dl pl_dr}] - $gap_latch}]] $latch_steps
 set y_gap [expr {([pad_y pl bottom] + [pad_y nl top]) / 2}]
 set y_pbar [pad_y pl bottom]
 set y_nbar [pad_y nl top]
 set y_ptop [pad_y pl top]
 set y_nbot [pad_y nl bottom]
 
-# Latch links: each output leaves its bars past the row ends, outl to the left and outr to the
-# right, and runs in metal2 up to the top row drains. outl starts at the NMOS bottom bar. outr
-# carries on below its NMOS bar for a little over half of that drop, which evens out the foot
-# coupling and the totals of the two outputs. The bars stop short of the dummy li on the pad side.
-set tail_share 0.57
+# Latch links: each output leaves its outer bars past the row ends, outl to the left and outr to
+# the right, and rises in metal2 to the top row drains. In each row the output whose drains sit at
+# the row ends crosses over from its bar in the far half, on metal2 from the row axis at the level
+# of that bar. The risers are narrow, so that they clear the end drains and the tap contacts.
 set li_space 0.17
-set x_rise [expr {min([lindex [get pl_dr stripes] 0], [lindex [get nl_dr stripes] 0]) - 2 * $mcon_half - $li_space}]
-bar pl bottom [expr {-$x_rise}] [stripe_x pl 0]
-bar nl bottom [expr {-$x_rise}] [gate_x nl 0]
-bar pl top [gate_x pl end] $x_rise
-bar nl top [stripe_x nl end] $x_rise
-foreach {x y} [list [expr {-$x_rise}] $y_pbar [expr {-$x_rise}] $y_nbot $x_rise $y_ptop $x_rise $y_nbar] {
-    mcon $x $y
-    via_span $x $x $y
+set riser_half 0.07
+set x_rise [expr {min([lindex [get pl taps] 1], [lindex [get nl taps] 1]) - \
+    max($stripe_half + $rule(m1_space) + $mcon_long, $via2_pad + $rule(m2_space) + $riser_half)}]
+foreach name {pl nl} {
+    set bars [get $name bars]
+    foreach net {outl outr} sign {-1 1} {
+        foreach entry $bars {
+            lassign $entry half side bar_net x1 x2
+            if {$bar_net ne $net} continue
+            set y [pad_y $name $side]
+            if {$half == $sign} {
+                bar $name $side [expr {$sign * $x_rise}] [expr {$sign < 0 ? $x2 : $x1}]
+                mcon [expr {$sign * $x_rise}] $y
+                via_span [expr {$sign * $x_rise}] [expr {$sign * $x_rise}] $y
+                continue
+            }
+            if {$net eq [get $name joined]} continue
+            bar $name $side 0 [expr {$sign < 0 ? $x1 : $x2}]
+            mcon 0 $y
+            via_span 0 0 $y
+            rect metal2 0 [expr {$y - $via_half}] [expr {$sign * $x_rise}] [expr {$y + $via_half}]
+        }
+    }
 }
-set y_tail [expr {$y_nbar - $tail_share * ($y_nbar - $y_nbot)}]
-rect metal2 [expr {-$x_rise - $via_half}] $y_nbot [expr {-$x_rise + $via_half}] $y_head
-rect metal2 [expr {$x_rise - $via_half}] $y_tail [expr {$x_rise + $via_half}] $y_head
-
-# Source columns cross both bars of their row, so that foot and head pass over one bar of each
-# output. The bars toward the foot track and the head link still see more of those nets, outl in
-# the NMOS row and outr in the PMOS row, so the columns are widened toward the end drains by an
-# amount that evens out the extracted coupling.
-set overhang 0.10
-set lean_foot 0.34
-set lean_head 0.32
-
-proc lean_column {x y1 y2 lean} {
-    set grow [expr {$x > 0 ? $lean : -$lean}]
-    rect metal1 [expr {$x - $::stripe_half + min($grow, 0)}] $y1 [expr {$x + $::stripe_half + max($grow, 0)}] $y2
-}
-
-foreach x [stripe_xs nl foot] {
-    lean_column $x [get nl dbot] [expr {$y_nbar + $mcon_half + $overhang}] $lean_foot
-}
-foreach x [stripe_xs pl head] {
-    lean_column $x [expr {$y_pbar - $mcon_half - $overhang}] [get pl dtop] $lean_head
+foreach x [list [expr {-$x_rise}] $x_rise] {
+    rect metal2 [expr {$x - $riser_half}] $y_nbot [expr {$x + $riser_half}] $y_head
 }
 
-# Buffer columns beside the latch: spines of outl and outr just past the latch taps, with the
+# In each half the bars facing the gap between the rows carry one output; they meet in li over the
+# drains next to the middle break, so that the far half of each row reaches the metal2 crossing
+set x_link [tcl::mathfunc::max {*}[lmap x [concat [get nl centre] [get pl centre]] {expr {abs($x)}}]]
+foreach x [list [expr {-$x_link}] $x_link] {
+    rect li [expr {$x - $mcon_half}] $y_nbar [expr {$x + $mcon_half}] $y_pbar
+}
+
+# Buffer columns beside the latch: spines of outl and outr just past the latch dummies, with the
 # dynamic inverters next to them and the static inverters and inverter heads further out
-set x_tap_latch [expr {max([lindex [get pl taps] 1], [lindex [get nl taps] 1])}]
-set x_spine [expr {$x_tap_latch + $stripe_half + $rule(m1_space) + $mcon_long}]
-set x_side_well [expr {$x_tap_latch + $tap_half + $rule(well_ndiff)}]
+set x_latch_edge [expr {max([get pl_dr right], [get nl_dr right])}]
+set x_spine [expr {$x_latch_edge + $li_space + $mcon_long}]
+set x_side_well [expr {$x_latch_edge + $rule(well_ndiff)}]
 set inner(mdpl) [expr {max($x_spine + $column_clear - $stripe_inset, $x_side_well + $rule(well_enclosure))}]
 
 # The li strip joining the static inverter gates runs between that inverter and mdpl, clear of
@@ -807,6 +840,17 @@ set foot_xs [reach_net nl foot $y_foot]
 set vss_xs {}
 foreach x [get nl taps] {
     column $x $y_vss [get nl tap_y]
+    lappend vss_xs $x
+}
+
+# A middle tap of the NMOS row takes its contacts as far from the gap between the rows as the well
+# strap contacts of the PMOS row do, so that both crossings have the same neighbours
+set y_middle_tap [expr {$y_nbar - ([get pl tap_y] - $y_pbar)}]
+foreach x [get nl middle_taps] {
+    mcon $x $y_middle_tap
+    via_span $x $x $y_middle_tap
+    rect metal2 [expr {$x - $via2_pad}] [expr {$y_middle_tap - $via2_pad}] [expr {$x + $via2_pad}] [expr {$y_middle_tap + $via2_pad}]
+    column $x $y_vss $y_middle_tap
     lappend vss_xs $x
 }
 
@@ -884,7 +928,7 @@ foreach sign {-1 1} {
 
 # Row 3: foot switch right under the foot track, pads toward the sense enable; the enable and
 # ground tracks pass over it
-simple mfoot vss foot bottom [expr {-[simple_width mfoot bottom] / 2}] [list top [expr {$y_foot - $margin}]]
+simple mfoot foot vss bottom [expr {-[simple_width mfoot bottom] / 2}] [list top [expr {$y_foot - $margin}]]
 lappend foot_xs {*}[reach_net mfoot foot $y_foot]
 lappend vss_xs {*}[reach_net mfoot vss $y_vss]
 track $y_foot $foot_xs
@@ -896,18 +940,20 @@ set sae_xs [gate_columns mfoot bottom [stripe_xs mfoot foot] $y_sae]
 track $y_sae $sae_xs
 track_pin sae [lmin $sae_xs] $y_sae
 
-# Well strap: both latch PMOS taps meet on metal3 over the latch, so that the well under mpl and mpr
-# is fed from both ends and not through the well from one side
-set y_strap [get pl tap_y]
-set via2_half 0.14
-set via2_pad 0.19
-foreach x [get pl taps] {
-    via_span $x $x $y_strap
-    rect via2 [expr {$x - $via2_half}] [expr {$y_strap - $via2_half}] [expr {$x + $via2_half}] [expr {$y_strap + $via2_half}]
-    rect metal2 [expr {$x - $via2_pad}] [expr {$y_strap - $via2_pad}] [expr {$x + $via2_pad}] [expr {$y_strap + $via2_pad}]
+# Well strap: the latch PMOS taps meet on metal3, so that the well under mpl and mpr is fed from
+# the ends and the middle alike and not through the well from one side. The strap runs above the
+# PMOS top bars, where it lies over both outputs alike and clear of the crossings in the gap.
+set y_well_contact [get pl tap_y]
+set y_strap [expr {($y_ptop + $y_link) / 2}]
+set m3_half 0.15
+foreach x [concat [get pl taps] [get pl middle_taps]] {
+    via_span $x $x $y_well_contact
+    rect via2 [expr {$x - $via2_half}] [expr {$y_well_contact - $via2_half}] [expr {$x + $via2_half}] [expr {$y_well_contact + $via2_half}]
+    rect metal2 [expr {$x - $via2_pad}] [expr {$y_well_contact - $via2_pad}] [expr {$x + $via2_pad}] [expr {$y_well_contact + $via2_pad}]
+    rect metal3 [expr {$x - $via2_pad}] [expr {$y_well_contact - $via2_pad}] [expr {$x + $via2_pad}] $y_strap
 }
 lassign [get pl taps] x_strap_left x_strap_right
-rect metal3 [expr {$x_strap_left - $via2_pad}] [expr {$y_strap - $via2_pad}] [expr {$x_strap_right + $via2_pad}] [expr {$y_strap + $via2_pad}]
+rect metal3 [expr {$x_strap_left - $via2_pad}] [expr {$y_strap - $m3_half}] [expr {$x_strap_right + $via2_pad}] [expr {$y_strap + $m3_half}]
 pin vnw metal3 0 $y_strap
 
 # Wells: one over the top row PMOS, and one across the latch and buffer PMOS that steps down
