@@ -293,6 +293,19 @@ proc island {name kind wfs l devices pads nets x y {steps {}} {lifts {}} {bare {
         lappend stripes [expr {([lindex $gates $j] + [lindex $gates $i]) / 2.0}]
         lappend stripe_bottoms [expr {max([lindex $finger_bottoms $j], [lindex $finger_bottoms $i])}]
         lappend stripe_tops [expr {min([lindex $finger_tops $j], [lindex $finger_tops $i])}]
+
+        # On a step wider than the fingers' own pitch the two contact columns of a shared stripe
+        # come apart by less than a contact space; one contact area across both keeps it legal
+        set x1 [expr {[lindex $gates $j] + $half}]
+        set x2 [expr {[lindex $gates $i] - $half}]
+        if {$x2 - $x1 > $rule(contact_size) && $x2 - $x1 < 2 * $rule(contact_size)} {
+            set y1 [expr {[lindex $stripe_bottoms end] + $rule(diff_surround)}]
+            set y2 [expr {[lindex $stripe_tops end] - $rule(diff_surround)}]
+            set cut [expr {$rule(contact_size) / 2}]
+            rect ${kind}diffc [expr {$x1 - $cut}] $y1 [expr {$x2 + $cut}] $y2
+            set over [expr {$rule(diff_surround) + 0.03}]
+            rect li [expr {$x1 - $cut}] [expr {$y1 - $over}] [expr {$x2 + $cut}] [expr {$y2 + $over}]
+        }
     }
     lappend stripes [expr {[lindex $gates end] + $half}]
     lappend stripe_bottoms [lindex $finger_bottoms end]
