@@ -332,7 +332,11 @@ Overshoot. The largest excursion is on ``enl`` and ``enr``, the nodes between ``
 Layout
 ------
 
-``layout/sky130/els_sa.tcl`` draws the cell in Magic from the sizes file. The latch pairs are common-centroid ABBA rows with a dummy at each end, the access gates, the presets and the head switch share one row above them, and the buffers sit beside the latch rows on short spines. The pins and the internal nets ``outl``, ``outr``, ``outlb``, ``outrb``, ``head``, ``foot``, ``enl`` and ``enr`` are labelled on metal, so that benches can probe them in the extracted cell.
+``layout/sky130/els_sa.tcl`` draws the cell in Magic from the sizes file. The latch pairs are common-centroid ABBA rows with taps and dummies, the access gates, the presets and the head switch share one row above them, and the buffers sit beside the latch rows on short spines. The pins and the internal nets ``outl``, ``outr``, ``outlb``, ``outrb``, ``head``, ``foot``, ``enl`` and ``enr`` are labelled on metal, so that benches can probe them in the extracted cell.
+
+Both latch rows hold two fingers of each device, ``mpl`` at the ends of the PMOS row and ``mnr`` at the ends of the NMOS row. Each row is cut in the middle, so that every drain is the end of a diffusion. The end device owns the two drains at the row ends and the centre device the two drains beside the cut, and both outputs carry the same drain junctions (2.01 um\ :sup:`2` and 17.9 um in the extracted netlist). A tap stands beside each row end and in the cut, so that every drain faces a tap across the same gap and every finger has the same way to its rail. The dummies stand outside the end taps, as far from the end fingers as the two centre fingers are from each other. The three PMOS taps meet on a metal3 strap above the PMOS row, which carries the ``vnw`` pin, so the well under both devices is fed alike.
+
+The right half of each row is the left half turned by 180 degrees. In the left half the end device has its gate pads below the row and the centre device above it, and in the right half the other way round, so each half has one bar of each output above and one below. In each half the drains join the other device's gate bar in li. ``outl`` leaves through its outer bars past the left row end and ``outr`` past the right, each rising in metal2 to the drain track of the top row. In each row the output whose drains sit at the row ends crosses from its bar in the far half on metal2 along the gap between the rows, ``outr`` on the NMOS side of the gap and ``outl`` on the PMOS side. In each half the two bars that face the gap carry the same output and meet in li. Each foot column crosses the lower bar of its half and each head column the upper bar of its half, so ``foot``, ``head``, ``sae`` and ``saeb`` each see one bar of either output. The foot columns drop to the foot track, with ground and then ``oeb`` below it, so that ground shields the latch from ``oeb``, and the head columns meet the head switch drains on one metal1 link. The foot switch has its sources in the middle, where the middle NMOS tap drops to the ground track.
 
 ``pukra wiring NETLIST`` reports the extracted capacitance of the sense and dynamic nodes against the wiring line of the plan's budgets, and the largest difference between the coupling of the two sides of each pair to a switching net. ``make signoff`` prints it after the sign-off run.
 
@@ -343,24 +347,46 @@ Layout
      - Extracted wiring, fF
      - Line, fF
    * - ``outl``, ``outr``
-     - 4.568, 4.569
+     - 5.074, 5.032
      - 2
    * - ``outlb``, ``outrb``
-     - 1.312, 1.311
+     - 1.318, 1.318
      - 0.8
 
-The figures are from the netlist that ``signoff run`` extracted with ``parasitics = "rc"``. The line is missed by about 2.6 fF on each sense node and 0.5 fF on each dynamic node. Cutting each part away in a scratch extraction put about 2.5 fF of ``outl`` in the latch rows and their links, 1.0 fF in the access and preset drains with their track, and 0.9 fF in the dynamic inverter gates with their spine, so shorter routing alone cannot reach 2 fF at the present sizes. The coupling of ``outl`` and ``outr`` to every switching net differs by at most 0.006 fF (``saeb``), and the totals by 0.001 fF.
+The figures are from the netlist that ``signoff run signoff/els_sa_sky130.toml --only drc,lvs,pex`` extracted with ``parasitics = "rc"``. The line is missed by about 3 fF on each sense node and 0.5 fF on each dynamic node. The taps beside every drain, the well strap and the crossings added about 0.4 fF to each sense node against the layout with end taps only. The coupling of ``outl`` and ``outr`` to every switching net differs by at most 0.005 fF (``preb``), and the totals by 0.042 fF. The cell is 231.4 um\ :sup:`2`.
 
-Both latch rows are ABBA rows with a dummy and a tap at each end, ``mpl`` at the ends of the PMOS row and ``mnr`` at the ends of the NMOS row. In each row the drains join the other device's gate bar in li. ``outl`` leaves both rows past the left row end and ``outr`` past the right, each rising in metal2 to the drain track of the top row. The foot columns cross both NMOS bars in metal1 and drop to the foot track, with ground and then ``oeb`` below it, so that ground shields the latch from ``oeb``. The head columns cross both PMOS bars and meet the head switch drains on one metal1 link. The widths of the foot and head columns and the length of ``outr``'s metal2 below its lowest contact are tuned for the mirror balance.
+The nominal offset of the extracted cell is well within a millivolt at every corner. The table gives ``offset_mv`` from ``signoff sim signoff/els_sa_sky130.toml offset --corner C --samples 0`` (no mismatch, ``els_sa`` extracted with wire resistance and capacitance, ``column16`` from its schematic), and the same with ``--schematic`` for both cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted, mV
+     - Schematic, mV
+   * - tt
+     - +0.28
+     - -0.03
+   * - ss_cold
+     - +0.34
+     - +0.03
+   * - ff_hot
+     - +0.27
+     - +0.02
+   * - ss_hot
+     - +0.49
+     - -0.03
+
+The same command on the layout of commit a82ef96, with one diffusion per row and end taps only, gave -8.1 mV at tt and -8.6 mV at ff_hot and ss_hot, and no trip point at ss_cold. Four things made up that offset. The row ends gave ``outr`` twice the NMOS drain junction of ``outl``, the well was fed from the right tap alone, the end fingers sat nearer to the taps than the centre fingers, and each output's bars lay on one side of its rows. Equal junctions alone brought it to about -2 mV at tt.
 
 Known weaknesses
 ----------------
 
 - The overshoot stretch row is missed by about a factor of 2 at every corner, on the nodes between ``mden`` and ``mdp`` (R18). The static inverters and ``mdp`` see up to 0.4 V above the rail on their terminals. signoff does not check voltages across devices.
-- The extracted wiring carries about 2.3 times the plan's line on the sense nodes and 1.6 times on the dynamic nodes, so the energy row will be hard (R27). The latch rows alone hold more than the line.
-- The layout is 205 um\ :sup:`2`, against the 60 um\ :sup:`2` stretch row. Apart from the latch pairs, every device has a diffusion of its own.
-- The mirror balance of the latch nodes is tuned on the present row heights (the widths of the foot and head columns in particular) and will drift with other finger widths. ``pukra wiring`` prints the largest difference after each sign-off run. Before it was balanced, a 0.22 fF difference in the coupling to ``foot`` made the 12 mV read resolve the wrong way at every corner.
-- The layout generator needs an even and equal finger count and an equal length within each latch pair. Unequal widths are drawn (a half-width ``mnl`` passed DRC, LVS and extraction in a scratch copy).
+- The extracted wiring carries about 2.5 times the plan's line on the sense nodes and 1.6 times on the dynamic nodes, so the energy row will be hard (R27). The latch rows alone hold more than the line.
+- The layout is 231 um\ :sup:`2`, against the 60 um\ :sup:`2` stretch row. Apart from the latch pairs, every device has a diffusion of its own. The cut latch rows with their taps added 18 um\ :sup:`2` (8%).
+- The two outputs are mirror images only in kind. In each row the drains at the row ends belong to one output, and the crossing of ``outr`` runs on the NMOS side of the gap while that of ``outl`` runs on the PMOS side, so ``outl`` couples 0.10 fF more to ``vnw`` and ``outr`` 0.07 fF more to ``vss``. With 0.042 fF added to ``outr`` in a scratch copy of the extracted netlist, the tt offset moved from +0.28 to -0.54 mV, so the totals matter at that scale. ``pukra wiring`` prints the difference after each sign-off run.
+- The well strap is the only metal3 of the cell and passes over the latch.
+- The layout generator needs an even and equal finger count and an equal length within each latch pair. Unequal widths are drawn. With ``tests/faults/half_mnl.patch`` applied in a scratch copy, ``make netlist layout`` and ``signoff run signoff/els_sa_sky130.toml --only drc,lvs`` pass.
 - The wordline search lands within 1% of the 100 mV input at tt, ss_hot and ff_hot, but at ss_cold read 0 settles at 94 mV and the 72 mV read at 64 mV. A fifth run would close this; the budget is four. Every read prints its real input as ``input_mv``.
 - A short wordline pulse at the fast corners is a runt that does not reach the rail, because the schematic column develops its split at about 4 mV/ps. The column's wiring will slow that down.
 - The ``sae`` edge and the closing access gates move the bitline split by about 10% between the latch's isolation and ``sae``, so the settled split at ``sae`` is somewhat larger than the split the latch holds (``latch_mv``).
