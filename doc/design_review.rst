@@ -24,17 +24,17 @@ First review
      - A gm ratio gave the latch PMOS a weight of 0.50 in the offset model, against 0.017 from a gate-shift bisection, so the offset prediction missed by 39%.
      - serious
      - Device weights come from deterministic gate-shift runs along the real sense path.
-     - Pending: ``pukra:size:*`` and ``pukra:agreement:*``.
+     - ``tests/test_offset_bench.py`` runs the offset bench on the schematic cell with 10 mV in series with the gate of ``mnl``: a weight of 0.995. Gate-shift runs of the other devices on the extracted cell gave 0.015 for the latch PMOS (``doc/els_sa.rst``, Sizes). Pukra's own weights and their comparison are pending under ``pukra:size:*`` and ``pukra:agreement:*``.
    * - R3
      - A foot switch four times longer added only 18 to 95 ps at ss_cold, so a cell with margin still meets latency with the fault.
      - serious
      - Pukra predicts the faulty latency. The fault stays a ``[[fault]]`` entry and a listed miss where it is not caught. The foot is never narrowed to catch it.
-     - The ``long_foot`` ``[[fault]]`` entry of ``signoff/els_sa_sky130.toml``. Its verdict stands in ``signoff/pending`` while the latency row is held on the schematic column.
+     - The ``long_foot`` ``[[fault]]`` entry of ``signoff/els_sa_sky130.toml``. It is not caught: with the extracted cell and the schematic column the faulty foot reads in 425 ps at ss_cold and 431 ps at ss_hot. The miss stands in ``signoff/pending``.
    * - R4
      - A 13.9 mV offset budget fails the 40-sample rows by chance 35% of the time.
      - serious
      - The budget is 12 mV in all, and Pukra sizes for the mean plus 3 sigma near 36 mV.
-     - Pending: the offset bench under ``els_sa_sky130:*``, and the 300-sample run.
+     - The offset bench: 8.25 mV of sigma and a mean of +0.36 mV on 300 samples at tt outside CI, and 7.90 mV and +2.18 mV on the 40 samples of the rows (``doc/els_sa.rst``, The offset bench). The rows stay pending while the column is a schematic. The Pukra test with a case just past the 3-sigma limit is pending under ``pukra:size:*``.
    * - R5
      - With one output pull-down removed, the first read after wake-up is right and the bench stopped looking.
      - serious
@@ -174,7 +174,7 @@ These findings came from the slow-corner study of the first cell, from the revie
      - The fault runs were left out of the CI count.
      - serious
      - Each kit's whole run, faults included, gets at most 40 CPU minutes, and the closing note of every bench issue gives the figure.
-     - The CPU minutes of ``signoff run signoff/els_sa_sky130.toml`` in the closing note.
+     - The CPU minutes of ``signoff run signoff/els_sa_sky130.toml`` in the closing note and in ``doc/els_sa.rst`` (19.7 CPU minutes with the offset, latency and static benches and three faults).
    * - R21
      - On SG13G2 the idle leakage of the preset, which has VDDH minus VDDL across it, was not bounded.
      - minor
@@ -194,7 +194,7 @@ These findings came from the slow-corner study of the first cell, from the revie
      - An offset bench with ideal bitline sources senses from VDDL, not from the common level of a real read, and the released split overstates the offset by a factor of 2.8.
      - serious
      - The offset bench releases precharged bitlines and prints the settled split at ``sae`` at the trip point.
-     - Pending under ``els_sa_sky130:spec:offset_sigma`` and ``els_sa_sky130:spec:offset_3sigma``.
+     - The offset bench prints ``common_v`` (1.666 to 1.671 V at tt) against the latency bench's 1.698 V, within the 50 mV of the finding. The gate shift on ``mnl`` and the run with bitlines held at the common level are in ``tests/test_offset_bench.py``. The rows are held on the schematic column under ``els_sa_sky130:spec:offset_sigma`` and ``els_sa_sky130:spec:offset_3sigma``.
    * - R25
      - With the preset ending before the access gates open, the floating latch nodes were kicked 176 to 272 mV above the rail.
      - serious

@@ -145,8 +145,8 @@ The sizes in ``design/sky130/els_sa.toml`` come from a hand calculation against 
      - W / L (fingers)
      - Reason
    * - ``mnl``, ``mnr``
-     - 3 / 0.2 (2)
-     - offset: 0.6 um\ :sup:`2` of gate a device
+     - 3 / 0.3 (2)
+     - offset: 0.9 um\ :sup:`2` of gate a device, lengthened from 0.2 um after the first offset runs
    * - ``mpl``, ``mpr``
      - 1 / 0.15 (2)
      - regeneration only, their offset weight is small
@@ -181,13 +181,15 @@ The sizes in ``design/sky130/els_sa.toml`` come from a hand calculation against 
      - 2 / 0.15 (2)
      - pulls the 20 fF output load down
 
-Offset. The budget is 12 mV of sigma in all, with 11 mV for the latch NMOS pair. The plan's first measurements of nfet_01v8 gave Avt from 7.1 mV um at 1/0.15 to 4.8 mV um at 2/0.5. We take 6 mV um at L = 0.2 um. One device at W·L = 0.6 um\ :sup:`2` then has sigma(Vth) = 6 / sqrt(0.6) = 7.7 mV, and the pair sqrt(2) times that, 10.9 mV. With the NMOS weight of 0.85 referred to the settled split (R24), the pair contributes 9.3 mV. Adding the 4 mV line for the access gates and routing in quadrature gives 10.1 mV. The offset bench is not built yet, so this figure is not measured.
+Offset. The budget is 12 mV of sigma in all, and the mean plus 3 sigma should stay near 36 mV (R4). The kit's models shift the threshold of every transistor instance by a Gaussian of 3.356 mV (nfet_01v8) or 5.856 mV (pfet_01v8) over sqrt(W·L), with W and L in um, and the NMOS figure is further multiplied by three geometry factors of 1.0 to 1.3 (``models_fet.spice`` of the combined library). The extracted cell has one instance a finger, so each 1.5/0.3 um finger of the latch pair has 3.356 × 1.205 × 1.128 × 1.124 / 0.671 = 7.6 mV, a two-finger device 5.4 mV and the pair 7.6 mV. The weights of the devices, referred to the settled bitline split, came from gate-shift runs of the offset bench at tt (10 mV in series with the gates of one device, in scratch copies of the extracted netlist of the first sizes): 1.07 for the latch NMOS, 0.015 for the latch PMOS, 0.042 for the access PMOS (of the opposite sign), 0.006 for the preset and under 0.001 for the access NMOS. The latch senses from about 1.67 V with ``head`` at VDDH, so the latch PMOS start off and the NMOS pair sets the trip. ``tests/test_offset_bench.py`` measures the NMOS weight on the schematic cell of the present sizes at 0.995. The pair then gives 7.6 mV, and the latch PMOS (21 mV × 0.015) and the access PMOS (15 mV × 0.042) add under 0.1 mV in quadrature, so we predict 7.6 mV. The offset bench measured 8.25 mV on 300 samples (see The offset bench).
+
+The first sizes had a 3/0.2 um pair, from a hand calculation that took 6 mV um for a whole device and predicted 10.1 mV. On the extracted cell 300 samples gave 13.1 mV with a mean of -7.2 mV, and the 40 samples of the row 17.1 mV. Each 1.5/0.2 um finger has 10.8 mV in the kit's model, 17% more per device than the single w = 3, nf = 2 instance of the schematic netlist, and the layout of the time added -7.2 mV of systematic offset (see Layout). The pair went to 0.3 um, which cuts the finger's sigma by 29%. On the layout of the time (commit a82ef96, ``signoff run``) that cost 1 to 10 ps of latency.
 
 Preset. After a sense one node sits at ground and must be back at VDDH before the next develop phase, about 0.8 ns later on the 2 ns cycle. We take 10 to 20 fF on the node: the latch drains and opposite gates, the access and preset drains, the dynamic inverter gates and 4.5 fF of extracted wiring. An operating-point run of a 3/0.25 um pfet_01v8 at ss and -40 C with 1.62 V on its gate gave 160 uA with 1.62 V across it and 8.5 uA with 20 mV across it (2.4 kOhm). The node then slews up in 0.1 to 0.2 ns and settles with a time constant of 25 to 50 ps, so it is within 10 mV of VDDH after about 0.4 ns. The review sketches agree: 3 um left 1 mV of residue at ss_cold, 2 um left 23 mV (R17).
 
 Access gates. With the nodes preset to VDDH, the access PMOS has its source on the node and about 1 V of gate drive when it opens, so 2 um track the bitline split within tens of picoseconds even at ss_cold. The sketches used 1 to 4 um. A wider gate adds junction to the node and gate charge to ``accb``.
 
-Latency. The budget at ss_cold is 250 ps of regeneration, 150 ps for output enable and buffer, and 100 ps of margin. The latch now senses from the common level that the preset nodes and the bitlines settle to (about 1.5 V at ss_cold), which is higher than the VDDL level of the first cell, so the NMOS pair starts with more gate drive. The ``oeb`` delay stays at 100 ps after ``sae``.
+Latency. The budget at ss_cold is 250 ps of regeneration, 150 ps for output enable and buffer, and 100 ps of margin. The latch now senses from the common level that the preset nodes and the bitlines settle to (about 1.5 V at ss_cold), which is higher than the VDDL level of the first cell, so the NMOS pair starts with more gate drive. The ``oeb`` delay is 130 ps after ``sae`` (see Results).
 
 Static current. Between reads ``mhead``, ``mdenl``, ``mdenr``, ``mfoot``, ``msnl`` or ``msnr``, and the preset pair are off. pfet_01v8 at ff and 125 C leaks 224 nA/um at L = 0.15 um and 31 pA/um at L = 0.25 um, and nfet_01v8 0.21 nA/um at L = 0.15 um (operating-point runs of 1 um devices). Every PMOS that is off between reads is therefore 0.25 um long. The preset pair sees VDDH on its source and VDDL on its drain in idle. With the plan's 290 pA for 1 um at L = 0.25 um with 0.66 V across it, each 3 um preset leaks about 0.9 nA at ff_hot, and the sum of the first cell's 1.8 nA and the pair is about 3.5 nA against the 20 nA row. The static bench measures less than half of that at ff_hot (see The static bench below).
 
@@ -241,7 +243,7 @@ The bench (``xschem/latency.sch``) loads the cell with ``column16`` and 20 fF on
 
 Every row but row 1 stores 0, so the fifteen unselected cells leak against read 1 and read 3. The input of a read is the settled bitline split at ``sae``: the wordline pulse is set so that the split, once the bitlines and the sense nodes have shared their charge and the access gates have closed, is at the read's target. ``sae`` fires where the latch split has reached 95% of the bitline split, with the access gates closed 30 ps before. ``latency_ps`` runs from ``sae`` at VDDH/2 to the falling output at VDDH/2, and ``droop_pct`` is the largest dip of the other output as a share of VDDH. A read that drops the wrong output has no falling edge to measure, so the run fails.
 
-The bench prints, for every read, ``input_mv`` (the bitline split at ``sae``) and ``latch_mv`` (the latch split at ``sae``), and the margin of each enable ordering in ps (``margin_preset_acc_ps``, ``margin_sense_acc_ps``, ``margin_overlap_acc_min_ps``, ``margin_overlap_acc_max_ps``, ``margin_output_preset_ps`` and the same for ``accb``). A read with a negative margin, or whose edges are not within a cycle of its start, prints ``failed`` in place of its figures. ``residue_mv`` is the latch split carried into read 1 when its access gates open. ``overshoot_pct`` is the largest excursion above ``vddh`` of any of ``outl``, ``outr``, ``outlb``, ``outrb``, ``head``, ``foot``, ``enl`` and ``enr`` over the whole run, as a share of VDDH, with each node's peak printed as ``overshoot_mv_NODE``.
+The bench prints, for every read, ``input_mv`` (the bitline split at ``sae``) and ``latch_mv`` (the latch split at ``sae``), and the margin of each enable ordering in ps (``margin_preset_acc_ps``, ``margin_sense_acc_ps``, ``margin_overlap_acc_min_ps``, ``margin_overlap_acc_max_ps``, ``margin_output_preset_ps`` and the same for ``accb``). A read with a negative margin, or whose edges are not within a cycle of its start, prints ``failed`` in place of its figures. ``common_v`` is the common level of ``outl`` and ``outr`` at ``sae``. ``residue_mv`` is the latch split carried into read 1 when its access gates open. ``overshoot_pct`` is the largest excursion above ``vddh`` of any of ``outl``, ``outr``, ``outlb``, ``outrb``, ``head``, ``foot``, ``enl`` and ``enr`` over the whole run, as a share of VDDH, with each node's peak printed as ``overshoot_mv_NODE``.
 
 The bench takes four transient runs a corner, all in one ngspice run:
 
@@ -254,7 +256,7 @@ Results
 
 ``signoff run signoff/els_sa_sky130.toml`` on SKY130 extracts ``els_sa`` from its layout with wire resistance and capacitance (``parasitics = "rc"``). Because ``column16`` has no layout yet, signoff holds the bench to its item ``latency/schematic``, which uses the extracted ``els_sa`` with the schematic ``column16``.
 
-These are its figures (every read right at every corner; input splits of reads 0 and 1 from 94.8 to 100.2 mV):
+These are its figures (every read right at every corner; input splits of reads 0 and 1 from 97.2 to 100.3 mV):
 
 .. list-table::
    :header-rows: 1
@@ -265,36 +267,41 @@ These are its figures (every read right at every corner; input splits of reads 0
      - residue_mv
      - overshoot_pct
      - least margin, ps
+     - common_v (read 0, read 1)
    * - tt
-     - 292, 271
-     - 0.18, 0.30, 0.17, 0.33
-     - 2.2
-     - 19.7
+     - 295, 275
+     - 0.19, 0.25, 0.18, 0.23
+     - 0.66
+     - 18.6
      - 9.9
+     - 1.698, 1.696
    * - ss_hot
-     - 362, 337
-     - 0.19, 0.31, 0.21, 0.35
-     - 1.9
-     - 19.2
+     - 375, 352
+     - 0.17, 0.25, 0.20, 0.28
+     - 0.66
+     - 17.9
      - 9.9
+     - 1.508, 1.507
    * - ss_cold
-     - 374, 347
-     - 0.22, 0.42, 0.33, 0.44
-     - 2.5
-     - 20.6
+     - 383, 359
+     - 0.21, 0.45, 0.41, 0.47
+     - 0.73
+     - 19.1
      - 9.9
+     - 1.451, 1.450
    * - ff_hot
-     - 254, 242
-     - 0.18, 0.37, 0.21, 0.39
-     - 2.4
-     - 18.8
+     - 256, 244
+     - 0.17, 0.25, 0.17, 0.27
+     - 1.10
+     - 17.7
      - 10.0
+     - 1.946, 1.944
 
-The least margin is the overlap window of the access gates and the preset, which the bench sets to 30 ps at the pins, 10 ps from each end of the 20 to 40 ps window. The droop of the 12 mV read at ff_hot set the ``oeb`` delay. On an earlier layout, whose latch nodes differed by 0.08 fF, a 100 ps delay left 26% droop there: both dynamic inverters still switched during the common-mode dip. 130 ps brought it to 3.3% and 160 ps to 0.6%. On the balanced layout 100 ps leaves 0.49% (``signoff sim signoff/els_sa_sky130.toml latency --corner ff_hot`` with the delay edited), but we keep 130 ps as margin against such asymmetries and against mismatch beyond the 5 sigma that the read stands for. The 30 ps cost latency at every corner.
+The least margin is the overlap window of the access gates and the preset, which the bench sets to 30 ps at the pins, 10 ps from each end of the 20 to 40 ps window. The droop of the 12 mV read at ff_hot set the ``oeb`` delay. On an earlier layout, whose latch nodes differed by 0.08 fF, a 100 ps delay left 26% droop there: both dynamic inverters still switched during the common-mode dip. 130 ps brought it to 3.3% and 160 ps to 0.6%. On the first balanced layout 100 ps left 0.49% (``signoff sim signoff/els_sa_sky130.toml latency --corner ff_hot`` with the delay edited), but we keep 130 ps as margin against such asymmetries and against mismatch beyond the 5 sigma that the read stands for. The 30 ps cost latency at every corner.
 
-Compared at the 100 ps ``oeb`` delay, extraction adds 22 to 61 ps to the latency, most at the slow corners. The residue of 2 to 3 mV is the latch split when the access gates open for read 1, after the preset; on the schematic netlists it is under 0.3 mV.
+The residue of 0.7 to 1.1 mV is the latch split when the access gates open for read 1, after the preset. On the layout before the latch rows were rebalanced it was 1.9 to 2.5 mV, and on the schematic netlists it is under 0.3 mV.
 
-The schematic netlists of both cells (``signoff sim signoff/els_sa_sky130.toml latency --schematic --corner C`` for each corner, run with the 100 ps ``oeb`` delay) read every read right at all four corners:
+The schematic netlists of both cells (``signoff sim signoff/els_sa_sky130.toml latency --schematic --corner C`` for each corner) read every read right at all four corners. Extraction adds 26 to 61 ps to the latency, most at the slow corners.
 
 .. list-table::
    :header-rows: 1
@@ -305,29 +312,75 @@ The schematic netlists of both cells (``signoff sim signoff/els_sa_sky130.toml l
      - residue_mv
      - overshoot_pct
    * - tt
-     - 229, 215
-     - 0.08
-     - 0.1
-     - 21.6
+     - 259, 245
+     - 0.07
+     - 0.01
+     - 21.2
    * - ss_hot
-     - 286, 267
-     - 0.09
-     - 0.03
-     - 22.2
+     - 317, 299
+     - 0.08
+     - 0.02
+     - 21.6
    * - ss_cold
-     - 291, 268
-     - 0.09
-     - 0.28
-     - 27.0
-   * - ff_hot
-     - 200, 192
+     - 322, 300
      - 0.10
-     - 0.0001
-     - 20.2
+     - 0.27
+     - 26.9
+   * - ff_hot
+     - 230, 222
+     - 0.09
+     - 0.003
+     - 19.9
 
-The whole run, the long_foot fault included, took 6.9 CPU minutes (411 s user and 4 s system from ``/usr/bin/time -v make signoff``, 1 min 53 s of wall time on 8 cores).
+The whole run, with the offset, latency and static benches and the half_mnl, head_short and long_foot faults, took 19.7 CPU minutes (1165 s user and 18 s system from ``/usr/bin/time -v signoff run signoff/els_sa_sky130.toml -j 4``, 9 min 45 s of wall time on 8 cores that another run shared). Of the 40 CPU minutes that a kit may take, the 40 offset samples take about 7 and the 40 samples of the half_mnl fault as many again.
 
-Overshoot. The largest excursion is on ``enl`` and ``enr``, the nodes between ``mden`` and ``mdp``. When ``oeb`` rises on the side whose latch node stays high, ``mdp`` is off and the node floats at VDDH while ``mden``'s gate overlap and channel charge kick it up. ``tests/test_overshoot_hand.py`` compares the simulated kick on a schematic deck of the cell at tt with a hand calculation from its operating-point capacitances: 504 mV simulated against 695 mV by hand. The overshoot row is a stretch row, and this excursion is a property of the dynamic output stage (R18), so the row is listed as missed. On the extracted cell the latch nodes rise 5 to 8% above the rail and the head node 12 to 16%.
+Overshoot. The largest excursion is on ``enl`` and ``enr``, the nodes between ``mden`` and ``mdp``. When ``oeb`` rises on the side whose latch node stays high, ``mdp`` is off and the node floats at VDDH while ``mden``'s gate overlap and channel charge kick it up. ``tests/test_overshoot_hand.py`` compares the simulated kick on a schematic deck of the cell at tt with a hand calculation from its operating-point capacitances: 504 mV simulated against 695 mV by hand. The overshoot row is a stretch row, and this excursion is a property of the dynamic output stage (R18), so the row is listed as missed. On the extracted cell the latch nodes rise 6 to 9% above the rail and the head node 11 to 14%.
+
+The offset bench
+----------------
+
+The offset bench (``xschem/offset.sch``) has the cell, ``column16`` with every wordline held off, the bank driver and the output loads of the latency bench. The column precharge stays off, and two bench switches hold ``sll`` at VDDL minus half of a released split and ``slr`` at VDDL plus half of it. They let go where ``acc`` crosses VDDH/2 as the access gates open for the develop phase. The enables follow the first read of the latency bench: idle, preset, the access gates open with ``preb`` rising 30 ps later, the access gates closed 140 ps after they opened (the access time of the 100 mV read at tt), and ``sae`` 30 ps after that. The latch nodes come down from VDDH into the released bitlines, so the latch senses from the common level of a real read, and only part of the released split survives the sharing (R24).
+
+Each ngspice run is one mismatch sample. A first transient run with no split gives the driver delays, and ``alterparam`` with one ``reset`` places every input edge so that its pin crosses VDDH/2 at the planned time. The released split is then bisected over plus and minus 150 mV, with ``alter`` of the two bitline sources between transient runs, so the models are not reloaded and the sample keeps its mismatch. Each step goes by the sign of the latch split 0.4 ns after ``sae``. Near the trip point the latch is still regenerating at that time, so only the steps far from it are expected to reach a rail. Eleven halvings leave a bracket 0.15 mV of released split wide, about 0.05 mV of settled split. A twelfth step reads the end of the range when no step has read it, so a trip point outside the range gives no figure. This cell keeps about 0.34 of the released split (the review's sketch kept 0.36), so the range covers about plus and minus 51 mV of settled split, beyond the 45 mV of the 3-sigma row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``offset_mv``
+     - settled bitline split v(slr) - v(sll) at ``sae`` at the trip point, the mean of the two steps that bracket it. A negative offset means that the cell favours a falling ``outl``. It prints ``failed`` when the search does not bracket the trip point, or when no step brought the latch split beyond VDDH/2.
+   * - ``common_v``
+     - common level of ``outl`` and ``outr`` at ``sae``, in the last step
+   * - ``sharing_ratio``
+     - least-squares slope of the settled against the released split over the steps
+
+``tests/test_offset_bench.py`` runs the bench on a stand-in latch with a trip point set in the test, and on the schematic cell at tt without mismatch. The stand-in's trip point is found within 0.1 mV at plus and minus 7.3 mV and 1 mV inside either end of the range, and a trip point 1 mV outside either end, an inverted latch, a latch that never reaches a rail and a missing sense node give no figure. On the schematic cell, 10 mV in series with the gate of ``mnl`` moved the offset from -0.03 to -9.98 mV. That is a weight of 0.995, within 20% of the sketch's 0.85 and of the 1.0 that we expect by hand. With the bitlines held by the bench sources at the printed common level, the shifted cell trips at -9.30 mV, 7% from the released bench's -9.98 mV (the test allows 20%).
+
+The rows take 40 samples at tt. ``signoff run signoff/els_sa_sky130.toml`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance and the schematic ``column16``, holds them on the items ``offset_sigma/schematic`` and ``offset_3sigma/schematic``. The 300 samples come from ``signoff sim signoff/els_sa_sky130.toml offset --corner tt --samples 300 -j 4``, outside CI (49 CPU minutes, 2906 s user and 46 s system).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Samples
+     - Sigma, mV
+     - Mean, mV
+     - Mean minus and plus 3 sigma, mV
+   * - ``signoff run``
+     - 40
+     - 7.90
+     - +2.18
+     - -21.5, +25.9
+   * - ``signoff sim``, 300 samples
+     - 300
+     - 8.25
+     - +0.36
+     - -24.4, +25.1
+
+Both rows hold with margin: 7.9 mV against 15 mV, and 25.9 mV against 45 mV. The 300 samples meet the 12 mV of R4, and their sigma is 8% above the 7.6 mV that we predict. Without mismatch the offset is +0.28 mV (see Layout). Over the 40 samples ``common_v`` lay between 1.666 and 1.671 V and ``sharing_ratio`` between 0.342 and 0.343. The latency bench's latch nodes sit at 1.698 V at ``sae`` of read 0 at tt, 32 mV higher, and R24 asks for the two to agree within 50 mV.
+
+With ``mnl`` at half width (``tests/faults/half_mnl.patch``) no sample of the 40 found its trip point within the range, so each prints ``failed`` and ``offset_3sigma/schematic`` fails. The same patched copy without mismatch, with the range widened to plus and minus 800 mV of released split in a scratch run, trips at +89.6 mV.
 
 The static bench
 ----------------
@@ -366,7 +419,7 @@ We chose the tail from the way the figure settles. Plain ngspice runs of the ben
 
 The figure does not settle from one side. At tt and ss_cold it is still 5 to 11% off after 100 us, because the floating head, foot, ``enl`` and ``enr`` nodes settle on leakage currents of picoamperes there (at tt they still move by tens of millivolts between 10 us and 1 ms). From 1 ms on it stays within 0.01% at every corner, so the 10 ms tail leaves a factor of 10. The tail costs little, since its steps grow with it. On the schematic netlists at ff_hot the bench agrees with an operating point of the idle state to four digits (1.4829 nA, ``tests/test_static_bench.py``), so the tail reaches the idle state's DC solution.
 
-The figures below come from ``signoff sim signoff/els_sa_sky130.toml static --corner C`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance (``parasitics = "rc"``) and the schematic ``column16``. The row holds at every corner on this item, ``static_current/schematic``, and stays pending until the column has a layout.
+The figures below come from ``signoff run signoff/els_sa_sky130.toml`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance (``parasitics = "rc"``) and the schematic ``column16``. The row holds at every corner on this item, ``static_current/schematic``, and stays pending until the column has a layout.
 
 .. list-table::
    :header-rows: 1
@@ -384,30 +437,30 @@ The figures below come from ``signoff sim signoff/els_sa_sky130.toml static --co
      - 0.025
      - 0.0014
      - 0.0014
-     - 520
+     - 486
    * - ss_hot
-     - 0.318
+     - 0.365
      - 0.078
-     - 0.203
-     - 0.0054
-     - 0.031
-     - 237
+     - 0.217
+     - 0.035
+     - 0.035
+     - 217
    * - ss_cold
      - 0.028
      - 0.0065
      - 0.019
-     - 0.0011
-     - 0.0011
-     - 415
+     - 0.0012
+     - 0.0012
+     - 373
    * - ff_hot
-     - 1.62
+     - 1.67
      - 1.02
-     - 0.210
-     - 0.177
-     - 0.213
-     - 582
+     - 0.224
+     - 0.215
+     - 0.215
+     - 546
 
-The head switch shorted in the layout (``tests/faults/head_short.patch``, a metal1 strap from the drains of ``mhead`` to its source) is caught. ``signoff run signoff/els_sa_sky130.toml --only faults -j 2`` rebuilt the patched copy, extracted it in the same way and simulated the row with the schematic ``column16``. With ``head`` on ``vddh`` the latch PMOS see VDDH minus VDDL between source and gate in idle and drive current into the bitlines. An extraction of the patched GDS in Magic shows the drains and source of both ``mhead`` fingers on one net.
+The head switch shorted in the layout (``tests/faults/head_short.patch``, a metal1 strap from the drains of ``mhead`` to its source) is caught. The faults check of the same run rebuilt the patched copy, extracted it in the same way and simulated the row with the schematic ``column16``. With ``head`` on ``vddh`` the latch PMOS see VDDH minus VDDL between source and gate in idle and drive current into the bitlines. An extraction of the patched GDS in Magic (on the layout before the latch rows were rebalanced) showed the drains and source of both ``mhead`` fingers on one net.
 
 .. list-table::
    :header-rows: 1
@@ -417,13 +470,13 @@ The head switch shorted in the layout (``tests/faults/head_short.patch``, a meta
    * - tt
      - 1042
    * - ss_hot
-     - 3109
+     - 3110
    * - ss_cold
      - 4.35
    * - ff_hot
-     - 33890
+     - 33953
 
-The four ``signoff sim`` runs took 8.2 to 9.1 CPU seconds each (user and system time from ``/usr/bin/time -v``). The run of the faults took 417 CPU seconds, most of it in the latency runs of the long_foot fault and of its clean copy. The whole run, ``signoff run signoff/els_sa_sky130.toml -j 2`` with both faults, took 377 CPU seconds (6.3 CPU minutes) and gave the same static figures.
+Each corner of the bench takes 8 to 9 CPU seconds (``signoff sim signoff/els_sa_sky130.toml static --corner C`` under ``/usr/bin/time -v``, on the layout before the latch rows were rebalanced).
 
 Layout
 ------
@@ -486,8 +539,12 @@ Known weaknesses
 - The wordline search lands within 1% of the 100 mV input at tt, ss_hot and ff_hot, but at ss_cold read 0 settles at 94 mV and the 72 mV read at 64 mV. A fifth run would close this; the budget is four. Every read prints its real input as ``input_mv``.
 - A short wordline pulse at the fast corners is a runt that does not reach the rail, because the schematic column develops its split at about 4 mV/ps. The column's wiring will slow that down.
 - The ``sae`` edge and the closing access gates move the bitline split by about 10% between the latch's isolation and ``sae``, so the settled split at ``sae`` is somewhat larger than the split the latch holds (``latch_mv``).
-- ``column16`` is simulated from its schematic, so the bitlines carry no wiring capacitance yet, and the long-foot fault cannot be judged. On the schematic netlists the faulty foot (0.6 um) read in 311 and 305 ps at ss_cold against 291 and 268 ps intact, and in 234 ps at tt, so it would not be caught (R3).
+- ``column16`` is simulated from its schematic, so the bitlines carry no wiring capacitance yet. The long_foot fault is not caught. In the faults check of ``signoff run signoff/els_sa_sky130.toml`` the faulty foot (0.6 um, extracted cell, schematic column) read in 425 and 422 ps at ss_cold against 383 and 359 ps intact, and in 431 and 422 ps at ss_hot, so ``latency/schematic`` still meets 500 ps and signoff reports that the row fails without the fault too (R3).
 - The static figures come from the schematic ``column16`` as well, so ``static_current`` stays pending although every corner meets it on ``static_current/schematic``.
+- The offset rows are held on the schematic ``column16``, so they stay pending although both meet their limits on ``offset_sigma/schematic`` and ``offset_3sigma/schematic``.
+- The offset bench decides each step by the sign of the latch split 0.4 ns after ``sae``. Close to the trip point the split is still small there (tens of millivolts on the last steps at tt), so a latch that regenerated much more slowly could be decided by a residual split. The bench fails a sample only when no step reaches VDDH/2.
+- The offset bench holds the access gates open for 140 ps, the access time of the 100 mV read at tt. It is run at tt only, where the rows are.
+- The device weights behind the offset prediction come from gate-shift runs on scratch copies of the extracted netlist of the first sizes. Only the NMOS weight is measured by a test, on the schematic cell of the present sizes.
 - The shorted head switch stays under the 20 nA row at ss_cold. The fault is caught by the three other corners, ff_hot among them.
 - The static bench counts current that enters through ``vnw`` and leaves through a bitline pin in both parts. It integrates with Gear and the latency bench with the trapezoidal rule.
-- The static figure at ff_hot is less than half of the hand estimate. We have not broken it down device by device, nor traced why the ``sll`` and ``slr`` parts differ by a factor of 6 at ss_hot.
+- The static figure at ff_hot is less than half of the hand estimate. We have not broken it down device by device. On the layout before the latch rows were rebalanced the ``sll`` and ``slr`` parts differed by a factor of 6 at ss_hot, and now they are equal; we have not traced that either.
