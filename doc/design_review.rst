@@ -194,7 +194,7 @@ These findings came from the slow-corner study of the first cell, from the revie
      - An offset bench with ideal bitline sources senses from VDDL, not from the common level of a real read, and the released split overstates the offset by a factor of 2.8.
      - serious
      - The offset bench releases precharged bitlines and prints the settled split at ``sae`` at the trip point.
-     - The offset bench prints ``common_v`` (1.666 to 1.671 V at tt) against the latency bench's 1.698 V, within the 50 mV of the finding. The gate shift on ``mnl`` and the run with bitlines held at the common level are in ``tests/test_offset_bench.py``. The rows are held on the schematic column under ``els_sa_sky130:spec:offset_sigma`` and ``els_sa_sky130:spec:offset_3sigma``.
+     - The offset bench prints ``common_v`` (1.666 to 1.671 V at tt) against the latency bench's 1.698 V, within the 50 mV of the finding. The gate shift on ``mnl`` and the run with bitlines held at the common level are in ``tests/test_offset_bench.py``. The rows are held on the schematic column under ``els_sa_sky130:spec:offset_sigma`` and ``els_sa_sky130:spec:offset_3sigma``. The comparison with the weight that Pukra uses is pending under ``pukra:size:*``.
    * - R25
      - With the preset ending before the access gates open, the floating latch nodes were kicked 176 to 272 mV above the rail.
      - serious
