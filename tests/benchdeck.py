@@ -47,8 +47,8 @@ def bench_body(text):
     return "\n".join(line for line in lines if line.strip().lower() != ".end")
 
 
-def kit_header(corner, folder):
-    """Models of a corner without mismatch, and its temperature and supplies."""
+def kit_files(process):
+    """The kit's combined model library, checked for the process's section, and its ngspice start-up file."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         pytest.fail("PDK_ROOT is not set")
@@ -57,12 +57,26 @@ def kit_header(corner, folder):
     for path in (models, spinit):
         if not path.is_file():
             pytest.fail(f"{path} is missing")
+    if not re.search(rf"^\.lib {process}\s*$", models.read_text(), re.M):
+        pytest.fail(f"{models} has no section {process}")
+    return models, spinit
+
+
+def kit_header(corner, folder):
+    """Models of a corner without mismatch, and its temperature and supplies."""
     values = CORNERS[corner]
-    if not re.search(rf"^\.lib {values['process']}\s*$", models.read_text(), re.M):
-        pytest.fail(f"{models} has no section {values['process']}")
+    models, spinit = kit_files(values["process"])
     (Path(folder) / ".spiceinit").write_text(spinit.read_text() + "\nset num_threads=1\n")
     return (f'.lib "{models}" {values["process"]}\n.temp {values["temp"]}\n'
             f'.param vdd={values["vdd"]} vddl={values["vddl"]}\n')
+
+
+def final_block(name):
+    """The final measurements of the control block of xschem/NAME.sch, as ngspice reads them."""
+    text = (ROOT / "xschem" / f"{name}.sch").read_text()
+    control = re.search(r'name=control .*?value="(\.control\n.*?\.endc)', text, re.S).group(1)
+    control = control.replace("\\{", "{").replace("\\}", "}")
+    return control[control.index("* final measurements"):]
 
 
 def cell_netlists(folder):

@@ -2,11 +2,11 @@
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-BENCH = Path(__file__).parents[1] / "xschem" / "latency.sch"
+from benchdeck import final_block
+
 RAIL = 1.8
 HALF = RAIL / 2
 CYCLE = 2.0
@@ -24,13 +24,6 @@ LINE_REST = 1.2
 # between read 0 and the residue of read 1, where the latch nodes rest
 EXCURSION_AT = 2.2
 EDGE = 0.02
-
-
-def final_block():
-    text = BENCH.read_text()
-    control = re.search(r'name=control .*?value="(\.control\n.*?\.endc)', text, re.S).group(1)
-    control = control.replace("\\{", "{").replace("\\}", "}")
-    return control[control.index("* final measurements"):]
 
 
 def sense_time(k):
@@ -159,7 +152,7 @@ set half = {HALF}
 set rail = {RAIL}
 set cycle = {CYCLE}e-9
 tran 1p 9n
-{final_block()}
+{final_block("latency")}
 .end
 """
 

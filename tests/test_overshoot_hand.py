@@ -1,6 +1,5 @@
 # Overshoot of enr against a hand estimate from the operating point just before the oeb edge
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -9,28 +8,16 @@ from pathlib import Path
 
 import pytest
 
+from benchdeck import kit_files
+
 ROOT = Path(__file__).parents[1]
 CASE = ROOT / "tests" / "cases" / "overshoot_enr.spice"
 VDDH = 1.8
 EDGE = 20e-12
 
 
-def kit_files():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    models = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    spinit = Path(root) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
-    for path in (models, spinit):
-        if not path.is_file():
-            pytest.fail(f"{path} is missing")
-    if not re.search(r"^\.lib tt\s*$", models.read_text(), re.M):
-        pytest.fail(f"{models} has no section tt")
-    return models, spinit
-
-
 def simulate(tmp_path):
-    models, spinit = kit_files()
+    models, spinit = kit_files("tt")
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
 

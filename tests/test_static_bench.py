@@ -1,15 +1,14 @@
 # Static current bench: its figure on stand-in currents, and at ff_hot against an operating point
-import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from benchdeck import cell_netlists, final_block, kit_files, netlist_bench, require
+
 ROOT = Path(__file__).parents[1]
-BENCH = ROOT / "xschem" / "static.sch"
 IDLE = ROOT / "tests" / "cases" / "static_idle.spice"
 PINS = ("vddh", "vnw", "sll", "slr")
 RAIL = 1.8
@@ -21,13 +20,6 @@ FINISH = 10.0
 
 # ff_hot: process, temperature, VDDH, VDDL
 FF_HOT = ("ff", 125, 1.98, 1.32)
-
-
-def final_block():
-    text = BENCH.read_text()
-    control = re.search(r'name=control .*?value="(\.control\n.*?\.endc)', text, re.S).group(1)
-    control = control.replace("\\{", "{").replace("\\}", "}")
-    return control[control.index("* final measurements"):]
 
 
 def pwl(points):
@@ -91,7 +83,7 @@ set half = {HALF}
 set idle = {IDLE_START}e-9
 set finish = {FINISH}e-9
 tran 10p {FINISH}n
-{final_block()}
+{final_block("static")}
 .end
 """
 
@@ -167,42 +159,14 @@ def test_missing_sense_edge_gives_no_figure(tmp_path):
 # One point against a second simulation: the bench at ff_hot on the schematic netlists, and an
 # operating point of the idle state with the same cell, column and drivers.
 
-def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    models = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    spinit = Path(root) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
-    rcfile = Path(root) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
-    for path in (models, spinit, rcfile):
-        if not path.is_file():
-            pytest.fail(f"{path} is missing")
-    if not re.search(rf"^\.lib {FF_HOT[0]}\s*$", models.read_text(), re.M):
-        pytest.fail(f"{models} has no section {FF_HOT[0]}")
-    return models, spinit, rcfile
-
-
 def prepare(tmp_path):
-    models, spinit, rcfile = kit_models()
-    for tool in ("ngspice", "xschem"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not installed")
-
-    written = subprocess.run([sys.executable, "-m", "pukra", "netlist", "sky130", "--build", str(tmp_path)],
-                             cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert written.returncode == 0, written.stderr
-
-    # xschem wants a settings folder in its home
-    home = tmp_path / "home"
-    (home / ".xschem").mkdir(parents=True)
-    netlisted = subprocess.run(
-        ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl",
-         f"set undo_type memory; append XSCHEM_LIBRARY_PATH :{ROOT / 'xschem'}", "-o", str(tmp_path), str(BENCH)],
-        cwd=tmp_path, env={**os.environ, "HOME": str(home)}, capture_output=True, text=True, timeout=60)
-    bench = tmp_path / "static.spice"
-    assert bench.is_file(), netlisted.stdout + netlisted.stderr
-
     process, temp, vdd, vddl = FF_HOT
+    models, spinit = kit_files(process)
+    cell_netlists(tmp_path)
+    bench = Path(tmp_path) / "static.spice"
+    netlist_bench("static", tmp_path)
+    require("ngspice")
+
     (tmp_path / "corner.spice").write_text(f'.lib "{models}" {process}\n.temp {temp}\n.param vdd={vdd} vddl={vddl}\n')
     (tmp_path / ".spiceinit").write_text(spinit.read_text() + "set num_threads=1\n")
     title, body = bench.read_text().split("\n", 1)
