@@ -99,3 +99,11 @@ def simulate(folder, text, name="run.spice", timeout=300):
     for key, value in re.findall(r"^(\w+) = (\S*)$", result.stdout, re.M):
         figures.setdefault(key, []).append(value)
     return figures, result.stdout + result.stderr
+
+
+def is_number(value):
+    try:
+        float(value)
+    except (TypeError, ValueError):
+        return False
+    return True

@@ -1,11 +1,8 @@
 # Final measurements of the latency bench, run on drawn waveforms whose figures are known by hand
-import re
-import shutil
-import subprocess
 
 import pytest
 
-from benchdeck import final_block
+from benchdeck import final_block, is_number, simulate
 
 RAIL = 1.8
 HALF = RAIL / 2
@@ -158,27 +155,11 @@ tran 1p 9n
 
 
 def run(tmp_path, text):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    path = tmp_path / "measure.spice"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S*)$", result.stdout, re.M):
-        figures.setdefault(name, []).append(value)
-    return figures, result.stdout + result.stderr
+    return simulate(tmp_path, text, "measure.spice", timeout=60)
 
 
 def numbers(values):
     return [float(value) for value in values]
-
-
-def is_number(value):
-    try:
-        float(value)
-    except ValueError:
-        return False
-    return True
 
 
 def margins(figures, k):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from benchdeck import cell_netlists, final_block, kit_files, netlist_bench, require
+from benchdeck import cell_netlists, final_block, is_number, kit_files, netlist_bench, require, simulate
 
 ROOT = Path(__file__).parents[1]
 IDLE = ROOT / "tests" / "cases" / "static_idle.spice"
@@ -89,22 +89,8 @@ tran 10p {FINISH}n
 
 
 def run(tmp_path, text):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    path = tmp_path / "static.spice"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    figures = dict(re.findall(r"^(\w+) = (\S*)$", result.stdout, re.M))
-    return figures, result.stdout + result.stderr
-
-
-def is_number(value):
-    try:
-        float(value)
-    except (TypeError, ValueError):
-        return False
-    return True
+    figures, log = simulate(tmp_path, text, "static.spice", timeout=60)
+    return {name: values[-1] for name, values in figures.items()}, log
 
 
 def test_parts_count_by_magnitude(tmp_path):
@@ -175,7 +161,7 @@ def prepare(tmp_path):
     shutil.copy(IDLE, tmp_path / "idle.spice")
 
 
-def simulate(tmp_path, deck, names):
+def simulate_deck(tmp_path, deck, names):
     result = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
     missing = [name for name in names if not is_number(figures.get(name))]
@@ -185,8 +171,8 @@ def simulate(tmp_path, deck, names):
 
 def test_ff_hot_against_an_operating_point_of_idle(tmp_path):
     prepare(tmp_path)
-    bench = simulate(tmp_path, "bench.spice", ["static_na"] + [f"static_{pin}_na" for pin in PINS])
-    idle = simulate(tmp_path, "idle.spice", [f"idle_{pin}_na" for pin in PINS] + ["stored_row0", "stored_row1"])
+    bench = simulate_deck(tmp_path, "bench.spice", ["static_na"] + [f"static_{pin}_na" for pin in PINS])
+    idle = simulate_deck(tmp_path, "idle.spice", [f"idle_{pin}_na" for pin in PINS] + ["stored_row0", "stored_row1"])
 
     assert idle["stored_row0"] < 0.1
     assert idle["stored_row1"] > FF_HOT[2] - 0.1
