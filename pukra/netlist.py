@@ -96,7 +96,13 @@ def bank_spice(kit, cell_sizes, scalars, bank, command, source):
             body = "vss" if kind == "nmos" else "vddh"
             lines.append(parallel_line(kit, f"load_{net}_{device}", kind, level, net, level, body, cell_sizes[device], others))
     lines.append(".ends")
-    return text + "\n".join(lines) + "\n"
+    text += "\n".join(lines) + "\n"
+
+    # the bank's vddh gate, a PMOS from the always-on rail
+    text += ".subckt rail_header gate rail supply\n"
+    text += parallel_line(kit, "mheader", "pmos", "rail", "gate", "supply", "supply", bank["header"]) + "\n"
+    text += ".ends\n"
+    return text
 
 
 def sizes_tcl(sizes, scalars, command, source):
@@ -123,7 +129,11 @@ def load_bank(path, kit):
             raise sizes_module.SizesError(f"{path}: no sizes for stage {name}")
         read[name] = {kind: sizes_module.read_size(stages[name].get(kind), f"{path} [stages.{name}.{kind}]", kit)
                       for kind in ("nmos", "pmos")}
-    return {"columns": columns, "stages": read}
+    header_table = data.get("header")
+    if not isinstance(header_table, dict):
+        raise sizes_module.SizesError(f"{path}: missing [header] table")
+    header_size = sizes_module.read_size(header_table.get("pmos"), f"{path} [header.pmos]", kit)
+    return {"columns": columns, "stages": read, "header": header_size}
 
 
 def write_all(kit_name, design="design", build="build"):

@@ -167,3 +167,17 @@ def test_sizes_for_the_layout():
 def test_garbled_bank_file():
     with pytest.raises(SizesError, match="not valid TOML"):
         netlist.load_bank(CASES / "garbled.toml", get_kit("sky130"))
+
+
+def test_bank_header(tmp_path):
+    kit, sizes, _, scalars = netlist.load_els_sa(Path("design/sky130/els_sa.toml"))
+    bank = netlist.load_bank(Path("design/sky130/bank.toml"), kit)
+    text = netlist.bank_spice(kit, sizes, scalars, bank, "test", "x")
+    assert ".subckt rail_header gate rail supply" in text.splitlines()
+    assert any(line.startswith("xmheader rail gate supply supply sky130_fd_pr__pfet_01v8") for line in text.splitlines())
+
+    without = tmp_path / "bank.toml"
+    source = Path("design/sky130/bank.toml").read_text()
+    without.write_text(source[:source.index("[header]")])
+    with pytest.raises(SizesError, match="missing \\[header\\] table"):
+        netlist.load_bank(without, kit)
