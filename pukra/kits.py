@@ -64,7 +64,7 @@ KITS = {
         wmin=0.42,
         grid=0.005,
         size_format="w={w} l={l} nf={nf}",
-        mult_format="mult={m}",
+        mult_format="m={m}",
         length_grid=(0.15, 0.5, 1.0),
         diffusion_extension=0.29,
     ),
