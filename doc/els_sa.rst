@@ -536,6 +536,7 @@ Known weaknesses
 - The two outputs are mirror images only in kind. In each row the drains at the row ends belong to one output, and the crossing of ``outr`` runs on the NMOS side of the gap while that of ``outl`` runs on the PMOS side, so ``outl`` couples 0.10 fF more to ``vnw`` and ``outr`` 0.07 fF more to ``vss``. With 0.042 fF added to ``outr`` in a scratch copy of the extracted netlist, the tt offset moved from +0.28 to -0.54 mV, so the totals matter at that scale. ``pukra wiring`` prints the difference after each sign-off run.
 - The well strap is the only metal3 of the cell and passes over the latch.
 - The layout generator needs an even and equal finger count and an equal length within each latch pair. Unequal widths are drawn. With ``tests/faults/half_mnl.patch`` applied in a scratch copy, ``make netlist layout`` and ``signoff run signoff/els_sa_sky130.toml --only drc,lvs`` pass.
+- The ``no_mdnl`` and ``no_mdnr`` faults leave one output precharge pull-down out of the topology, the sizes and the layout, and its place in the layout stays empty. With either patch applied in a scratch copy, ``make netlist layout`` and ``signoff run signoff/els_sa_sky130.toml --only drc,lvs`` pass with 21 devices. Both must fail ``spec:wake``, which has no bench yet, so no run has judged them (R5).
 - The wordline search lands within 1% of the 100 mV input at tt, ss_hot and ff_hot, but at ss_cold read 0 settles at 94 mV and the 72 mV read at 64 mV. A fifth run would close this; the budget is four. Every read prints its real input as ``input_mv``.
 - A short wordline pulse at the fast corners is a runt that does not reach the rail, because the schematic column develops its split at about 4 mV/ps. The column's wiring will slow that down.
 - The ``sae`` edge and the closing access gates move the bitline split by about 10% between the latch's isolation and ``sae``, so the settled split at ``sae`` is somewhat larger than the split the latch holds (``latch_mv``).
