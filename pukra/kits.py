@@ -37,6 +37,7 @@ class Kit:
 
     def parallel_text(self, finger_width, length, count):
         # wide bench devices as parallel units, because the model bins stop short of their width
+        # On SKY130 m= multiplies the instance and the model's own mult= scales its mismatch to the count
         return self.size_text(finger_width, length, 1) + " " + self.mult_format.format(m=count)
 
 
@@ -64,7 +65,7 @@ KITS = {
         wmin=0.42,
         grid=0.005,
         size_format="w={w} l={l} nf={nf}",
-        mult_format="m={m}",
+        mult_format="m={m} mult={m}",
         length_grid=(0.15, 0.5, 1.0),
         diffusion_extension=0.29,
     ),

@@ -148,11 +148,11 @@ def test_bank_load_stands_for_the_other_columns():
     assert set(loads) == {"xload_sae_mfoot", "xload_saeb_mhead", "xload_acc_mtnl", "xload_acc_mtnr",
                           "xload_accb_mtpl", "xload_accb_mtpr", "xload_preb_mprl", "xload_preb_mprr",
                           "xload_oeb_mdenl", "xload_oeb_mdenr"}
-    assert " preb " in loads["xload_preb_mprl"] and loads["xload_preb_mprl"].endswith("m=63")
+    assert " preb " in loads["xload_preb_mprl"] and loads["xload_preb_mprl"].endswith("m=63 mult=63")
     driver = [line for line in text.splitlines() if line.startswith(".subckt bank_driver")]
     assert driver == [".subckt bank_driver sae_in saeb_in acc_in accb_in preb_in oeb_in sae saeb acc accb preb oeb vddh vbl vss"]
     # 63 columns besides the one in the bench; mnl is the only two-finger device of the small case
-    assert loads["xload_sae_mfoot"].endswith("m=63")
+    assert loads["xload_sae_mfoot"].endswith("m=63 mult=63")
     assert " sae " in loads["xload_sae_mfoot"]
     assert ".param out_load=10f oe_delay=80p" in text
 
