@@ -30,7 +30,7 @@ layout: $(BUILD)/els_sa.gds
 $(BUILD)/els_sa.gds: layout/$(KIT)/els_sa.tcl $(BUILD)/els_sa_sizes.tcl
 	cd $(BUILD) && SIZES=els_sa_sizes.tcl OUT=els_sa magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(KIT)/els_sa.tcl </dev/null
 
-benches: build/benches/latency.spice build/benches/offset.spice build/benches/static.spice build/benches/wake.spice
+benches: build/benches/latency.spice build/benches/offset.spice build/benches/static.spice build/benches/wake.spice build/benches/powerdown.spice
 
 # bench decks; the cell symbols live beside the benches
 build/benches/%.spice: xschem/%.sch $(wildcard xschem/*.sym)

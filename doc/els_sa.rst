@@ -478,6 +478,169 @@ The head switch shorted in the layout (``tests/faults/head_short.patch``, a meta
 
 Each corner of the bench takes 8 to 9 CPU seconds (``signoff sim signoff/els_sa_sky130.toml static --corner C`` under ``/usr/bin/time -v``, on the layout before the latch rows were rebalanced).
 
+Power-down
+----------
+
+In power-down the bank's ``vddh`` is cut off from the always-on VDDH by a PMOS header (``rail_header``, 256 um, from ``design/sky130/bank.toml``) with its gate at VDDH. The gated rail floats to the level where the header's leakage meets that of the 64 cells on it. The always-on bank driver holds the enables at rest (``acc`` low, ``accb`` high, ``preb`` high, ``oeb`` high, ``sae`` low, ``saeb`` high), the column's precharge keeps the bitlines at VDDL, the wordlines are off and ``vnw`` stays on VDDH. Current from the rails that stay on can then reach the cell only through ``vnw``, ``sll`` and ``slr`` (R7).
+
+The bench (``xschem/powerdown.sch``) has the cell, ``column16``, the drivers and the output loads of the static bench. One always-on VDDH source feeds ``vnw``, the bank driver, the wordline and precharge buffers and the header's source, and the column's cells keep a VDDH source of their own. The other 63 cells of the bank are a current-controlled current source that draws ``others`` (63) times the cell's own ``vddh`` current from the gated rail. The cell's ``vnw``, ``sll`` and ``slr`` pins reach their supply or bitline through 0 V sources, as in the static bench.
+
+``pdown_na`` is the sum of the magnitudes of the three pin currents at the end of the hold, and the parts are printed as ``pdown_vnw_na``, ``pdown_sll_na`` and ``pdown_slr_na``. ``pdown_vddh_v`` is the level of the gated rail. A part or level that cannot be measured prints ``failed``, and a failed part voids the sum. The stretch row ``powerdown_current`` holds ``pdown_na`` to 20 nA at every corner.
+
+The state lasts indefinitely, so a DC operating point would be the natural analysis, but it can leave the latch where the cell never stays. With ``head`` and ``foot`` floating the latch still has some voltage across it (0.36 V at tt and 0.68 V at ss_cold in an operating point of the bench with the schematic cell), enough to regenerate, and at tt, ss_hot and ss_cold the operating point held ``outl`` and ``outr`` at one level, on the metastable point. A transient from a small split settles there with the nodes 0.5 to 0.65 V apart. At ff_hot it settles with the nodes at one level, where the operating point also finds them. The bench therefore starts the latch nodes at VDDL plus and minus 50 mV, as idle would leave them with a little mismatch, and holds the state for 1 s. The hold is integrated with Gear, because its steps grow long. The table compares the two on the extracted cell. The transient is the deck that ``signoff sim`` wrote, and the operating point the same deck in plain ngspice with ``op`` in place of the hold and without the latch's ``.ic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Operating point: outl, outr, V
+     - Transient: outl, outr, V
+     - Operating point, nA
+     - Transient, nA
+   * - tt
+     - 1.099, 1.099
+     - 1.365, 0.749
+     - 0.0289
+     - 0.0288
+   * - ss_hot
+     - 0.068, 0.068
+     - 0.534, 0.028
+     - 0.426
+     - 0.403
+   * - ss_cold
+     - 0.994, 0.994
+     - 1.296, 0.648
+     - 0.0257
+     - 0.0262
+   * - ff_hot
+     - 0.198, 0.198
+     - 0.198, 0.198
+     - 0.299
+     - 0.299
+
+The operating point is off by up to 6%, high at ss_hot and low at ss_cold. At ss_hot it also put the gated rail at 1.23 V against 1.50 V. We chose the hold from the way the figure settles. The same decks run for 10 s printed it at decades of time, and the table gives its distance from the figure at 10 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time in power-down
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - 10 us
+     - -2.6%
+     - -25%
+     - -4.9%
+     - +45%
+   * - 1 ms
+     - -0.71%
+     - +3.0%
+     - +0.82%
+     - -0.65%
+   * - 10 ms
+     - +0.13%
+     - +0.01%
+     - 0.00%
+     - 0.00%
+   * - 100 ms
+     - -0.01%
+     - 0.00%
+     - 0.00%
+     - 0.00%
+
+The latch nodes at tt still move by up to 14 mV between 10 and 100 ms, and from 100 ms on the figure stays within 0.01% at every corner, so the 1 s hold leaves a factor of 10. With the split the other way round, in the same decks, the figure moved by less than 0.01% at every corner.
+
+The figures below come from ``signoff sim signoff/els_sa_sky130.toml powerdown --corner C`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance and the schematic ``column16``. The row holds at every corner with a margin of more than 40. Each corner took 2.8 to 3.0 s of user CPU time under ``/usr/bin/time``, the extraction included, and the deck alone 0.8 s in plain ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pdown_na
+     - vnw, nA
+     - sll, nA
+     - slr, nA
+     - Gated rail, V
+   * - tt
+     - 0.0288
+     - 0.0288
+     - 0.0000009
+     - 0.0000025
+     - 1.684
+   * - ss_hot
+     - 0.403
+     - 0.371
+     - 0.0160
+     - 0.0159
+     - 1.497
+   * - ss_cold
+     - 0.0262
+     - 0.0262
+     - 0.00000002
+     - 0.0000015
+     - 1.296
+   * - ff_hot
+     - 0.299
+     - 0.267
+     - 0.0157
+     - 0.0157
+     - 1.977
+
+The gated rail settles 3 to 324 mV below VDDH, where the header's leakage at zero gate drive meets what the 64 cells draw.
+
+At tt and ss_cold the figure is mostly ngspice's ``gmin`` (1e-12 S across every junction), not the devices' leakage. Plain ngspice runs of the bench with the schematic cells and ``.option gmin=1e-15`` gave 0.00034 nA at tt and 0.000024 nA at ss_cold, against 0.0163 and 0.0150 nA with the default, and 0.220 and 0.355 nA at ff_hot and ss_hot, against 0.245 and 0.378 nA. The bench keeps the default, as the static bench does, which errs high by far less than the margin of the row.
+
+An enable left in its active state shows in the figure at ff_hot. The table gives ``pdown_na`` with each enable in turn driven to its active level, from plain ngspice runs of the bench deck with the schematic cells and the kit's combined model library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Active enable
+     - tt, nA
+     - Gated rail at tt, V
+     - ff_hot, nA
+     - Gated rail at ff_hot, V
+   * - none
+     - 0.0163
+     - 1.755
+     - 0.245
+     - 1.976
+   * - ``acc`` high
+     - 0.0173
+     - 1.755
+     - 0.598
+     - 1.978
+   * - ``accb`` low
+     - 0.0173
+     - 1.755
+     - 0.598
+     - 1.978
+   * - ``preb`` low
+     - 0.0134
+     - 1.541
+     - 14.6
+     - 1.896
+   * - ``oeb`` low
+     - 0.0246
+     - 0.879
+     - 0.403
+     - 1.499
+   * - ``sae`` high
+     - 0.0245
+     - 1.350
+     - 0.340
+     - 1.937
+   * - ``saeb`` low
+     - 0.0144
+     - 1.604
+     - 11.7
+     - 1.927
+
+One enable alone opens no conducting path from the bitlines or ``vnw`` to ground. The largest case is ``preb`` at ff_hot, where the preset puts the latch nodes on the gated rail and the access gates leak from there into the bitlines, 59 times the figure at rest but still under the row's 20 nA. At tt the figure grows by at most 51% (``oeb``), and ``preb`` and ``saeb`` even lower it, because the gated rail sags to 1.54 and 1.60 V. ``tests/test_powerdown_bench.py`` keeps ``oeb`` at tt and ``preb`` at ff_hot. Two enables do open a path. With ``acc`` and ``sae`` both active the access gate, the latch NMOS and the foot switch conduct from a bitline to ground, and the bench printed 118736 nA at tt and 164059 nA at ff_hot.
+
+The same test checks the bench at ff_hot against an operating point of the cell alone, with its pins held at the levels that the bench settles to and its inner nodes started from the bench's levels. The two agree to four digits (0.24502 and 0.24503 nA). In the bench the schematic cell settles with its latch nodes apart at ff_hot (0.10 and 0.41 V), and an operating point of the whole bench with no start for the latch gives 0.246 nA there.
+
 Layout
 ------
 
@@ -549,3 +712,6 @@ Known weaknesses
 - The shorted head switch stays under the 20 nA row at ss_cold. The fault is caught by the three other corners, ff_hot among them.
 - The static bench counts current that enters through ``vnw`` and leaves through a bitline pin in both parts. It integrates with Gear and the latency bench with the trapezoidal rule.
 - The static figure at ff_hot is less than half of the hand estimate. We have not broken it down device by device. On the layout before the latch rows were rebalanced the ``sll`` and ``slr`` parts differed by a factor of 6 at ss_hot, and now they are equal; we have not traced that either.
+- The power-down figures come from the schematic ``column16`` too. At tt and ss_cold they are mostly the simulator's ``gmin``, so they say only that the leakage there is well under a tenth of a nanoampere.
+- The other 63 cells on the gated rail draw exactly what the measured cell draws, in the same latch state.
+- At tt one enable left active raises the power-down figure by at most 51% (``oeb``), and ``preb`` and ``saeb`` lower it, so the figure there tells little about the enables.
