@@ -49,7 +49,7 @@ First review
      - In power-down the precharged bitlines forward-biased the PMOS junctions of a cell whose wells sat on the gated rail (1.9 mA a cell on SKY130).
      - serious
      - Every n-well of the cell is on its own pin ``vnw``, tied to the always-on VDDH.
-     - The netlist writer puts every PMOS body on ``vnw`` (``tests/test_netlist.py``) and the layout ties every well to ``vnw``. The powerdown bench is pending under ``els_sa_sky130:*``.
+     - The netlist writer puts every PMOS body on ``vnw`` (``tests/test_netlist.py``) and the layout ties every well to ``vnw``. The power-down bench prints the current from VDDL and ``vnw`` at every corner, at most 0.40 nA on the extracted cell with the schematic column (``doc/els_sa.rst``, Power-down). The row stays pending under ``pukra:review:R7`` until the column has a layout.
    * - R8
      - One Avt through the origin was 35% high at 2/0.5 um on SKY130, and a pair coefficient had been quoted as a device's.
      - serious
