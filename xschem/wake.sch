@@ -225,14 +225,22 @@ foreach run $runs
   end
 
   * dynamic outputs when the first sae rises
-  let sense = -1
-  let outlb_sense = -1
-  let outrb_sense = -1
+  let sense = -1e3
+  let outlb_sense = -1e3
+  let outrb_sense = -1e3
   meas tran sense when v(sae)=$half rise=1
   meas tran outlb_sense find v(xdut.outlb) at=$&sense
   meas tran outrb_sense find v(xdut.outrb) at=$&sense
-  echo wake_outlb_v = $&outlb_sense
-  echo wake_outrb_v = $&outrb_sense
+  if outlb_sense < -100
+    echo wake_outlb_v = failed
+  else
+    echo wake_outlb_v = $&outlb_sense
+  end
+  if outrb_sense < -100
+    echo wake_outrb_v = failed
+  else
+    echo wake_outrb_v = $&outrb_sense
+  end
 
   * each read, in turn dropping q and qb
   let right = vector(reads)*0
@@ -247,11 +255,11 @@ foreach run $runs
       set steady = qb
     end
     let n = k + 1
-    let sense = -1
-    let close = -1
-    let before = -1
+    let sense = -1e3
+    let close = -1e3
+    let before = -1e3
     let fall = -1
-    let low = -1
+    let low = -1e3
     meas tran sense when v(sae)=$half rise=$&n
     meas tran close when v(oeb)=$half rise=$&n
     if close > sense
@@ -260,6 +268,13 @@ foreach run $runs
         meas tran fall when v($falling)=$half fall=1 from=$&sense to=$&close
         meas tran low min v($steady) from=$&sense to=$&close
       end
+    end
+    if before < -100
+      echo read $&k has no sae or oeb edge, or no output to measure
+      let judged[1] = 1
+    end
+    if low < -100
+      let judged[1] = 1
     end
     let right[k] = (sense gt 0)*(close gt sense)*(before gt half)*(fall gt sense)*(low gt half)
     let edges[k] = fall
