@@ -242,9 +242,11 @@ foreach run $runs
     echo wake_outrb_v = $&outrb_sense
   end
 
-  * each read, in turn dropping q and qb
+  * each read, in turn dropping q and qb, judged on levels alone so that a wrong read leaves no
+  * failed measure in the log
   let right = vector(reads)*0
-  let edges = vector(reads)*0 - 1
+  let senses = vector(reads)*0
+  let closes = vector(reads)*0
   let drops_q = 1 - order
   let k = 0
   while k lt reads
@@ -258,29 +260,26 @@ foreach run $runs
     let sense = -1e3
     let close = -1e3
     let before = -1e3
-    let fall = -1
+    let lowest = -1e3
     let low = -1e3
     meas tran sense when v(sae)=$half rise=$&n
     meas tran close when v(oeb)=$half rise=$&n
     if close > sense
       if sense > 0
         meas tran before find v($falling) at=$&sense
-        meas tran fall when v($falling)=$half fall=1 from=$&sense to=$&close
+        meas tran lowest min v($falling) from=$&sense to=$&close
         meas tran low min v($steady) from=$&sense to=$&close
       end
     end
-    if before < -100
+    if low < -100
       echo read $&k has no sae or oeb edge, or no output to measure
       let judged[1] = 1
     end
-    if low < -100
-      let judged[1] = 1
-    end
-    let right[k] = (sense gt 0)*(close gt sense)*(before gt half)*(fall gt sense)*(low gt half)
-    let edges[k] = fall
-    let edge_ns = (fall - release)*1e9
+    let right[k] = (before gt half)*(lowest lt half)*(low gt half)
+    let senses[k] = sense
+    let closes[k] = close
     if right[k] > 0.5
-      echo read $&k drops $falling: right, output edge $&edge_ns ns after release
+      echo read $&k drops $falling: right
     else
       echo read $&k drops $falling: wrong
     end
@@ -288,23 +287,40 @@ foreach run $runs
     let k = k + 1
   end
 
-  * first read that starts a window of four right reads, else the window's length
+  * first read that starts four right reads in a row, timed at its output edge, else the window's
+  * length
   let wake = window
   let found = 0
+  let first_read = 0
   let k = 0
   while k lt reads - 3
     if found < 0.5
       if right[k]*right[k + 1]*right[k + 2]*right[k + 3] > 0.5
-        let wake = edges[k] - release
         let found = 1
+        let first_read = k
       end
     end
     let k = k + 1
   end
-  let wake_ns = wake*1e9
-  if found < 0.5
-    echo no four reads in a row are right after release; the window is $&wake_ns ns
+  if found > 0.5
+    let parity = first_read + order
+    set falling = q
+    if parity - 2*floor(parity/2) > 0.5
+      set falling = qb
+    end
+    let start = senses[first_read]
+    let stop = closes[first_read]
+    let fall = -1e3
+    meas tran fall when v($falling)=$half fall=1 from=$&start to=$&stop
+    let wake = fall - release
+    if fall < -100
+      let judged[1] = 1
+    end
+  else
+    let wake_ns = wake*1e9
+    echo no four reads in a row are right after release, so the window of $&wake_ns ns stands
   end
+  let wake_ns = wake*1e9
   echo wake_first_\{$first\}_ns = $&wake_ns
   if wake_ns > judged[0]
     let judged[0] = wake_ns
