@@ -245,9 +245,9 @@ Every row but row 1 stores 0, so the fifteen unselected cells leak against read 
 
 The bench prints, for every read, ``input_mv`` (the bitline split at ``sae``) and ``latch_mv`` (the latch split at ``sae``), and the margin of each enable ordering in ps (``margin_preset_acc_ps``, ``margin_sense_acc_ps``, ``margin_overlap_acc_min_ps``, ``margin_overlap_acc_max_ps``, ``margin_output_preset_ps`` and the same for ``accb``). A read with a negative margin, or whose edges are not within a cycle of its start, prints ``failed`` in place of its figures. ``common_v`` is the common level of ``outl`` and ``outr`` at ``sae``. ``residue_mv`` is the latch split carried into read 1 when its access gates open. ``overshoot_pct`` is the largest excursion above ``vddh`` of any of ``outl``, ``outr``, ``outlb``, ``outrb``, ``head``, ``foot``, ``enl`` and ``enr`` over the whole run, as a share of VDDH, with each node's peak printed as ``overshoot_mv_NODE``.
 
-The bench takes four transient runs a corner, all in one ngspice run:
+The bench takes five transient runs a corner, all in one ngspice run:
 
-The first run gives each read a different wordline pulse (40, 70, 110 and 170 ps) and holds the access gates open for 350 ps after it. These samples bracket every target at every corner, and they give the driver delays and the time from the end of a pulse to the latch split reaching 95% of the bitline split. In the second and third runs each read's pulse is interpolated between the nearest samples below and above its target, in the square root of the settled split, which grows about linearly with the width of a short pulse, and the access gates close at the tracking time of the first run. The fourth run takes its pulses from a secant through each read's own samples of the second and third runs, which share the access timing, unless the secant reaches further than their spacing, and prints the figures.
+The first run gives each read a different wordline pulse (40, 70, 110 and 170 ps) and holds the access gates open for 350 ps after it. These samples bracket every target at every corner, and they give the driver delays and the time from the end of a pulse to the latch split reaching 95% of the bitline split. In the second and third runs each read's pulse is interpolated between the nearest samples below and above its target, in the square root of the settled split, which grows about linearly with the width of a short pulse, and the access gates close at the tracking time of the first run. The fourth and fifth runs take their pulses from a secant through each read's own last two samples, which share the access timing, unless the secant reaches further than their spacing, and the fifth prints the figures. Near the wordline driver's dead time the split grows faster than the square of the pulse width. With four runs the 12 mV read at tt landed at 32 mV once the bank drivers had their full width (``signoff run``, extracted cell), and the fifth run brought it to 11.5 mV.
 
 Each driver's delay from input to pin is measured in every run, and each input edge is placed so that its pin crosses VDDH/2 at the planned time. A short wordline pulse at the fast corners does not reach the full rail. That is the price of a 12 mV input from a column whose cell develops about 4 mV/ps, and it is why the search works on the pulse width at the driver input rather than at the pin.
 
@@ -700,7 +700,7 @@ Known weaknesses
 - The well strap is the only metal3 of the cell and passes over the latch.
 - The layout generator needs an even and equal finger count and an equal length within each latch pair. Unequal widths are drawn. With ``tests/faults/half_mnl.patch`` applied in a scratch copy, ``make netlist layout`` and ``signoff run signoff/els_sa_sky130.toml --only drc,lvs`` pass.
 - The ``no_mdnl`` and ``no_mdnr`` faults leave one output precharge pull-down out of the topology, the sizes and the layout, and its place in the layout stays empty. With either patch applied in a scratch copy, ``make netlist layout`` and ``signoff run signoff/els_sa_sky130.toml --only drc,lvs`` pass with 21 devices. Both must fail ``spec:wake``, which has no bench yet, so no run has judged them (R5).
-- The wordline search lands within 1% of the 100 mV input at tt, ss_hot and ff_hot, but at ss_cold read 0 settles at 94 mV and the 72 mV read at 64 mV. A fifth run would close this; the budget is four. Every read prints its real input as ``input_mv``.
+- The wordline search has no tolerance of its own. It stops after five runs, and every read prints its real input as ``input_mv``.
 - A short wordline pulse at the fast corners is a runt that does not reach the rail, because the schematic column develops its split at about 4 mV/ps. The column's wiring will slow that down.
 - The ``sae`` edge and the closing access gates move the bitline split by about 10% between the latch's isolation and ``sae``, so the settled split at ``sae`` is somewhat larger than the split the latch holds (``latch_mv``).
 - ``column16`` is simulated from its schematic, so the bitlines carry no wiring capacitance yet. The long_foot fault is not caught. In the faults check of ``signoff run signoff/els_sa_sky130.toml`` the faulty foot (0.6 um, extracted cell, schematic column) read in 425 and 422 ps at ss_cold against 383 and 359 ps intact, and in 431 and 422 ps at ss_hot, so ``latency/schematic`` still meets 500 ps and signoff reports that the row fails without the fault too (R3).

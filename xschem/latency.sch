@@ -148,8 +148,8 @@ let direction[3] = -1
 let starts = vector(4)
 let tw = vector(4)
 let lags = vector(4)*0 - 1
-let point_w = vector(12)*0 - 1
-let point_q = vector(12)*0 - 1
+let point_w = vector(16)*0 - 1
+let point_q = vector(16)*0 - 1
 setplot
 
 * timing from the bench parameters
@@ -175,9 +175,9 @@ foreach k 0 1 2 3
   alterparam ta$k = $&value
 end
 
-* four runs: the samples, then three steps of each read's wordline pulse
+* five runs: the samples, then four steps of each read's wordline pulse
 set run = 1
-repeat 4
+repeat 5
   reset
   tran 2p $tstop
   meas tran vrail find v(vddh) at=0.05n
@@ -206,7 +206,7 @@ repeat 4
     alterparam rise_wl = $&delay
   end
 
-  if $run < 4
+  if $run < 5
     foreach k 0 1 2 3
       let start = starts[$k]
       let early = start - 0.1n
@@ -247,7 +247,7 @@ repeat 4
     let lag = vecmax(lags)
     foreach k 0 1 2 3
       let want = sqrt(target[$k])
-      * the nearest samples below and above the goal, among the first two runs or all three
+      * the nearest samples below and above the goal, among the runs so far
       let last = 4*$run - 1
       let low_w = 0
       let low_q = 0
@@ -257,7 +257,7 @@ repeat 4
       let found_high = 0
       let widest = 0
       let narrowest = 1
-      foreach index 0 1 2 3 4 5 6 7 8 9 10 11
+      foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         let w = point_w[$index]
         let root = point_q[$index]
         if $index <= last
@@ -296,11 +296,11 @@ repeat 4
         end
       end
 
-      * before the last run, a secant through the read's own two pulses that share the access
-      * timing, unless it reaches further than their spacing
-      if $run = 3
-        let now = 8 + $k
-        let before = 4 + $k
+      * from the third run on, a secant through the read's own last two pulses, which share the
+      * access timing, unless it reaches further than their spacing
+      if $run >= 3
+        let now = 4*($run - 1) + $k
+        let before = 4*($run - 2) + $k
         set now = $&now
         set before = $&before
         let w1 = point_w[$before]
