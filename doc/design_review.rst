@@ -24,12 +24,12 @@ First review
      - A gm ratio gave the latch PMOS a weight of 0.50 in the offset model, against 0.017 from a gate-shift bisection, so the offset prediction missed by 39%.
      - serious
      - Device weights come from deterministic gate-shift runs along the real sense path.
-     - ``tests/test_offset_bench.py`` runs the offset bench on the schematic cell with 10 mV in series with the gate of ``mnl``: a weight of 0.995. Gate-shift runs of the other devices on the extracted cell gave 0.015 for the latch PMOS (``doc/els_sa.rst``, Sizes). Pukra's own weights and their comparison are pending under ``pukra:size:*`` and ``pukra:agreement:*``.
+     - ``tests/test_offset_bench.py`` runs the offset bench on the schematic cell with 10 mV in series with the gate of ``mnl``: a weight of 0.997. Gate-shift runs of the other devices on the extracted cell gave 0.015 for the latch PMOS (``doc/els_sa.rst``, Sizes). Pukra's own weights and their comparison are pending under ``pukra:size:*`` and ``pukra:agreement:*``.
    * - R3
      - A foot switch four times longer added only 18 to 95 ps at ss_cold, so a cell with margin still meets latency with the fault.
      - serious
      - Pukra predicts the faulty latency. The fault stays a ``[[fault]]`` entry and a listed miss where it is not caught. The foot is never narrowed to catch it.
-     - The ``long_foot`` ``[[fault]]`` entry of ``signoff/els_sa_sky130.toml``. It is not caught: with the extracted cell and the schematic column the faulty foot reads in 425 ps at ss_cold and 431 ps at ss_hot. The miss stands in ``signoff/pending``.
+     - The ``long_foot`` ``[[fault]]`` entry of ``signoff/els_sa_sky130.toml``. It is not caught: with the extracted cell and the schematic column the faulty foot reads in 428 ps at ss_cold and 435 ps at ss_hot. The miss stands in ``signoff/pending``.
    * - R4
      - A 13.9 mV offset budget fails the 40-sample rows by chance 35% of the time.
      - serious
@@ -39,12 +39,12 @@ First review
      - With one output pull-down removed, the first read after wake-up is right and the bench stopped looking.
      - serious
      - ``wake_ns`` runs to the first read after which a window of four reads of both values is right, for both data orders.
-     - Pending: the wake bench under ``els_sa_sky130:*``.
+     - The wake bench (``xschem/wake.sch``) and its tests on drawn waveforms (``tests/test_wake_bench.py``). The ``no_mdnl`` and ``no_mdnr`` faults fail ``wake/schematic`` at all four corners (every read wrong in both orders), and the intact cell wakes in 1.5 to 1.7 ns (``doc/els_sa.rst``, Wake-up). The row stays pending while the column is a schematic.
    * - R6
      - The wake bench never started from a collapsed rail, because the header leaked the rail back up.
      - serious
      - A bench switch holds ``vddh`` at ground before release, and the bench prints ``vddh`` at release.
-     - Pending: the wake bench under ``els_sa_sky130:*``.
+     - The wake bench prints ``wake_vddh_v`` and fails the run above 0.1 V. The rail sat within 0.3 mV of ground at release at every corner, and the test on drawn waveforms holds 0.099 V and 0.101 V.
    * - R7
      - In power-down the precharged bitlines forward-biased the PMOS junctions of a cell whose wells sat on the gated rail (1.9 mA a cell on SKY130).
      - serious
@@ -119,7 +119,7 @@ These cases were found by reading the plan and the specification, without simula
      - The wake bench charged one cell's rail, not a bank's.
      - serious
      - The gated rail must carry the other 63 cells and their outputs, with a fixed header width, and the datasheet must state both.
-     - Pending: the wake bench under ``els_sa_sky130:*``.
+     - The wake and power-down benches: a 256 um header, and a current source that draws 63 times the cell's own ``vddh`` current, outputs included. ``doc/els_sa.rst`` (Wake-up) states both for the datasheet, and ``tests/test_wake_bench.py`` checks the rail's rise at tt against a hand calculation. The datasheet itself is pending under ``pukra:views:*``.
 
 Slow corner, energy floor and the enable edges
 ----------------------------------------------
@@ -174,7 +174,7 @@ These findings came from the slow-corner study of the first cell, from the revie
      - The fault runs were left out of the CI count.
      - serious
      - Each kit's whole run, faults included, gets at most 40 CPU minutes, and the closing note of every bench issue gives the figure.
-     - The CPU minutes of ``signoff run signoff/els_sa_sky130.toml`` in the closing note and in ``doc/els_sa.rst`` (19.7 CPU minutes with the offset, latency and static benches and three faults).
+     - The CPU minutes of ``signoff run signoff/els_sa_sky130.toml`` in the closing note and in ``doc/els_sa.rst`` (28.7 CPU minutes with the offset, latency, static, wake and power-down benches and five faults).
    * - R21
      - On SG13G2 the idle leakage of the preset, which has VDDH minus VDDL across it, was not bounded.
      - minor
@@ -194,7 +194,7 @@ These findings came from the slow-corner study of the first cell, from the revie
      - An offset bench with ideal bitline sources senses from VDDL, not from the common level of a real read, and the released split overstates the offset by a factor of 2.8.
      - serious
      - The offset bench releases precharged bitlines and prints the settled split at ``sae`` at the trip point.
-     - The offset bench prints ``common_v`` (1.666 to 1.671 V at tt) against the latency bench's 1.698 V, within the 50 mV of the finding. The gate shift on ``mnl`` and the run with bitlines held at the common level are in ``tests/test_offset_bench.py``. The rows are held on the schematic column under ``els_sa_sky130:spec:offset_sigma`` and ``els_sa_sky130:spec:offset_3sigma``. The comparison with the weight that Pukra uses is pending under ``pukra:size:*``.
+     - The offset bench prints ``common_v`` (1.693 to 1.697 V at tt) against the latency bench's 1.717 V, within the 50 mV of the finding. The gate shift on ``mnl`` and the run with bitlines held at the common level are in ``tests/test_offset_bench.py``. The rows are held on the schematic column under ``els_sa_sky130:spec:offset_sigma`` and ``els_sa_sky130:spec:offset_3sigma``. The comparison with the weight that Pukra uses is pending under ``pukra:size:*``.
    * - R25
      - With the preset ending before the access gates open, the floating latch nodes were kicked 176 to 272 mV above the rail.
      - serious
@@ -229,5 +229,5 @@ These findings came from the slow-corner study of the first cell, from the revie
      - With a rail, the wake fault was caught only through the common-mode dip at ff_hot.
      - minor
      - The rail is not adopted. The wake faults run at every corner.
-     - Pending under ``els_sa_sky130:spec:wake``.
+     - The wake bench prints ``outlb`` and ``outrb`` at the first ``sae`` (``wake_outlb_v``, ``wake_outrb_v``). Both faults fail ``wake/schematic`` at every corner.
 

@@ -181,7 +181,7 @@ The sizes in ``design/sky130/els_sa.toml`` come from a hand calculation against 
      - 2 / 0.15 (2)
      - pulls the 20 fF output load down
 
-Offset. The budget is 12 mV of sigma in all, and the mean plus 3 sigma should stay near 36 mV (R4). The kit's models shift the threshold of every transistor instance by a Gaussian of 3.356 mV (nfet_01v8) or 5.856 mV (pfet_01v8) over sqrt(W·L), with W and L in um, and the NMOS figure is further multiplied by three geometry factors of 1.0 to 1.3 (``models_fet.spice`` of the combined library). The extracted cell has one instance a finger, so each 1.5/0.3 um finger of the latch pair has 3.356 × 1.205 × 1.128 × 1.124 / 0.671 = 7.6 mV, a two-finger device 5.4 mV and the pair 7.6 mV. The weights of the devices, referred to the settled bitline split, came from gate-shift runs of the offset bench at tt (10 mV in series with the gates of one device, in scratch copies of the extracted netlist of the first sizes): 1.07 for the latch NMOS, 0.015 for the latch PMOS, 0.042 for the access PMOS (of the opposite sign), 0.006 for the preset and under 0.001 for the access NMOS. The latch senses from about 1.67 V with ``head`` at VDDH, so the latch PMOS start off and the NMOS pair sets the trip. ``tests/test_offset_bench.py`` measures the NMOS weight on the schematic cell of the present sizes at 0.995. The pair then gives 7.6 mV, and the latch PMOS (21 mV × 0.015) and the access PMOS (15 mV × 0.042) add under 0.1 mV in quadrature, so we predict 7.6 mV. The offset bench measured 8.25 mV on 300 samples (see The offset bench).
+Offset. The budget is 12 mV of sigma in all, and the mean plus 3 sigma should stay near 36 mV (R4). The kit's models shift the threshold of every transistor instance by a Gaussian of 3.356 mV (nfet_01v8) or 5.856 mV (pfet_01v8) over sqrt(W·L), with W and L in um, and the NMOS figure is further multiplied by three geometry factors of 1.0 to 1.3 (``models_fet.spice`` of the combined library). The extracted cell has one instance a finger, so each 1.5/0.3 um finger of the latch pair has 3.356 × 1.205 × 1.128 × 1.124 / 0.671 = 7.6 mV, a two-finger device 5.4 mV and the pair 7.6 mV. The weights of the devices, referred to the settled bitline split, came from gate-shift runs of the offset bench at tt (10 mV in series with the gates of one device, in scratch copies of the extracted netlist of the first sizes): 1.07 for the latch NMOS, 0.015 for the latch PMOS, 0.042 for the access PMOS (of the opposite sign), 0.006 for the preset and under 0.001 for the access NMOS. The latch senses from about 1.67 V with ``head`` at VDDH, so the latch PMOS start off and the NMOS pair sets the trip. ``tests/test_offset_bench.py`` measures the NMOS weight on the schematic cell of the present sizes at 0.997. The pair then gives 7.6 mV, and the latch PMOS (21 mV × 0.015) and the access PMOS (15 mV × 0.042) add under 0.1 mV in quadrature, so we predict 7.6 mV. The offset bench measured 8.25 mV on 300 samples (see The offset bench).
 
 The first sizes had a 3/0.2 um pair, from a hand calculation that took 6 mV um for a whole device and predicted 10.1 mV. On the extracted cell 300 samples gave 13.1 mV with a mean of -7.2 mV, and the 40 samples of the row 17.1 mV. Each 1.5/0.2 um finger has 10.8 mV in the kit's model, 17% more per device than the single w = 3, nf = 2 instance of the schematic netlist, and the layout of the time added -7.2 mV of systematic offset (see Layout). The pair went to 0.3 um, which cuts the finger's sigma by 29%. On the layout of the time (commit a82ef96, ``signoff run``) that cost 1 to 10 ps of latency.
 
@@ -215,7 +215,7 @@ The column
 The latency bench
 -----------------
 
-The bench (``xschem/latency.sch``) loads the cell with ``column16`` and 20 fF on each output. Every enable comes from a bank driver built of kit devices (``bank_driver``, written by ``pukra netlist`` from ``design/sky130/bank.toml``), loaded with the gates of 63 more cells. The wordlines and the precharge have drivers of their own. Four reads follow each other on a 2 ns cycle, after an idle start and a preset:
+The bench (``xschem/latency.sch``) loads the cell with ``column16`` and 20 fF on each output. Every enable comes from a bank driver built of kit devices (``bank_driver``, written by ``pukra netlist`` from ``design/sky130/bank.toml``), loaded with the gates of 63 more cells. The wordlines and the precharge have drivers of their own. Each driver is two inverters, the last scaled to its load and the first to about a third of the last, and the enables reach the cell with 10-90% edges of 40 to 70 ps at tt. The drivers and loads are written as 2 um units with ``m=``, which the kit's models multiply, and ``mult=``, which they use only to scale the mismatch. Until this release the units carried ``mult=`` alone, so every driver and load was a single unit, and the figures of earlier releases came from those lighter enables. Four reads follow each other on a 2 ns cycle, after an idle start and a preset:
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +256,7 @@ Results
 
 ``signoff run signoff/els_sa_sky130.toml`` on SKY130 extracts ``els_sa`` from its layout with wire resistance and capacitance (``parasitics = "rc"``). Because ``column16`` has no layout yet, signoff holds the bench to its item ``latency/schematic``, which uses the extracted ``els_sa`` with the schematic ``column16``.
 
-These are its figures (every read right at every corner; input splits of reads 0 and 1 from 97.2 to 100.3 mV):
+These are its figures (every read right at every corner; input splits of reads 0 and 1 from 99.8 to 100.2 mV):
 
 .. list-table::
    :header-rows: 1
@@ -269,39 +269,39 @@ These are its figures (every read right at every corner; input splits of reads 0
      - least margin, ps
      - common_v (read 0, read 1)
    * - tt
-     - 295, 275
-     - 0.19, 0.25, 0.18, 0.23
-     - 0.66
-     - 18.6
-     - 9.9
-     - 1.698, 1.696
+     - 304, 283
+     - 0.13, 0.23, 0.15, 0.25
+     - 0.83
+     - 18.7
+     - 10.0
+     - 1.717, 1.714
    * - ss_hot
-     - 375, 352
-     - 0.17, 0.25, 0.20, 0.28
+     - 384, 359
+     - 0.12, 0.25, 0.19, 0.28
      - 0.66
      - 17.9
-     - 9.9
-     - 1.508, 1.507
-   * - ss_cold
-     - 383, 359
-     - 0.21, 0.45, 0.41, 0.47
-     - 0.73
-     - 19.1
-     - 9.9
-     - 1.451, 1.450
-   * - ff_hot
-     - 256, 244
-     - 0.17, 0.25, 0.17, 0.27
-     - 1.10
-     - 17.7
      - 10.0
-     - 1.946, 1.944
+     - 1.528, 1.526
+   * - ss_cold
+     - 393, 365
+     - 0.16, 0.46, 0.41, 0.48
+     - 3.22
+     - 19.2
+     - 10.0
+     - 1.470, 1.468
+   * - ff_hot
+     - 262, 250
+     - 0.15, 0.27, 0.17, 0.29
+     - 1.17
+     - 17.9
+     - 10.0
+     - 1.970, 1.967
 
 The least margin is the overlap window of the access gates and the preset, which the bench sets to 30 ps at the pins, 10 ps from each end of the 20 to 40 ps window. The droop of the 12 mV read at ff_hot set the ``oeb`` delay. On an earlier layout, whose latch nodes differed by 0.08 fF, a 100 ps delay left 26% droop there: both dynamic inverters still switched during the common-mode dip. 130 ps brought it to 3.3% and 160 ps to 0.6%. On the first balanced layout 100 ps left 0.49% (``signoff sim signoff/els_sa_sky130.toml latency --corner ff_hot`` with the delay edited), but we keep 130 ps as margin against such asymmetries and against mismatch beyond the 5 sigma that the read stands for. The 30 ps cost latency at every corner.
 
-The residue of 0.7 to 1.1 mV is the latch split when the access gates open for read 1, after the preset. On the layout before the latch rows were rebalanced it was 1.9 to 2.5 mV, and on the schematic netlists it is under 0.3 mV.
+The residue of 0.7 to 3.2 mV is the latch split when the access gates open for read 1, after the preset. With the lighter enables of the previous release it was 0.7 to 1.1 mV, and it is largest at ss_cold. It stays well under the 10 mV of R11.
 
-The schematic netlists of both cells (``signoff sim signoff/els_sa_sky130.toml latency --schematic --corner C`` for each corner) read every read right at all four corners. Extraction adds 26 to 61 ps to the latency, most at the slow corners.
+The schematic netlists of both cells (``signoff sim signoff/els_sa_sky130.toml latency --schematic --corner C`` for each corner) read every read right at all four corners. Extraction adds 20 to 54 ps to the latency, most at the slow corners. The residue is under 0.3 mV there.
 
 .. list-table::
    :header-rows: 1
@@ -312,27 +312,27 @@ The schematic netlists of both cells (``signoff sim signoff/els_sa_sky130.toml l
      - residue_mv
      - overshoot_pct
    * - tt
-     - 259, 245
+     - 271, 257
      - 0.07
-     - 0.01
-     - 21.2
+     - 0.007
+     - 21.0
    * - ss_hot
-     - 317, 299
-     - 0.08
-     - 0.02
-     - 21.6
+     - 332, 313
+     - 0.09
+     - 0.03
+     - 21.3
    * - ss_cold
-     - 322, 300
-     - 0.10
-     - 0.27
-     - 26.9
+     - 339, 316
+     - 0.11
+     - 0.30
+     - 26.8
    * - ff_hot
-     - 230, 222
+     - 238, 230
      - 0.09
      - 0.003
-     - 19.9
+     - 19.6
 
-The whole run, with the offset, latency and static benches and the half_mnl, head_short and long_foot faults, took 19.7 CPU minutes (1165 s user and 18 s system from ``/usr/bin/time -v signoff run signoff/els_sa_sky130.toml -j 4``, 9 min 45 s of wall time on 8 cores that another run shared). Of the 40 CPU minutes that a kit may take, the 40 offset samples take about 7 and the 40 samples of the half_mnl fault as many again.
+The whole run, with the offset, latency, static, wake and power-down benches and the half_mnl, head_short, long_foot, no_mdnl and no_mdnr faults, took 28.7 CPU minutes (1698 s user and 24 s system from ``/usr/bin/time -v signoff run signoff/els_sa_sky130.toml``, 9 min 51 s of wall time on 8 cores that a 300-sample offset run shared). Of the 40 CPU minutes that a kit may take, the 40 offset samples take about 7 and the 40 samples of the half_mnl fault as many again. The wake bench takes 26 to 30 CPU seconds a corner (``signoff sim signoff/els_sa_sky130.toml wake --corner C`` under ``/usr/bin/time``, extraction included), so it and each of its two faults add about 2 minutes, and the power-down bench adds about 12 seconds.
 
 Overshoot. The largest excursion is on ``enl`` and ``enr``, the nodes between ``mden`` and ``mdp``. When ``oeb`` rises on the side whose latch node stays high, ``mdp`` is off and the node floats at VDDH while ``mden``'s gate overlap and channel charge kick it up. ``tests/test_overshoot_hand.py`` compares the simulated kick on a schematic deck of the cell at tt with a hand calculation from its operating-point capacitances: 504 mV simulated against 695 mV by hand. The overshoot row is a stretch row, and this excursion is a property of the dynamic output stage (R18), so the row is listed as missed. On the extracted cell the latch nodes rise 6 to 9% above the rail and the head node 11 to 14%.
 
@@ -355,7 +355,7 @@ Each ngspice run is one mismatch sample. A first transient run with no split giv
    * - ``sharing_ratio``
      - least-squares slope of the settled against the released split over the steps
 
-``tests/test_offset_bench.py`` runs the bench on a stand-in latch with a trip point set in the test, and on the schematic cell at tt without mismatch. The stand-in's trip point is found within 0.1 mV at plus and minus 7.3 mV and 1 mV inside either end of the range, and a trip point 1 mV outside either end, an inverted latch, a latch that never reaches a rail and a missing sense node give no figure. On the schematic cell, 10 mV in series with the gate of ``mnl`` moved the offset from -0.03 to -9.98 mV. That is a weight of 0.995, within 20% of the sketch's 0.85 and of the 1.0 that we expect by hand. With the bitlines held by the bench sources at the printed common level, the shifted cell trips at -9.30 mV, 7% from the released bench's -9.98 mV (the test allows 20%).
+``tests/test_offset_bench.py`` runs the bench on a stand-in latch with a trip point set in the test, and on the schematic cell at tt without mismatch. The stand-in's trip point is found within 0.1 mV at plus and minus 7.3 mV and 1 mV inside either end of the range, and a trip point 1 mV outside either end, an inverted latch, a latch that never reaches a rail and a missing sense node give no figure. On the schematic cell, 10 mV in series with the gate of ``mnl`` moved the offset from -0.03 to -10.00 mV. That is a weight of 0.997, within 20% of the sketch's 0.85 and of the 1.0 that we expect by hand. With the bitlines held by the bench sources at the printed common level, the shifted cell trips at -9.30 mV, 7% from the released bench's -10.00 mV (the test allows 20%).
 
 The rows take 40 samples at tt. ``signoff run signoff/els_sa_sky130.toml`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance and the schematic ``column16``, holds them on the items ``offset_sigma/schematic`` and ``offset_3sigma/schematic``. The 300 samples come from ``signoff sim signoff/els_sa_sky130.toml offset --corner tt --samples 300 -j 4``, outside CI (49 CPU minutes, 2906 s user and 46 s system).
 
@@ -369,16 +369,16 @@ The rows take 40 samples at tt. ``signoff run signoff/els_sa_sky130.toml`` on SK
      - Mean minus and plus 3 sigma, mV
    * - ``signoff run``
      - 40
-     - 7.90
+     - 8.02
      - +2.18
-     - -21.5, +25.9
+     - -21.9, +26.2
    * - ``signoff sim``, 300 samples
      - 300
      - 8.25
      - +0.36
      - -24.4, +25.1
 
-Both rows hold with margin: 7.9 mV against 15 mV, and 25.9 mV against 45 mV. The 300 samples meet the 12 mV of R4, and their sigma is 8% above the 7.6 mV that we predict. Without mismatch the offset is +0.28 mV (see Layout). Over the 40 samples ``common_v`` lay between 1.666 and 1.671 V and ``sharing_ratio`` between 0.342 and 0.343. The latency bench's latch nodes sit at 1.698 V at ``sae`` of read 0 at tt, 32 mV higher, and R24 asks for the two to agree within 50 mV.
+Both rows hold with margin: 8.0 mV against 15 mV, and 26.2 mV against 45 mV. The 300 samples meet the 12 mV of R4, and their sigma is 8% above the 7.6 mV that we predict. Without mismatch the offset is +0.28 mV (see Layout). Over the 40 samples ``common_v`` lay between 1.693 and 1.697 V and ``sharing_ratio`` between 0.340 and 0.342. The latency bench's latch nodes sit at 1.717 V at ``sae`` of read 0 at tt, 20 to 24 mV higher, and R24 asks for the two to agree within 50 mV.
 
 With ``mnl`` at half width (``tests/faults/half_mnl.patch``) no sample of the 40 found its trip point within the range, so each prints ``failed`` and ``offset_3sigma/schematic`` fails. The same patched copy without mismatch, with the range widened to plus and minus 800 mV of released split in a scratch run, trips at +89.6 mV.
 
@@ -417,7 +417,7 @@ We chose the tail from the way the figure settles. Plain ngspice runs of the ben
      - 0.00%
      - 0.00%
 
-The figure does not settle from one side. At tt and ss_cold it is still 5 to 11% off after 100 us, because the floating head, foot, ``enl`` and ``enr`` nodes settle on leakage currents of picoamperes there (at tt they still move by tens of millivolts between 10 us and 1 ms). From 1 ms on it stays within 0.01% at every corner, so the 10 ms tail leaves a factor of 10. The tail costs little, since its steps grow with it. On the schematic netlists at ff_hot the bench agrees with an operating point of the idle state to four digits (1.4829 nA, ``tests/test_static_bench.py``), so the tail reaches the idle state's DC solution.
+The figure does not settle from one side. At tt and ss_cold it is still 5 to 11% off after 100 us, because the floating head, foot, ``enl`` and ``enr`` nodes settle on leakage currents of picoamperes there (at tt they still move by tens of millivolts between 10 us and 1 ms). From 1 ms on it stays within 0.01% at every corner, so the 10 ms tail leaves a factor of 10. The tail costs little, since its steps grow with it. On the schematic netlists at ff_hot the bench agrees with an operating point of the idle state to four digits (1.4820 nA, ``tests/test_static_bench.py``), so the tail reaches the idle state's DC solution.
 
 The figures below come from ``signoff run signoff/els_sa_sky130.toml`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance (``parasitics = "rc"``) and the schematic ``column16``. The row holds at every corner on this item, ``static_current/schematic``, and stays pending until the column has a layout.
 
@@ -477,6 +477,100 @@ The head switch shorted in the layout (``tests/faults/head_short.patch``, a meta
      - 33953
 
 Each corner of the bench takes 8 to 9 CPU seconds (``signoff sim signoff/els_sa_sky130.toml static --corner C`` under ``/usr/bin/time -v``, on the layout before the latch rows were rebalanced).
+
+Wake-up
+-------
+
+A bank in power-down has its ``vddh`` cut off from the always-on VDDH by a PMOS header. When the header is released, the rail comes up and the first reads follow on the 2 ns cycle. The wake row holds the time from the release to the first valid read to 5 ns.
+
+The header (``rail_header``) is 256 um of 0.15 um PMOS in 2 um units, written by ``pukra netlist`` from the ``[header]`` table of ``design/sky130/bank.toml``. The gated rail carries the header's drain, the cell and the other 63 cells of the bank with their 20 fF output loads. These two figures are the ones that the datasheet must carry with the wake time. We sized the header for the rail's dip in back-to-back reads. In plain ngspice runs of the bench deck with the schematic cells, the rail dipped by 15 to 22% of VDDH with 64 um, and the first read at ss_cold went wrong. With 128 um it dipped 10 to 14.5%, and with 256 um 6.5 to 9.5%.
+
+The bench (``xschem/wake.sch``) has the cell, ``column16``, the bank driver and the wordline and precharge buffers of the latency bench, all on the always-on VDDH. The other 63 cells are a current-controlled current source that draws 63 times the cell's own ``vddh`` current from the gated rail, so they read the same data at the same time as the cell, and the charge of their outputs is counted because ``q`` and ``qb`` charge from ``vddh``. Before the release a bench switch (1 ohm) holds the rail at ground, the header's gate sits at VDDH and the enables sit in their power-down state. At the release (0.2 ns) the switch opens and the header's gate falls in 100 ps.
+
+At time zero the cell starts where its first read would go wrong. Its latch nodes are split the wrong way, ``outlb`` and ``outrb`` are at VDDH with both outputs at ground, and ``enl``, ``enr`` and ``head`` are at VDDH. A node that a device still drives while the rail is down moves before the release. With the latch node high, ``mdnl`` or ``mdnr`` clears its dynamic output, and that is the job of the output precharge devices that the wake faults remove.
+
+Each cycle starts with the preset at the release and then every 2 ns. The access gates open 0.9 ns later and stay open for 250 ps, and the wordline pulse of 130 ps starts 30 ps after them. ``sae`` follows 30 ps after the access gates close, and ``oeb`` falls 130 ps after ``sae``. The wordline pulse is the widest that the latency bench needs for its 100 mV input (127 ps at ss_hot), so every read starts from at least about 100 mV. The input edges are placed by the plan alone, and the drivers add 70 to 120 ps to each of them. Six reads alternate between row 0 (stored 0, drops ``q``) and row 1 (stored 1, drops ``qb``). The bench runs this once with row 0 first and once with the data swapped, so that each output is the first to fall once.
+
+A read is right when the output that it must drop is above VDDH/2 of the always-on rail at ``sae``, falls below VDDH/2 before ``oeb`` rises, and the other output stays above VDDH/2 over the same span. ``wake_ns`` runs from the release to the falling output of the first read that starts four right reads in a row, two of each value, and the worse of the two runs is printed. If no read starts such a window, the run prints the window's length (12.3 ns). The bench also prints, for each run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``wake_first_q_ns``, ``wake_first_qb_ns``
+     - ``wake_ns`` of the run whose first read drops ``q`` or ``qb``
+   * - ``wake_vddh_v``
+     - the gated rail at the release; above 0.1 V the run prints ``failed``
+   * - ``wake_outlb_v``, ``wake_outrb_v``
+     - the dynamic outputs when the first ``sae`` rises
+   * - ``rail_half_ns``
+     - time from the release until the rail reaches VDDH/2
+   * - ``rail_drop_pct``
+     - the rail's lowest level over the last two reads, below VDDH, as a share of VDDH
+
+A read that lacks its ``sae`` or ``oeb`` edge, or a missing node, prints ``failed``. The reads are judged on levels alone, so a wrong read leaves no failed measure in the log, and only the read that starts the window is timed at its edge.
+
+``tests/test_wake_bench.py`` runs the measurements on drawn waveforms. A wrong read moves ``wake_ns`` to the next right read in both orders, a run without four right reads prints the window's length, the slower order sets the figure in either sequence of the runs, and a rail of 0.099 V at the release passes while 0.101 V fails. It also checks the rail's rise at tt against a hand calculation, with the header switched in 1 ps so that the rise is set by the header's current and the rail's charge. By hand, the rail takes up 620 fC on its way to VDDH/2: the junctions and overlaps of the seven PMOS sources of each cell on ``vddh`` (5.5 fC a cell, 64 times), the header's drain (98 fC) and the drain's 40% share of the header's channel (169 fC). The header's current averaged over the rise (42.6 mA) gives 14.6 ps, against 14.7 ps simulated with the schematic cells.
+
+The figures below come from ``signoff run signoff/els_sa_sky130.toml`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance and the schematic ``column16``. Every read of both runs was right at every corner, so the first read after the release starts the window and ``wake_ns`` is the time to its output edge: 0.9 ns of preset, the access and ``sae`` timing, the drivers' delays and the latency of the read. The row holds at every corner on ``wake/schematic`` and stays pending until the column has a layout. The two runs of a corner differ by under 1 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wake_ns
+     - rail_half_ns
+     - rail_drop_pct
+     - wake_vddh_v, mV
+     - wake_outlb_v, wake_outrb_v, mV
+   * - tt
+     - 1.568
+     - 0.101
+     - 7.6
+     - -0.08
+     - -2.2, -1.8
+   * - ss_hot
+     - 1.680
+     - 0.107
+     - 8.2
+     - -0.09
+     - -0.9, -0.6
+   * - ss_cold
+     - 1.700
+     - 0.123
+     - 6.6
+     - -0.12
+     - -3.0, -2.6
+   * - ff_hot
+     - 1.520
+     - 0.086
+     - 9.1
+     - +0.21
+     - -4.2, -3.5
+
+The rail reaches VDDH/2 about 100 ps after the release, within the header's own 100 ps gate edge, so the wake time is set by the read cycle and not by the rail. The first ``sae`` finds both dynamic outputs within 5 mV of ground (R31).
+
+The faults ``no_mdnl`` and ``no_mdnr`` (``tests/faults/``) each leave one output precharge pull-down out of the topology, the sizes and the layout. The faults check of the same run rebuilt, extracted and simulated each patched copy, and both fail ``wake/schematic`` at all four corners with the window's length, 12.3 ns. Without ``mdnl`` nothing pulls ``outlb`` down once it is high, so ``q`` stays low and all twelve reads of the two runs are wrong. The floating dynamic output sat above the rail at the first ``sae``, as the table shows for ``no_mdnl`` (``no_mdnr`` gave the mirror figures on ``outrb``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wake_ns with no_mdnl
+     - wake_outlb_v, first run and second run, V
+   * - tt
+     - 12.3
+     - 1.84, 2.28
+   * - ss_hot
+     - 12.3
+     - 1.68, 2.03
+   * - ss_cold
+     - 12.3
+     - 1.63, 2.01
+   * - ff_hot
+     - 12.3
+     - 2.08, 2.42
 
 Power-down
 ----------
@@ -551,7 +645,7 @@ The operating point is off by up to 6%, high at ss_hot and low at ss_cold. At ss
 
 The latch nodes at tt still move by up to 14 mV between 10 and 100 ms, and from 100 ms on the figure stays within 0.01% at every corner, so the 1 s hold leaves a factor of 10. With the split the other way round, in the same decks, the figure moved by less than 0.01% at every corner.
 
-The figures below come from ``signoff sim signoff/els_sa_sky130.toml powerdown --corner C`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance and the schematic ``column16``. The row holds at every corner with a margin of more than 40. Each corner took 2.8 to 3.0 s of user CPU time under ``/usr/bin/time``, the extraction included, and the deck alone 0.8 s in plain ngspice.
+The figures below come from ``signoff sim signoff/els_sa_sky130.toml powerdown --corner C`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance and the schematic ``column16``. The row holds at every corner by a factor of more than 40, and the whole ``signoff run`` gave the same figures to three digits. Each corner took 2.8 to 3.0 s of user CPU time under ``/usr/bin/time``, the extraction included, and the deck alone 0.8 s in plain ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -699,11 +793,16 @@ Known weaknesses
 - The two outputs are mirror images only in kind. In each row the drains at the row ends belong to one output, and the crossing of ``outr`` runs on the NMOS side of the gap while that of ``outl`` runs on the PMOS side, so ``outl`` couples 0.10 fF more to ``vnw`` and ``outr`` 0.07 fF more to ``vss``. With 0.042 fF added to ``outr`` in a scratch copy of the extracted netlist, the tt offset moved from +0.28 to -0.54 mV, so the totals matter at that scale. ``pukra wiring`` prints the difference after each sign-off run.
 - The well strap is the only metal3 of the cell and passes over the latch.
 - The layout generator needs an even and equal finger count and an equal length within each latch pair. Unequal widths are drawn. With ``tests/faults/half_mnl.patch`` applied in a scratch copy, ``make netlist layout`` and ``signoff run signoff/els_sa_sky130.toml --only drc,lvs`` pass.
-- The ``no_mdnl`` and ``no_mdnr`` faults leave one output precharge pull-down out of the topology, the sizes and the layout, and its place in the layout stays empty. With either patch applied in a scratch copy, ``make netlist layout`` and ``signoff run signoff/els_sa_sky130.toml --only drc,lvs`` pass with 21 devices. Both must fail ``spec:wake``, which has no bench yet, so no run has judged them (R5).
+- The ``no_mdnl`` and ``no_mdnr`` faults leave one output precharge pull-down out of the topology, the sizes and the layout, and its place in the layout stays empty. With either patch applied in a scratch copy, ``make netlist layout`` and ``signoff run signoff/els_sa_sky130.toml --only drc,lvs`` pass with 21 devices. Their patches carry the layout generator's lines without fuzz, so an edit near those lines breaks them, and ``tests/test_faults.py`` then fails.
+- The other 63 cells of the wake bench draw exactly what the measured cell draws, so they read the same data at the same time. The bank driver's gate loads of those cells keep their PMOS sources and drains on the always-on rail, not on the gated one.
+- The gated rail carries no decoupling capacitance beyond the cells and the header's drain, and the header's gate is a bench source with a 100 ps ramp. The rail's dip in back-to-back reads (up to 9.1% of VDDH at ff_hot) comes from the peak current of 64 latches firing at once.
+- The wake reads use one fixed wordline pulse (130 ps) and fixed enable timing, without the driver delays measured and compensated as in the latency bench. At the fast corners the 130 ps pulse gives a larger input than 100 mV.
+- The wake time is set by the read cycle. A first read that went wrong would add a whole cycle, 2 ns, so the row has room for one wrong read and not two.
+- The rail at the release is held by the bench's own clamp, so ``wake_vddh_v`` guards the bench rather than the design.
 - The wordline search has no tolerance of its own. It stops after five runs, and every read prints its real input as ``input_mv``.
 - A short wordline pulse at the fast corners is a runt that does not reach the rail, because the schematic column develops its split at about 4 mV/ps. The column's wiring will slow that down.
 - The ``sae`` edge and the closing access gates move the bitline split by about 10% between the latch's isolation and ``sae``, so the settled split at ``sae`` is somewhat larger than the split the latch holds (``latch_mv``).
-- ``column16`` is simulated from its schematic, so the bitlines carry no wiring capacitance yet. The long_foot fault is not caught. In the faults check of ``signoff run signoff/els_sa_sky130.toml`` the faulty foot (0.6 um, extracted cell, schematic column) read in 425 and 422 ps at ss_cold against 383 and 359 ps intact, and in 431 and 422 ps at ss_hot, so ``latency/schematic`` still meets 500 ps and signoff reports that the row fails without the fault too (R3).
+- ``column16`` is simulated from its schematic, so the bitlines carry no wiring capacitance yet. The long_foot fault is not caught. In the faults check of ``signoff run signoff/els_sa_sky130.toml`` the faulty foot (0.6 um, extracted cell, schematic column) read in 428 and 424 ps at ss_cold against 393 and 365 ps intact, and in 435 and 425 ps at ss_hot against 384 and 359 ps, so ``latency/schematic`` still meets 500 ps and signoff reports that the row fails without the fault too (R3).
 - The static figures come from the schematic ``column16`` as well, so ``static_current`` stays pending although every corner meets it on ``static_current/schematic``.
 - The offset rows are held on the schematic ``column16``, so they stay pending although both meet their limits on ``offset_sigma/schematic`` and ``offset_3sigma/schematic``.
 - The offset bench decides each step by the sign of the latch split 0.4 ns after ``sae``. Close to the trip point the split is still small there (tens of millivolts on the last steps at tt), so a latch that regenerated much more slowly could be decided by a residual split. The bench fails a sample only when no step reaches VDDH/2.

@@ -37,9 +37,9 @@ The kits are read from `$PDK_ROOT` (`/opt/pdk` on our machines).
 | Path | Contents |
 |---|---|
 | `pukra/` | kit table, topology, sizes reader, netlist writer (`python -m pukra netlist sky130`) and the wiring report of an extracted cell (`python -m pukra wiring NETLIST`) |
-| `design/sky130/` | sizes of `els_sa`, of the `column16` bitline load and of the bench drivers |
+| `design/sky130/` | sizes of `els_sa`, of the `column16` bitline load, of the bench drivers and of the bank's vddh header |
 | `layout/sky130/els_sa.tcl` | Magic generator of the cell, reading the sizes |
-| `xschem/` | symbols and the latency, offset and static testbenches |
+| `xschem/` | symbols and the latency, offset, static, wake and power-down testbenches |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `doc/` | design notes (`els_sa.rst`) and the design review table (`design_review.rst`) |
 | `tests/` | pytest tests; inputs we wrote are in `tests/cases/`, planted faults in `tests/faults/` |
