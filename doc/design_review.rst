@@ -34,7 +34,7 @@ First review
      - A 13.9 mV offset budget fails the 40-sample rows by chance 35% of the time.
      - serious
      - The budget is 12 mV in all, and Pukra sizes for the mean plus 3 sigma near 36 mV.
-     - The offset bench: 8.25 mV of sigma and a mean of +0.36 mV on 300 samples at tt outside CI, and 7.90 mV and +2.18 mV on the 40 samples of the rows (``doc/els_sa.rst``, The offset bench). The rows stay pending while the column is a schematic. The Pukra test with a case just past the 3-sigma limit is pending under ``pukra:size:*``.
+     - The offset bench: 8.36 mV of sigma and a mean of +0.36 mV on 300 samples at tt outside CI, and 8.02 mV and +2.18 mV on the 40 samples of the rows (``doc/els_sa.rst``, The offset bench). The rows stay pending while the column is a schematic. The Pukra test with a case just past the 3-sigma limit is pending under ``pukra:size:*``.
    * - R5
      - With one output pull-down removed, the first read after wake-up is right and the bench stopped looking.
      - serious

@@ -181,7 +181,7 @@ The sizes in ``design/sky130/els_sa.toml`` come from a hand calculation against 
      - 2 / 0.15 (2)
      - pulls the 20 fF output load down
 
-Offset. The budget is 12 mV of sigma in all, and the mean plus 3 sigma should stay near 36 mV (R4). The kit's models shift the threshold of every transistor instance by a Gaussian of 3.356 mV (nfet_01v8) or 5.856 mV (pfet_01v8) over sqrt(W·L), with W and L in um, and the NMOS figure is further multiplied by three geometry factors of 1.0 to 1.3 (``models_fet.spice`` of the combined library). The extracted cell has one instance a finger, so each 1.5/0.3 um finger of the latch pair has 3.356 × 1.205 × 1.128 × 1.124 / 0.671 = 7.6 mV, a two-finger device 5.4 mV and the pair 7.6 mV. The weights of the devices, referred to the settled bitline split, came from gate-shift runs of the offset bench at tt (10 mV in series with the gates of one device, in scratch copies of the extracted netlist of the first sizes): 1.07 for the latch NMOS, 0.015 for the latch PMOS, 0.042 for the access PMOS (of the opposite sign), 0.006 for the preset and under 0.001 for the access NMOS. The latch senses from about 1.67 V with ``head`` at VDDH, so the latch PMOS start off and the NMOS pair sets the trip. ``tests/test_offset_bench.py`` measures the NMOS weight on the schematic cell of the present sizes at 0.997. The pair then gives 7.6 mV, and the latch PMOS (21 mV × 0.015) and the access PMOS (15 mV × 0.042) add under 0.1 mV in quadrature, so we predict 7.6 mV. The offset bench measured 8.25 mV on 300 samples (see The offset bench).
+Offset. The budget is 12 mV of sigma in all, and the mean plus 3 sigma should stay near 36 mV (R4). The kit's models shift the threshold of every transistor instance by a Gaussian of 3.356 mV (nfet_01v8) or 5.856 mV (pfet_01v8) over sqrt(W·L), with W and L in um, and the NMOS figure is further multiplied by three geometry factors of 1.0 to 1.3 (``models_fet.spice`` of the combined library). The extracted cell has one instance a finger, so each 1.5/0.3 um finger of the latch pair has 3.356 × 1.205 × 1.128 × 1.124 / 0.671 = 7.6 mV, a two-finger device 5.4 mV and the pair 7.6 mV. The weights of the devices, referred to the settled bitline split, came from gate-shift runs of the offset bench at tt (10 mV in series with the gates of one device, in scratch copies of the extracted netlist of the first sizes): 1.07 for the latch NMOS, 0.015 for the latch PMOS, 0.042 for the access PMOS (of the opposite sign), 0.006 for the preset and under 0.001 for the access NMOS. The latch senses from about 1.67 V with ``head`` at VDDH, so the latch PMOS start off and the NMOS pair sets the trip. ``tests/test_offset_bench.py`` measures the NMOS weight on the schematic cell of the present sizes at 0.997. The pair then gives 7.6 mV, and the latch PMOS (21 mV × 0.015) and the access PMOS (15 mV × 0.042) add under 0.1 mV in quadrature, so we predict 7.6 mV. The offset bench measured 8.36 mV on 300 samples (see The offset bench).
 
 The first sizes had a 3/0.2 um pair, from a hand calculation that took 6 mV um for a whole device and predicted 10.1 mV. On the extracted cell 300 samples gave 13.1 mV with a mean of -7.2 mV, and the 40 samples of the row 17.1 mV. Each 1.5/0.2 um finger has 10.8 mV in the kit's model, 17% more per device than the single w = 3, nf = 2 instance of the schematic netlist, and the layout of the time added -7.2 mV of systematic offset (see Layout). The pair went to 0.3 um, which cuts the finger's sigma by 29%. On the layout of the time (commit a82ef96, ``signoff run``) that cost 1 to 10 ps of latency.
 
@@ -357,7 +357,7 @@ Each ngspice run is one mismatch sample. A first transient run with no split giv
 
 ``tests/test_offset_bench.py`` runs the bench on a stand-in latch with a trip point set in the test, and on the schematic cell at tt without mismatch. The stand-in's trip point is found within 0.1 mV at plus and minus 7.3 mV and 1 mV inside either end of the range, and a trip point 1 mV outside either end, an inverted latch, a latch that never reaches a rail and a missing sense node give no figure. On the schematic cell, 10 mV in series with the gate of ``mnl`` moved the offset from -0.03 to -10.00 mV. That is a weight of 0.997, within 20% of the sketch's 0.85 and of the 1.0 that we expect by hand. With the bitlines held by the bench sources at the printed common level, the shifted cell trips at -9.30 mV, 7% from the released bench's -10.00 mV (the test allows 20%).
 
-The rows take 40 samples at tt. ``signoff run signoff/els_sa_sky130.toml`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance and the schematic ``column16``, holds them on the items ``offset_sigma/schematic`` and ``offset_3sigma/schematic``. The 300 samples come from ``signoff sim signoff/els_sa_sky130.toml offset --corner tt --samples 300 -j 4``, outside CI (49 CPU minutes, 2906 s user and 46 s system).
+The rows take 40 samples at tt. ``signoff run signoff/els_sa_sky130.toml`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance and the schematic ``column16``, holds them on the items ``offset_sigma/schematic`` and ``offset_3sigma/schematic``. The 300 samples come from ``signoff sim signoff/els_sa_sky130.toml offset --corner tt --samples 300 -j 3``, outside CI (54 CPU minutes, 3173 s user and 51 s system).
 
 .. list-table::
    :header-rows: 1
@@ -374,11 +374,11 @@ The rows take 40 samples at tt. ``signoff run signoff/els_sa_sky130.toml`` on SK
      - -21.9, +26.2
    * - ``signoff sim``, 300 samples
      - 300
-     - 8.25
+     - 8.36
      - +0.36
-     - -24.4, +25.1
+     - -24.7, +25.4
 
-Both rows hold with margin: 8.0 mV against 15 mV, and 26.2 mV against 45 mV. The 300 samples meet the 12 mV of R4, and their sigma is 8% above the 7.6 mV that we predict. Without mismatch the offset is +0.28 mV (see Layout). Over the 40 samples ``common_v`` lay between 1.693 and 1.697 V and ``sharing_ratio`` between 0.340 and 0.342. The latency bench's latch nodes sit at 1.717 V at ``sae`` of read 0 at tt, 20 to 24 mV higher, and R24 asks for the two to agree within 50 mV.
+Both rows hold with margin: 8.0 mV against 15 mV, and 26.2 mV against 45 mV. The 300 samples meet the 12 mV of R4, and their sigma is 10% above the 7.6 mV that we predict. Without mismatch the offset is +0.28 mV (see Layout). Over the 40 samples ``common_v`` lay between 1.693 and 1.697 V and ``sharing_ratio`` between 0.340 and 0.342. The latency bench's latch nodes sit at 1.717 V at ``sae`` of read 0 at tt, 20 to 24 mV higher, and R24 asks for the two to agree within 50 mV.
 
 With ``mnl`` at half width (``tests/faults/half_mnl.patch``) no sample of the 40 found its trip point within the range, so each prints ``failed`` and ``offset_3sigma/schematic`` fails. The same patched copy without mismatch, with the range widened to plus and minus 800 mV of released split in a scratch run, trips at +89.6 mV.
 
