@@ -378,7 +378,7 @@ The rows take 40 samples at tt. ``signoff run signoff/els_sa_sky130.toml`` on SK
      - +0.36
      - -24.7, +25.4
 
-Both rows hold with margin: 8.0 mV against 15 mV, and 26.2 mV against 45 mV. The 300 samples meet the 12 mV of R4, and their sigma is 10% above the 7.6 mV that we predict. Without mismatch the offset is +0.28 mV (see Layout). Over the 40 samples ``common_v`` lay between 1.693 and 1.697 V and ``sharing_ratio`` between 0.340 and 0.342. The latency bench's latch nodes sit at 1.717 V at ``sae`` of read 0 at tt, 20 to 24 mV higher, and R24 asks for the two to agree within 50 mV.
+Both rows hold with margin: 8.0 mV against 15 mV, and 26.2 mV against 45 mV. The 300 samples meet the 12 mV of R4, and their sigma is 10% above the 7.6 mV that we predict. Without mismatch the offset is +0.25 mV (see Layout). Over the 40 samples ``common_v`` lay between 1.693 and 1.697 V and ``sharing_ratio`` between 0.340 and 0.342. The latency bench's latch nodes sit at 1.717 V at ``sae`` of read 0 at tt, 20 to 24 mV higher, and R24 asks for the two to agree within 50 mV.
 
 With ``mnl`` at half width (``tests/faults/half_mnl.patch``) no sample of the 40 found its trip point within the range, so each prints ``failed`` and ``offset_3sigma/schematic`` fails. The same patched copy without mismatch, with the range widened to plus and minus 800 mV of released split in a scratch run, trips at +89.6 mV.
 
@@ -770,17 +770,17 @@ The nominal offset of the extracted cell is well within a millivolt at every cor
      - Extracted, mV
      - Schematic, mV
    * - tt
-     - +0.28
+     - +0.25
      - -0.03
    * - ss_cold
-     - +0.34
+     - +0.35
      - +0.03
    * - ff_hot
-     - +0.27
-     - +0.02
+     - +0.19
+     - -0.02
    * - ss_hot
-     - +0.49
-     - -0.03
+     - +0.51
+     - +0.03
 
 The same command on the layout of commit a82ef96, with one diffusion per row and end taps only, gave -8.1 mV at tt and -8.6 mV at ff_hot and ss_hot, and no trip point at ss_cold. Four things made up that offset. The row ends gave ``outr`` twice the NMOS drain junction of ``outl``, the well was fed from the right tap alone, the end fingers sat nearer to the taps than the centre fingers, and each output's bars lay on one side of its rows. Equal junctions alone brought it to about -2 mV at tt.
 
