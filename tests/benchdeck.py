@@ -101,6 +101,11 @@ def simulate(folder, text, name="run.spice", timeout=300):
     return figures, result.stdout + result.stderr
 
 
+def pwl(points):
+    """A piecewise-linear source from (ns, V) points."""
+    return "pwl(" + " ".join(f"{time:.6g}n {value:.6g}" for time, value in points) + ")"
+
+
 def is_number(value):
     try:
         float(value)

@@ -2,7 +2,7 @@
 
 import pytest
 
-from benchdeck import final_block, is_number, simulate
+from benchdeck import final_block, is_number, pwl, simulate
 
 RAIL = 1.8
 HALF = RAIL / 2
@@ -54,10 +54,6 @@ def enable(line, times):
         low, high = (0, RAIL) if kind == "rise" else (RAIL, 0)
         points += [(time - EDGE / 2, low), (time + EDGE / 2, high)]
     return points
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g}n {value:.6g}" for time, value in points) + ")"
 
 
 def held(rest, levels):

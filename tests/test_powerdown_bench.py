@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from benchdeck import (CORNERS, bench_body, cell_netlists, final_block, is_number, kit_header, netlist_bench,
-                       simulate)
+                       pwl, simulate)
 
 PINS = ("vnw", "sll", "slr")
 ENABLES = ("acc", "accb", "preb", "oeb", "sae", "saeb")
@@ -17,10 +17,6 @@ FINISH = 10.0
 # rest) and oeb at tt (1.5 times). preb at tt draws less than the rest state, so each corner keeps its own.
 ACTIVE = {"tt": ("oeb", "0"), "ff_hot": ("preb", "0")}
 INTERNAL = ("outl", "outr", "outlb", "outrb", "head", "foot", "enl", "enr")
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g}n {value:.6g}" for time, value in points) + ")"
 
 
 def stand_in(currents_na, early_na=None, missing=(), rail="vddh", finish=FINISH):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from benchdeck import cell_netlists, final_block, is_number, kit_files, netlist_bench, require, simulate
+from benchdeck import cell_netlists, final_block, is_number, kit_files, netlist_bench, pwl, require, simulate
 
 ROOT = Path(__file__).parents[1]
 IDLE = ROOT / "tests" / "cases" / "static_idle.spice"
@@ -20,10 +20,6 @@ FINISH = 10.0
 
 # ff_hot: process, temperature, VDDH, VDDL
 FF_HOT = ("ff", 125, 1.98, 1.32)
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g}n {value:.6g}" for time, value in points) + ")"
 
 
 def stand_in(currents_na, early_na=None, missing=(), wrong_read=False, sense_edge=True):

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from benchdeck import bench_body, cell_netlists, final_block, is_number, kit_header, netlist_bench, simulate
+from benchdeck import bench_body, cell_netlists, final_block, is_number, kit_header, netlist_bench, pwl, simulate
 
 RAIL = 1.8
 HALF = RAIL / 2
@@ -18,10 +18,6 @@ OEB_FALL = 0.15
 OEB_RISE = 0.6
 LATENCY = 0.3
 FINISH = RELEASE + READS * CYCLE + 0.3
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g}n {value:.6g}" for time, value in points) + ")"
 
 
 def sense(k):
