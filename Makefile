@@ -7,7 +7,7 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all run test netlist layout benches signoff pytest clean
+.PHONY: all run test netlist layout benches signoff pytest fit clean
 
 all: netlist layout benches
 
@@ -41,6 +41,10 @@ build/benches/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 signoff: all
 	signoff run signoff/els_sa_$(KIT).toml
 	$(PYTHON) -m pukra wiring build/signoff/els_sa_$(KIT)/netlists/els_sa.spice
+
+# Avt and the device tables of the kit, into kits/$(KIT)/ (committed; not part of run or test)
+fit: | $(PYTHON)
+	$(PYTHON) -m pukra fit $(KIT)
 
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q

@@ -3,7 +3,7 @@ import sys
 
 from .kits import KitError
 from .sizes import SizesError
-from . import netlist, wiring
+from . import fit, netlist, spice, wiring
 
 
 def main(argv=None):
@@ -18,14 +18,26 @@ def main(argv=None):
     extracted = commands.add_parser("wiring", help="report the wiring of the sense and dynamic nodes of an extracted els_sa")
     extracted.add_argument("netlist")
 
+    fitting = commands.add_parser("fit", help="fit Avt and write the device tables of a kit from ngspice runs on its models")
+    fitting.add_argument("kit")
+    fitting.add_argument("--only", choices=["mismatch", "tables"], help="make one of the two parts")
+    fitting.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs at once (default: the core count)")
+    fitting.add_argument("--out", default="kits", help="output folder (default: kits)")
+    fitting.add_argument("--build", default="build", help="folder of the run folders (default: build)")
+    fitting.add_argument("--signoff", default="signoff", help="folder of the locked specification (default: signoff)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "netlist":
             for path in netlist.write_all(args.kit, args.design, args.build):
                 print(f"wrote {path}")
+        elif args.command == "fit":
+            parts = (args.only,) if args.only else ("mismatch", "tables")
+            for path in fit.fit(args.kit, args.out, args.build, args.signoff, args.jobs, parts=parts):
+                print(f"wrote {path}")
         elif args.command == "wiring":
             print(wiring.report(args.netlist))
-    except (KitError, SizesError, wiring.WiringError) as error:
+    except (KitError, SizesError, wiring.WiringError, fit.FitError, spice.SpiceError) as error:
         print(f"pukra: error: {error}", file=sys.stderr)
         return 2
     return 0

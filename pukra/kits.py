@@ -1,4 +1,6 @@
+import os
 from dataclasses import dataclass
+from pathlib import Path
 
 
 class KitError(ValueError):
@@ -21,6 +23,37 @@ class Kit:
     length_grid: tuple
     # source and drain length beyond the gate, for junction areas in schematic netlists
     diffusion_extension: float = 0.0
+    # the name in signoff/els_sa_NAME.limits.toml, the locked specification with the corners
+    spec_name: str = ""
+
+    def spec_path(self, signoff="signoff"):
+        return Path(signoff, f"els_sa_{self.spec_name}.limits.toml")
+
+    def model_lines(self, process, mismatch=False):
+        """The lines that load the kit's transistor models at a process corner (tt, ss, ff), with the
+        kit's mismatch section where asked."""
+        if process not in ("tt", "ss", "ff"):
+            raise KitError(f"unknown process corner {process!r}")
+        root = pdk_root()
+        if self.name == "sky130":
+            # the combined library: it loads in a third of the time of the ngspice one
+            section = process + ("_mm" if mismatch else "")
+            return [f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice {section}"]
+        folder = f"{root}/ihp-sg13g2/libs.tech/ngspice/models"
+        section = f"mos_{process}" + ("_mismatch" if mismatch else "")
+        return [f".lib {folder}/cornerMOSlv.lib {section}"]
+
+    def spice_init(self):
+        """The .spiceinit lines of a run: one thread, and the kit's own start-up."""
+        lines = ["set num_threads=1", "set ng_nomodcheck"]
+        if self.name == "sky130":
+            lines.append("set ngbehavior=hsa")
+        else:
+            osdi = sorted(Path(pdk_root(), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+            if not osdi:
+                raise KitError(f"no compiled models (*.osdi) under {pdk_root()}/ihp-sg13g2/libs.tech/ngspice/osdi")
+            lines += [f"osdi {path}" for path in osdi]
+        return lines
 
     def device(self, kind):
         if kind == "nmos":
@@ -39,6 +72,13 @@ class Kit:
         # wide bench devices as parallel units, because the model bins stop short of their width
         # On SKY130 m= multiplies the instance and the model's own mult= scales its mismatch to the count
         return self.size_text(finger_width, length, 1) + " " + self.mult_format.format(m=count)
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "")
+    if not root or not Path(root).is_dir():
+        raise KitError(f"PDK_ROOT is not set to a folder (it is {root!r})")
+    return root
 
 
 def _um(value):
@@ -68,6 +108,7 @@ KITS = {
         mult_format="m={m} mult={m}",
         length_grid=(0.15, 0.5, 1.0),
         diffusion_extension=0.29,
+        spec_name="sky130",
     ),
     "ihp-sg13g2": Kit(
         name="ihp-sg13g2",
@@ -81,6 +122,7 @@ KITS = {
         size_format="w={w}u l={l}u ng={nf}",
         mult_format="m={m}",
         length_grid=(0.13, 0.5, 1.0),
+        spec_name="sg13g2",
     ),
 }
 
