@@ -53,8 +53,8 @@ First review
    * - R8
      - One Avt through the origin was 35% high at 2/0.5 um on SKY130, and a pair coefficient had been quoted as a device's.
      - serious
-     - Avt is stated per device and kept for each geometry of a grid.
-     - Pending: ``pukra:fit:*``.
+     - Avt is stated per device and kept for each geometry of a grid, beside the single fit through the origin and a geometry fit with the terms of the kits' formulas.
+     - ``pukra fit`` writes ``kits/KIT/avt.txt`` (``doc/kits.rst``). On the 4-by-4 grid with the 0.5 um width the single fit is 84% high at 2/0.5 um on SKY130 NMOS. ``tests/test_fit.py`` holds the geometry fit within 10% of the kit's formula at 2/0.5 um on each type and kit (0.0 to 3.9%). The single geometry's 100 pairs miss by 11% and 15% on SG13G2, which stays a listed miss of that test. The sizing model that reads the fit is pending under ``pukra:size:*``.
    * - R9
      - Both outputs fell during the latch's common-mode dip when the dynamic inverters were enabled by ``saeb``.
      - serious
@@ -64,7 +64,7 @@ First review
      - On SG13G2 an enable inverter inside the cell could not meet both its leakage and delay lines.
      - serious
      - The bank's enable driver supplies ``sae``, ``saeb`` and ``oeb``, so the cell holds no enable logic.
-     - The cell netlist has no enable inverter (this release). The SG13G2 runs are pending under ``els_sa_sg13g2:*``.
+     - The cell netlist has no enable inverter (this release). ``kits/ihp-sg13g2/devices_ff_hot.txt`` gives sg13_lv_nmos 7.1, 30 and 46.5 nA/um at L of 0.13, 0.25 and 0.5 um with VDDH across, and ``tests/test_fit.py`` checks that order on the committed table. The SG13G2 runs are pending under ``els_sa_sg13g2:*``, and the refusal of a longer NMOS under ``pukra:size:*``.
    * - R11
      - SKY130 at ss_cold: the latch nodes were still 189 mV apart 2 ns after a read, larger than the next read's input.
      - serious
@@ -179,12 +179,12 @@ These findings came from the slow-corner study of the first cell, from the revie
      - On SG13G2 the idle leakage of the preset, which has VDDH minus VDDL across it, was not bounded.
      - minor
      - The SG13G2 preset length comes from its off-current table.
-     - Pending under ``els_sa_sg13g2:*`` and ``pukra:size:*``.
+     - The table exists: ``kits/ihp-sg13g2/devices_ff_hot.txt`` gives sg13_lv_pmos 8.1, 2.6 and 1.4 nA/um at L of 0.13, 0.25 and 0.5 um with 0.44 V across (``doc/kits.rst``). The length chosen from it and the static bench are pending under ``els_sa_sg13g2:*`` and ``pukra:size:*``.
    * - R22
      - The plan quoted the SKY130 off current at L = 0.25 um 16 times low.
      - minor
      - The device tables carry the drain voltage of every off current.
-     - Pending under ``pukra:fit:*``.
+     - ``kits/sky130/devices_ff_hot.txt`` gives 48.9 pA with 1.98 V across and 29.6 pA with 0.66 V. ``tests/test_fit.py`` compares both with a direct operating point (within 1%; they agree to 0.001%). The plan's 560 and 290 pA are the kit's ngspice library's figures (571 and 297 pA in a scratch run). signoff and the tables load the combined library, which gives 12 and 10 times less at this point (``doc/kits.rst``).
    * - R23
      - With the preset as the idle state, a head switch shorted in the layout draws no current, so its planted fault would pass.
      - serious

@@ -191,7 +191,7 @@ Access gates. With the nodes preset to VDDH, the access PMOS has its source on t
 
 Latency. The budget at ss_cold is 250 ps of regeneration, 150 ps for output enable and buffer, and 100 ps of margin. The latch now senses from the common level that the preset nodes and the bitlines settle to (about 1.5 V at ss_cold), which is higher than the VDDL level of the first cell, so the NMOS pair starts with more gate drive. The ``oeb`` delay is 130 ps after ``sae`` (see Results).
 
-Static current. Between reads ``mhead``, ``mdenl``, ``mdenr``, ``mfoot``, ``msnl`` or ``msnr``, and the preset pair are off. pfet_01v8 at ff and 125 C leaks 224 nA/um at L = 0.15 um and 31 pA/um at L = 0.25 um, and nfet_01v8 0.21 nA/um at L = 0.15 um (operating-point runs of 1 um devices). Every PMOS that is off between reads is therefore 0.25 um long. The preset pair sees VDDH on its source and VDDL on its drain in idle. With the plan's 290 pA for 1 um at L = 0.25 um with 0.66 V across it, each 3 um preset leaks about 0.9 nA at ff_hot, and the sum of the first cell's 1.8 nA and the pair is about 3.5 nA against the 20 nA row. The static bench measures less than half of that at ff_hot (see The static bench below).
+Static current. Between reads ``mhead``, ``mdenl``, ``mdenr``, ``mfoot``, ``msnl`` or ``msnr``, and the preset pair are off. The device tables of ``pukra fit sky130`` (``doc/kits.rst``) give, at ff_hot with 1.98 V across, 206 nA/um for pfet_01v8 at L = 0.15 um, 48.9 pA/um at L = 0.25 um, and 0.218 nA/um for nfet_01v8 at L = 0.15 um. Every PMOS that is off between reads is therefore 0.25 um long. The preset pair sees VDDH on its source and VDDL on its drain in idle, 0.66 V across, where the table gives 29.6 pA/um. Each 3 um preset then leaks about 0.09 nA at ff_hot. The first hand estimate took the plan's 290 pA/um for this point and came to 0.9 nA a preset, and with the first cell's 1.8 nA to about 3.5 nA against the 20 nA row. The plan's figure is that of the kit's ngspice library, ten times that of the combined library that signoff loads (R22). With the table's figure the same sum is about 2.0 nA, and the static bench measures 1.67 nA at ff_hot (see The static bench below). A sum device by device, each at its own idle drain voltage, is the sizing model's (pending under ``pukra:size:*``).
 
 The column
 ----------
@@ -810,7 +810,7 @@ Known weaknesses
 - The device weights behind the offset prediction come from gate-shift runs on scratch copies of the extracted netlist of the first sizes. Only the NMOS weight is measured by a test, on the schematic cell of the present sizes.
 - The shorted head switch stays under the 20 nA row at ss_cold. The fault is caught by the three other corners, ff_hot among them.
 - The static bench counts current that enters through ``vnw`` and leaves through a bitline pin in both parts. It integrates with Gear and the latency bench with the trapezoidal rule.
-- The static figure at ff_hot is less than half of the hand estimate. We have not broken it down device by device. On the layout before the latch rows were rebalanced the ``sll`` and ``slr`` parts differed by a factor of 6 at ss_hot, and now they are equal; we have not traced that either.
+- The first hand estimate of the static figure at ff_hot was twice the measured figure. Most of the gap was the preset's off current, which the estimate took from the kit's ngspice library, ten times the combined library's (``doc/kits.rst``). With the device table the estimate is 2.0 nA against 1.67 nA measured. We have not broken it down device by device. On the layout before the latch rows were rebalanced the ``sll`` and ``slr`` parts differed by a factor of 6 at ss_hot, and now they are equal; we have not traced that either.
 - The power-down figures come from the schematic ``column16`` too. At tt and ss_cold they are mostly the simulator's ``gmin``, so they say only that the leakage there is well under a tenth of a nanoampere.
 - The other 63 cells on the gated rail draw exactly what the measured cell draws, in the same latch state.
 - At tt one enable left active raises the power-down figure by at most 51% (``oeb``), and ``preb`` and ``saeb`` lower it, so the figure there tells little about the enables.
