@@ -377,22 +377,31 @@ def write_avt(path, kit, geometries):
     lines.append("# model type a0 a1 a2 a3 worst_residual_pct")
     for kind, (coefficients, residual) in fitted.items():
         lines.append(f"model {kind} " + " ".join(f"{c:.5g}" for c in coefficients) + f" {100 * residual:.1f}")
+    _write(path, lines)
+
+
+def _write(path, lines):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def _records(path):
+    """(line number, words, line) of each line of a generated file that is not blank or a comment."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise FitError(f"{path}: no such file; run `pukra fit KIT`") from None
+    for number, line in enumerate(text.split("\n"), 1):
+        words = line.split()
+        if words and not words[0].startswith("#"):
+            yield number, words, line
 
 
 def read_avt(path):
     """The geometries and the single fits of an Avt file. A missing file or a garbled line fails."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise FitError(f"{path}: no such file; run `pukra fit KIT`") from None
     geometries, fits, models = [], {}, {}
-    for number, line in enumerate(text.split("\n"), 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
+    for number, words, line in _records(path):
         try:
             if words[0] == "geometry" and len(words) == 11 and words[1] in KINDS:
                 geometries.append(Geometry(words[1], float(words[2]), float(words[3]), int(words[4]), int(words[5]),
@@ -449,22 +458,14 @@ def write_table(path, kit, corner, points):
             continue
         lines.append(f"{point.kind} {point.length:g} {point.width:g} {point.vgs:.4g} {point.vds:.4g} "
                      f"{point.id:.4e} {point.gm:.4e} {point.gds:.4e} {point.cgg:.4g} {point.cdd:.4g}")
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
+    _write(path, lines)
 
 
 def read_table(path):
     """The corner and the points of a device table. A missing file, a garbled line or no corner line fails."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise FitError(f"{path}: no such file; run `pukra fit KIT`") from None
     corner, points = None, []
-    for number, line in enumerate(text.split("\n"), 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
+    for number, words, line in _records(path):
         try:
             if words[0] == "corner" and len(words) == 6:
                 corner = Corner(words[1], words[2], float(words[3]), float(words[4]), float(words[5]))
