@@ -54,7 +54,7 @@ First review
      - One Avt through the origin was 35% high at 2/0.5 um on SKY130, and a pair coefficient had been quoted as a device's.
      - serious
      - Avt is stated per device and kept for each geometry of a grid, beside the single fit through the origin and a geometry fit with the terms of the kits' formulas.
-     - ``pukra fit`` writes ``kits/KIT/avt.txt`` (``doc/kits.rst``). On the 4-by-4 grid with the 0.5 um width the single fit is 84% high at 2/0.5 um on SKY130 NMOS. ``tests/test_fit.py`` holds the geometry fit within 10% of the kit's formula at 2/0.5 um on each type and kit (0.0 to 3.9%). The single geometry's 100 pairs miss by 11% and 15% on SG13G2, which stays a listed miss of that test. The sizing model that reads the fit is pending under ``pukra:size:*``.
+     - ``pukra fit`` writes ``kits/KIT/avt.txt`` (``doc/kits.rst``). On the 4-by-4 grid with the 0.5 um width the single fit is 84% high at 2/0.5 um on SKY130 NMOS. ``tests/test_fit.py`` holds the geometry fit within 10% of the kit's formula at 2/0.5 um on each type and kit (0.0 to 3.9%). The review's own test, the fit within 10% of the geometry's 100-pair run at 2/0.5 um, passes on SKY130 and misses on SG13G2 by 11.5% (NMOS) and 12.6% (PMOS). There the run itself lies 11% and 15% under the kit's formula, with a sampling error of about 7%. Both SG13G2 cases stay in the test as listed misses, and the miss is pending as ``pukra:review:R8``. The sizing model that reads the fit is pending under ``pukra:size:*``.
    * - R9
      - Both outputs fell during the latch's common-mode dip when the dynamic inverters were enabled by ``saeb``.
      - serious

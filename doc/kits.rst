@@ -360,3 +360,4 @@ Tests
 - Decks: the mismatch section and seed, 200 devices, and the body of ``pmos_vnw`` at VDDH - VDDL.
 - The whole command on SG13G2 with two pairs a geometry, into a temporary folder.
 - One-point checks of the committed files: the Avt comparison with the kit formulas above (the geometry fit; the single geometry is a listed miss on SG13G2), the SG13G2 NMOS leakage order, and the direct operating-point comparison above.
+- R8's own test, the geometry fit at 2/0.5 um within 10% of that geometry's 100-pair run. It passes on SKY130 (-1.9% and +0.4%) and is a listed miss on SG13G2 (+11.5% and +12.6%), pending as ``pukra:review:R8``.

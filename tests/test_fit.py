@@ -306,6 +306,20 @@ def test_one_geometry_at_2_by_0_5_against_the_kit_formula(kit, kind):
     assert geometry.sigma_vth == pytest.approx(_kit_formula_sigma(kit, kind, 2, 0.5), rel=0.10)
 
 
+FIT_AGAINST_RUN_MISS = pytest.mark.xfail(strict=True, reason="listed miss (R8 as the review wrote it): on SG13G2 the "
+                                         "geometry fit reads 11.5% (nmos) and 12.6% (pmos) above the 100 pairs at 2/0.5 um")
+
+
+@pytest.mark.parametrize("kit,kind", [("sky130", "nmos"), ("sky130", "pmos"),
+                                      pytest.param("ihp-sg13g2", "nmos", marks=FIT_AGAINST_RUN_MISS),
+                                      pytest.param("ihp-sg13g2", "pmos", marks=FIT_AGAINST_RUN_MISS)])
+def test_geometry_fit_at_2_by_0_5_against_its_100_pair_run(kit, kind):
+    # R8's test: Pukra's sigma(Vth) at 2/0.5 um within 10% of a 100-instance tt_mm run
+    table = fit.read_avt(KITS / kit / "avt.txt")
+    geometry = next(g for g in table.geometries if g.kind == kind and (g.width, g.length) == (2, 0.5))
+    assert table.sigma_vth(kind, 2, 0.5) == pytest.approx(geometry.sigma_vth, rel=0.10)
+
+
 def test_sg13g2_nmos_leaks_more_when_longer():
     # R10, from the committed table at ff_hot with VDDH across
     corner, points = fit.read_table(KITS / "ihp-sg13g2" / "devices_ff_hot.txt")
