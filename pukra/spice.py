@@ -38,7 +38,7 @@ def run(deck_text, folder, init_lines, name="deck", ngspice="ngspice", timeout=3
     (folder / f"{name}.log").write_text(log)
     errors = log_errors(log)
     if done.returncode != 0 or errors:
-        first = errors[0] if errors else log.strip().split("\n")[-1:]
+        first = errors[0] if errors else (log.strip().split("\n") or [""])[-1]
         raise SpiceError(f"{deck}: ngspice failed (exit {done.returncode}): {first}")
     return log
 

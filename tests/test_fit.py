@@ -364,3 +364,10 @@ def test_sky130_table_against_a_direct_operating_point(tmp_path):
     assert on.gds == pytest.approx(gds, rel=0.02)
     assert on.cgg == pytest.approx(plots[2]["cg"][0] * 1e15, rel=0.10)
     assert on.cdd == pytest.approx(plots[2]["cd"][0] * 1e15, rel=0.05)
+
+
+def test_a_deck_that_ngspice_refuses_fails(tmp_path):
+    kit = get_kit("ihp-sg13g2")
+    deck = "* a deck with an unknown device\nx1 d g 0 0 nokit_nmos w=1u l=0.13u\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path, kit.spice_init(), name="bad")
