@@ -20,7 +20,7 @@ def main(argv=None):
 
     fitting = commands.add_parser("fit", help="fit Avt and write the device tables of a kit from ngspice runs on its models")
     fitting.add_argument("kit")
-    fitting.add_argument("--only", choices=["mismatch", "tables"], help="make one of the two parts")
+    fitting.add_argument("--only", choices=["mismatch", "tables", "iv"], help="make one of the three parts")
     fitting.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs at once (default: the core count)")
     fitting.add_argument("--out", default="kits", help="output folder (default: kits)")
     fitting.add_argument("--build", default="build", help="folder of the run folders (default: build)")
@@ -32,7 +32,7 @@ def main(argv=None):
             for path in netlist.write_all(args.kit, args.design, args.build):
                 print(f"wrote {path}")
         elif args.command == "fit":
-            parts = (args.only,) if args.only else ("mismatch", "tables")
+            parts = (args.only,) if args.only else ("mismatch", "tables", "iv")
             for path in fit.fit(args.kit, args.out, args.build, args.signoff, args.jobs, parts=parts):
                 print(f"wrote {path}")
         elif args.command == "wiring":

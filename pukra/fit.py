@@ -33,6 +33,11 @@ TABLE_FULL_WIDTH = 1.0
 AC_FREQUENCY = 1e8
 KINDS = ("nmos", "pmos")
 TABLE_KINDS = ("nmos", "pmos", "pmos_vnw")
+# current grids for the sizing model: W = 1 um, |Vgs| in VDDH/36 steps, |Vds| at VDDH (k/24)^2, body at the
+# source and reverse-biased by VDDH - VDDL and by VDDH
+IV_GATE_STEPS = 36
+IV_DRAIN_STEPS = 24
+IV_WIDTH = 1.0
 GENERATOR = "pukra/fit.py"
 
 
@@ -346,6 +351,88 @@ def _first(data, name, path):
     return data[name][0]
 
 
+def iv_bodies(corner):
+    return (0.0, round(corner.vdd - corner.vddl, 6), round(corner.vdd, 6))
+
+
+def iv_drains(corner):
+    """|Vds| points of the current grids, dense near zero where the linear region bends: VDDH (k/N)^2."""
+    return tuple(round(corner.vdd * (step / IV_DRAIN_STEPS) ** 2, 6) for step in range(IV_DRAIN_STEPS + 1))
+
+
+def iv_gates(corner):
+    return tuple(round(corner.vdd * step / IV_GATE_STEPS, 6) for step in range(IV_GATE_STEPS + 1))
+
+
+def iv_deck(kit, kind, corner):
+    """One deck a corner and type: drain current over a gate and drain grid, for every L at W = 1 um."""
+    sign = _sign(kind)
+    lengths = [kit.lmin if length is None else length for length in TABLE_LENGTHS]
+    lines = [f"* pukra fit {kit.name}: current grid of {kind} at {corner.name}",
+             *kit.model_lines(corner.process),
+             f".temp {corner.temp:g}",
+             "vg g 0 dc 0",
+             "vd d 0 dc 0",
+             "vb b 0 dc 0"]
+    for index, length in enumerate(lengths, 1):
+        lines.append(f"vd{index} d d{index} 0")
+        lines.append(f"x{index} d{index} g 0 b {_device(kit, kind)} {kit.size_text(IV_WIDTH, length, 1)}")
+    lines += _save(["v(g)", "v(d)"] + [f"i(vd{index})" for index in range(1, len(lengths) + 1)])
+    lines += [".control", "set filetype=ascii", "set appendwrite"]
+    gate_step = corner.vdd / IV_GATE_STEPS
+    for body in iv_bodies(corner):
+        # reverse body bias: the NMOS body below its source, the PMOS body above
+        lines.append(f"alter vb dc = {-sign * body:.6f}")
+        for drain in iv_drains(corner):
+            lines += [f"alter vd dc = {sign * drain:.6f}",
+                      f"dc vg 0 {sign * (corner.vdd + gate_step / 2):.6f} {sign * gate_step:.6f}",
+                      "write iv.raw"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass(frozen=True)
+class Curve:
+    """Drain current (uA per um) of one type, length and body bias, at |Vgs| = gates[i] and |Vds| = drains[j]."""
+    kind: str
+    length: float
+    body: float
+    gates: tuple
+    drains: tuple
+    currents: tuple  # one row of drain points for each gate point
+
+
+def iv_curves(raw_path, kit, kind, corner):
+    plots = spice.read_raw(raw_path)
+    bodies = iv_bodies(corner)
+    gates, drains = iv_gates(corner), iv_drains(corner)
+    if len(plots) != len(bodies) * len(drains):
+        raise FitError(f"{raw_path}: {len(plots)} plots where {len(bodies) * len(drains)} were expected")
+    lengths = [kit.lmin if length is None else length for length in TABLE_LENGTHS]
+    curves = []
+    for number, body in enumerate(bodies):
+        columns = {index: [] for index in range(1, len(lengths) + 1)}
+        for step, drain in enumerate(drains):
+            _, data = plots[number * len(drains) + step]
+            if "v(g)" not in data or len(data["v(g)"]) != len(gates):
+                raise FitError(f"{raw_path}: the gate sweep has not {len(gates)} points")
+            for point, gate in enumerate(gates):
+                if abs(abs(data["v(g)"][point]) - gate) > 1e-3:
+                    raise FitError(f"{raw_path}: point {point} of a sweep is not at |Vgs| {gate} V")
+            if abs(abs(_first(data, "v(d)", raw_path)) - drain) > 1e-6:
+                raise FitError(f"{raw_path}: a sweep is not at |Vds| {drain} V")
+            for index in columns:
+                name = f"i(vd{index})"
+                if name not in data or len(data[name]) != len(gates):
+                    raise FitError(f"{raw_path}: no current {name} over the gate sweep")
+                columns[index].append([abs(value) / IV_WIDTH * 1e6 for value in data[name]])
+        for index, length in enumerate(lengths, 1):
+            # rows by gate point, across the drain points
+            rows = tuple(tuple(columns[index][step][point] for step in range(len(drains))) for point in range(len(gates)))
+            curves.append(Curve(kind, length, body, gates, drains, rows))
+    return curves
+
+
 # ---------------------------------------------------------------- files
 
 def header_line(kit):
@@ -461,6 +548,51 @@ def write_table(path, kit, corner, points):
     _write(path, lines)
 
 
+def write_iv(path, kit, corner, curves):
+    drains = curves[0].drains
+    lines = [header_line(kit),
+             f"# corner {corner.name}: process {corner.process}, {corner.temp:g} C, VDDH {corner.vdd:g} V, VDDL {corner.vddl:g} V",
+             f"# |Id| in uA per um at W = {IV_WIDTH:g} um, from DC sweeps of the gate; each line is one |Vgs| across the drain points",
+             "# body: reverse bias of the body against the source in V (NMOS body below, PMOS body above)",
+             f"corner {corner.name} {corner.process} {corner.temp:g} {corner.vdd:g} {corner.vddl:g}",
+             "drains " + " ".join(f"{drain:.6g}" for drain in drains),
+             "# type l_um body_v vgs_v id_ua at each drain point"]
+    for curve in curves:
+        for gate, row in zip(curve.gates, curve.currents):
+            lines.append(f"{curve.kind} {curve.length:g} {curve.body:g} {gate:.6g} " + " ".join(f"{value:.4e}" for value in row))
+    _write(path, lines)
+
+
+def read_iv(path):
+    """The corner and the current grids of an IV file. A missing file, a garbled line or a ragged grid fails."""
+    path = Path(path)
+    corner, drains, rows = None, None, {}
+    for number, words, line in _records(path):
+        try:
+            if words[0] == "corner" and len(words) == 6:
+                corner = Corner(words[1], words[2], float(words[3]), float(words[4]), float(words[5]))
+                continue
+            if words[0] == "drains" and len(words) > 2:
+                drains = tuple(float(word) for word in words[1:])
+                continue
+            if words[0] in KINDS and drains is not None and len(words) == 4 + len(drains):
+                key = (words[0], float(words[1]), float(words[2]))
+                rows.setdefault(key, []).append((float(words[3]), tuple(float(word) for word in words[4:])))
+                continue
+        except ValueError:
+            pass
+        raise FitError(f"{path}:{number}: garbled line: {line[:80]!r}")
+    if corner is None or drains is None or not rows:
+        raise FitError(f"{path}: no corner, drain or current lines")
+    curves = []
+    for (kind, length, body), points in rows.items():
+        gates = tuple(gate for gate, _ in points)
+        if list(gates) != sorted(gates) or len(gates) < 3:
+            raise FitError(f"{path}: the gate points of {kind} {length} um, body {body} V are not rising")
+        curves.append(Curve(kind, length, body, gates, drains, tuple(row for _, row in points)))
+    return corner, curves
+
+
 def read_table(path):
     """The corner and the points of a device table. A missing file, a garbled line or no corner line fails."""
     path = Path(path)
@@ -528,6 +660,16 @@ def table_jobs(kit, corners):
     return jobs
 
 
+def iv_jobs(kit, corners):
+    jobs = []
+    for corner in corners:
+        for kind in KINDS:
+            def read(path, kind=kind, corner=corner):
+                return iv_curves(path / "iv.raw", kit, kind, corner)
+            jobs.append(Job(f"iv_{kind}_{corner.name}", iv_deck(kit, kind, corner), read))
+    return jobs
+
+
 def run_jobs(kit, jobs, folder, workers, report=print):
     """Each job in a run folder of its own, at most `workers` ngspice runs at once, one thread each."""
     results = {}
@@ -555,7 +697,7 @@ def run_jobs(kit, jobs, folder, workers, report=print):
     return results
 
 
-def fit(kit_name, out="kits", build="build", signoff="signoff", workers=None, pairs=PAIRS, parts=("mismatch", "tables"),
+def fit(kit_name, out="kits", build="build", signoff="signoff", workers=None, pairs=PAIRS, parts=("mismatch", "tables", "iv"),
         report=print):
     kit = get_kit(kit_name)
     corners = read_corners(kit, signoff)
@@ -566,6 +708,8 @@ def fit(kit_name, out="kits", build="build", signoff="signoff", workers=None, pa
         jobs += mismatch_jobs(kit, pairs)
     if "tables" in parts:
         jobs += table_jobs(kit, corners)
+    if "iv" in parts:
+        jobs += iv_jobs(kit, corners)
     results = run_jobs(kit, jobs, folder, workers, report)
     written = []
     if "mismatch" in parts:
@@ -579,8 +723,14 @@ def fit(kit_name, out="kits", build="build", signoff="signoff", workers=None, pa
             path = Path(out, kit.name, f"devices_{corner.name}.txt")
             write_table(path, kit, corner, points)
             written.append(path)
+    if "iv" in parts:
+        for corner in corners:
+            curves = [curve for kind in KINDS for curve in results[f"iv_{kind}_{corner.name}"]]
+            path = Path(out, kit.name, f"iv_{corner.name}.txt")
+            write_iv(path, kit, corner, curves)
+            written.append(path)
     return written
 
 
-__all__ = ["FitError", "KitError", "fit", "read_avt", "read_table", "nearest_geometry", "least_squares_avt",
+__all__ = ["FitError", "KitError", "fit", "read_avt", "read_table", "read_iv", "nearest_geometry", "least_squares_avt",
            "pair_statistics", "vth_constant_current", "table_point"]
