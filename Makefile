@@ -7,7 +7,7 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all run test netlist layout benches signoff pytest fit clean
+.PHONY: all run test netlist layout benches signoff pytest fit size clean
 
 all: netlist layout benches
 
@@ -37,14 +37,19 @@ build/benches/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	mkdir -p build/benches $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/benches $<
 
-# the wiring report reads the netlist that signoff extracted
+# the wiring report reads the netlist that signoff extracted, and compare its figures
 signoff: all
 	signoff run signoff/els_sa_$(KIT).toml
 	$(PYTHON) -m pukra wiring build/signoff/els_sa_$(KIT)/netlists/els_sa.spice
+	$(PYTHON) -m pukra compare $(KIT)
 
 # Avt and the device tables of the kit, into kits/$(KIT)/ (committed; not part of run or test)
 fit: | $(PYTHON)
 	$(PYTHON) -m pukra fit $(KIT)
+
+# the sizes of els_sa from the tables and the wiring of the last extraction (committed; not part of run or test)
+size: | $(PYTHON)
+	$(PYTHON) -m pukra size $(KIT)
 
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q

@@ -290,7 +290,7 @@ class Trace:
         return min(values)
 
 
-def transient(circuit, start, stop, initial, step_limit=1e-12, dv_limit=0.004, probes=None, count=None, meters=()):
+def transient(circuit, start, stop, initial, step_limit=2e-12, dv_limit=0.004, probes=None, count=None, meters=()):
     """Forward-Euler steps, each as long as keeps every node's move under dv_limit. The charge that
     each fixed node delivers is summed for the energy."""
     free = sorted(circuit.caps.keys() - circuit.fixed.keys())
@@ -390,6 +390,7 @@ def ramp(points):
         k = bisect.bisect_right(times, t)
         t0, t1 = times[k - 1], times[k]
         return levels[k - 1] + (levels[k] - levels[k - 1]) * (t - t0) / (t1 - t0)
+    level.points = list(points)
     return level
 
 
@@ -615,11 +616,12 @@ def run_read(data, cell, context, timing, edges, stop="sae", shifts=None, foot_l
 PROBES = (40e-12, 70e-12, 110e-12, 170e-12)
 
 
-def find_timing(data, cell, context, edges, target, oe_delay, shifts=None, foot_length=None, steps=4):
+def find_timing(data, cell, context, edges, target, oe_delay, shifts=None, foot_length=None, steps=3):
     """The bench's wordline search: a first run with the access gates held open gives the tracking lag,
     then a secant on sqrt(split) against the pulse width sets the settled split at sae to the target."""
     # the bench takes the largest lag of its four first pulses
     lag = 0.0
+    tracked_any = False
     plateaus = {}
     for probe in PROBES:
         first = run_read(data, cell, context, Timing(probe, 0.5e-9, oe_delay), edges, shifts=shifts,
@@ -636,8 +638,11 @@ def find_timing(data, cell, context, edges, target, oe_delay, shifts=None, foot_
                 tracked = time
                 break
         if tracked is None:
-            raise ModelError(f"{data.corner.name}: the latch split never reaches 95% of the bitline split")
+            continue
         lag = max(lag, tracked - first.t0 - probe)
+        tracked_any = True
+    if not tracked_any:
+        raise ModelError(f"{data.corner.name}: the latch split never reaches 95% of the bitline split")
     probe = max(probe for probe in PROBES if plateaus[probe] > 0.02) if any(value > 0.02 for value in plateaus.values()) else None
     if probe is None:
         raise ModelError(f"{data.corner.name}: no wordline pulse up to {PROBES[-1] * 1e12:g} ps develops 20 mV")

@@ -12,6 +12,7 @@ ROOT = Path(__file__).parents[1]
 CORNERS = {
     "tt": {"process": "tt", "temp": 27, "vdd": 1.8, "vddl": 1.2},
     "ff_hot": {"process": "ff", "temp": 125, "vdd": 1.98, "vddl": 1.32},
+    "ss_cold": {"process": "ss", "temp": -40, "vdd": 1.62, "vddl": 1.08},
 }
 
 
