@@ -311,6 +311,7 @@ class Point:
     gds: float  # uS per um
     cgg: float  # fF per um
     cdd: float  # fF per um
+    cgd: float = 0.0  # fF per um, gate to drain
 
 
 def table_points(raw_path, kit, kind, corner):
@@ -334,6 +335,8 @@ def table_points(raw_path, kit, kind, corner):
             gate_current = f"i(vg{index})"
             cgg = _first(gate_ac, gate_current, raw_path).imag / omega / width * 1e15
             cdd = _first(drain_ac, drain_current, raw_path).imag / omega / width * 1e15
+            # the gate drives the held drain through Cgd: the drain's ammeter carries -j w Cgd
+            cgd = -_first(gate_ac, drain_current, raw_path).imag / omega / width * 1e15
             if cgg <= 0 or cdd <= 0:
                 raise FitError(f"{raw_path}: {kind} {width}/{length} at {gate}/{drain} V has a capacitance that "
                                f"is not positive (cgg {cgg:.3g} fF, cdd {cdd:.3g} fF)")
@@ -341,7 +344,7 @@ def table_points(raw_path, kit, kind, corner):
                                 abs(_first(op, drain_current, raw_path)) / width * 1e6,
                                 _first(gate_ac, drain_current, raw_path).real / width * 1e6,
                                 _first(drain_ac, drain_current, raw_path).real / width * 1e6,
-                                cgg, cdd))
+                                cgg, cdd, cgd))
     return points
 
 
@@ -531,20 +534,20 @@ class AvtTable:
 def write_table(path, kit, corner, points):
     lines = [header_line(kit),
              f"# corner {corner.name}: process {corner.process}, {corner.temp:g} C, VDDH {corner.vdd:g} V, VDDL {corner.vddl:g} V",
-             "# per um of width: id in uA, gm and gds in uS, cgg and cdd in fF; |Vgs| and |Vds| in V",
+             "# per um of width: id in uA, gm and gds in uS, cgg, cdd and cgd in fF; |Vgs| and |Vds| in V",
              "# nmos and pmos: source and body at one potential; pmos_vnw: the body "
              f"{corner.vdd - corner.vddl:g} V above the source (channel at VDDL, well at VDDH)",
-             f"# operating point, then AC at {AC_FREQUENCY / 1e6:g} MHz: gm and cgg with the gate driven, gds and cdd with "
-             "the drain driven; cdd holds the drain junction",
+             f"# operating point, then AC at {AC_FREQUENCY / 1e6:g} MHz: gm, cgg and cgd with the gate driven, gds and cdd "
+             "with the drain driven; cdd holds the drain junction",
              f"# every bias for W = {TABLE_FULL_WIDTH:g} um; the other widths at Vgs/Vds of VDDH/VDDH, VDDH/50 mV, 0/VDDH and 0/VDDL",
              f"corner {corner.name} {corner.process} {corner.temp:g} {corner.vdd:g} {corner.vddl:g}",
-             "# type l_um w_um vgs_v vds_v id_ua gm_us gds_us cgg_ff cdd_ff"]
+             "# type l_um w_um vgs_v vds_v id_ua gm_us gds_us cgg_ff cdd_ff cgd_ff"]
     keep = {(round(gate, 6), round(drain, 6)) for gate, drain in width_points(corner)}
     for point in points:
         if point.width != TABLE_FULL_WIDTH and (round(point.vgs, 6), round(point.vds, 6)) not in keep:
             continue
         lines.append(f"{point.kind} {point.length:g} {point.width:g} {point.vgs:.4g} {point.vds:.4g} "
-                     f"{point.id:.4e} {point.gm:.4e} {point.gds:.4e} {point.cgg:.4g} {point.cdd:.4g}")
+                     f"{point.id:.4e} {point.gm:.4e} {point.gds:.4e} {point.cgg:.4g} {point.cdd:.4g} {point.cgd:.4g}")
     _write(path, lines)
 
 
@@ -602,8 +605,8 @@ def read_table(path):
             if words[0] == "corner" and len(words) == 6:
                 corner = Corner(words[1], words[2], float(words[3]), float(words[4]), float(words[5]))
                 continue
-            if words[0] in TABLE_KINDS and len(words) == 10:
-                points.append(Point(words[0], *map(float, words[1:10])))
+            if words[0] in TABLE_KINDS and len(words) == 11:
+                points.append(Point(words[0], *map(float, words[1:11])))
                 continue
         except ValueError:
             pass

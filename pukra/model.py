@@ -23,6 +23,8 @@ class KitData:
     points: list  # device table points
     lengths: dict  # kind -> sorted lengths of the grids
     bodies: tuple  # reverse body biases of the grids, rising from zero
+    index: dict = field(default_factory=dict)  # (kind, length, width, vgs, vds) -> device table point
+    devices: dict = field(default_factory=dict)  # built transistors, by their arguments
 
 
 def load_kit_data(kit, corner_name, kits="kits"):
@@ -43,7 +45,9 @@ def load_kit_data(kit, corner_name, kits="kits"):
             for body in bodies:
                 if (kind, length, body) not in by_key:
                     raise ModelError(f"{folder}/iv_{corner_name}.txt: no {kind} grid at L {length} um, body {body} V")
-    return KitData(kit, corner, by_key, points, lengths, tuple(bodies))
+    index = {(point.kind, round(point.length, 4), round(point.width, 4), round(point.vgs, 3), round(point.vds, 3)): point
+             for point in points}
+    return KitData(kit, corner, by_key, points, lengths, tuple(bodies), index)
 
 
 def _bracket(values, value):
@@ -70,8 +74,12 @@ def _length_weights(lengths, length):
 def _table_value(data, kind, length, width, vgs, vds, name):
     """A device-table quantity per um at a length between the table's lengths and a width between its widths."""
     table_kind = kind
-    lengths = sorted({point.length for point in data.points if point.kind == table_kind})
-    widths = sorted({point.width for point in data.points if point.kind == table_kind and point.length == lengths[0]})
+    key = ("grid", kind)
+    if key not in data.devices:
+        lengths = sorted({point.length for point in data.points if point.kind == table_kind})
+        widths = sorted({point.width for point in data.points if point.kind == table_kind and point.length == lengths[0]})
+        data.devices[key] = (lengths, widths)
+    lengths, widths = data.devices[key]
     lower, upper, share = _length_weights(lengths, length)
     w_lower, w_upper, _ = _bracket(widths, width)
     if w_lower != w_upper:
@@ -80,7 +88,10 @@ def _table_value(data, kind, length, width, vgs, vds, name):
         w_share = 0.0
 
     def at(l_index, w_index):
-        point = fit.table_point(data.points, table_kind, lengths[l_index], widths[w_index], vgs, vds)
+        point = data.index.get((table_kind, round(lengths[l_index], 4), round(widths[w_index], 4), round(vgs, 3),
+                                round(vds, 3)))
+        if point is None:
+            point = fit.table_point(data.points, table_kind, lengths[l_index], widths[w_index], vgs, vds)
         return getattr(point, name)
 
     def across(l_index):
@@ -151,8 +162,11 @@ class Mos:
         cgg = sum(_table_value(data, kind, length, finger, *bias, "cgg") for bias in points) / 4
         cdd = _table_value(data, kind, length, finger, 0.0, vddl, "cdd")
         self.c_gate = cgg * width * copies * 1e-15
-        # the overlap on each side: half the gate capacitance of the off device
-        self.c_overlap = _table_value(data, kind, length, finger, 0.0, vdd, "cgg") / 2 * width * copies * 1e-15
+        # gate to each side: the overlap alone when off, the overlap and half the channel when on
+        self.c_overlap = _table_value(data, kind, length, finger, 0.0, vddl, "cgd") * width * copies * 1e-15
+        inversion = (_table_value(data, kind, length, finger, vdd, fit.VDS_LIN, "cgg")
+                     - _table_value(data, kind, length, finger, 0.0, vddl, "cgg"))
+        self.c_channel = self.c_overlap + max(inversion, 0.0) / 2 * width * copies * 1e-15
         self.c_drain = cdd * finger * ((fingers + 1) // 2) * copies * 1e-15
         self.c_source = cdd * finger * ((fingers + 2) // 2) * copies * 1e-15
 
@@ -239,12 +253,12 @@ class Circuit:
         self.devices.append((name, mos, drain, gate, source, body))
         for node, cap in ((gate, mos.c_gate), (drain, mos.c_drain), (source, mos.c_source)):
             self.caps[node] = self.caps.get(node, 0.0) + cap
-        # a driven gate couples its edges into the nodes on either side through the overlaps, while the
-        # device is off; an open channel holds the nodes together
+        # a driven gate couples its edges into the nodes on either side: through the overlaps, and while the
+        # channel is open through half of its charge as well
         if callable(self.fixed.get(gate)):
             for node in (drain, source):
                 if node not in self.fixed:
-                    self.couplings.append((node, gate, mos.c_overlap, len(self.devices) - 1))
+                    self.couplings.append((node, gate, (mos.c_overlap, mos.c_channel), len(self.devices) - 1))
         # between two stepped nodes the overlaps couple both ways, in every state
         if gate not in self.fixed:
             for node in (drain, source):
@@ -312,10 +326,10 @@ def transient(circuit, start, stop, initial, step_limit=2e-12, dv_limit=0.004, p
     metered_charge = [0.0] * len(metered)
     count_free = len(free)
     couplings = []
-    for node, driven, cap, device in circuit.couplings:
+    for node, driven, (off_cap, on_cap), device in circuit.couplings:
         _, mos, drain, gate, source, _ = circuit.devices[device]
-        couplings.append((index[node], position[driven], cap / circuit.caps[node], mos.sign, mos.vth,
-                          position[drain], position[source]))
+        couplings.append((index[node], position[driven], off_cap / circuit.caps[node], on_cap / circuit.caps[node],
+                          mos.sign, mos.vth, position[drain], position[source]))
     mutual = []
     for first, second, cap in circuit.mutual:
         mutual.append((index[first], index[second], cap / circuit.caps[first]))
@@ -335,13 +349,12 @@ def transient(circuit, start, stop, initial, step_limit=2e-12, dv_limit=0.004, p
             levels[k] = function(time)
         if couplings and steps:
             moved = {k: levels[k] - old for (k, _), old in zip(functions, before)}
-            for node, driven, share, sign, vth, drain, source in couplings:
+            for node, driven, off_share, on_share, sign, vth, drain, source in couplings:
                 if sign > 0:
                     off = levels[driven] - min(levels[drain], levels[source]) < vth
                 else:
                     off = max(levels[drain], levels[source]) - levels[driven] < vth
-                if off:
-                    levels[node] += moved[driven] * share
+                levels[node] += moved[driven] * (off_share if off else on_share)
         currents = [0.0] * (count_free + len(fixed_names))
         device_currents = []
         for current, d, g, s, b in devices:
@@ -438,7 +451,10 @@ def _pin_loads(data, cell, context):
 
 
 def _mos(data, kind, size, shift=0.0, length=None):
-    return Mos(data, kind, size.width, length or size.length, size.fingers, shift)
+    key = (kind, size.width, length or size.length, size.fingers, shift)
+    if key not in data.devices:
+        data.devices[key] = Mos(data, kind, size.width, length or size.length, size.fingers, shift)
+    return data.devices[key]
 
 
 def buffer_edges(data, stage_first, stage_last, load):
@@ -560,7 +576,10 @@ def read_circuit(data, cell, context, waves, shifts=None, foot_length=None, asym
         if count <= 0:
             continue
         for side, node, level in (("l", "bl", bl_side), ("r", "blb", blb_side)):
-            mos = Mos(data, "nmos", gate_size.width, gate_size.length, gate_size.fingers, copies=count)
+            key = ("copies", gate_size, count)
+            if key not in data.devices:
+                data.devices[key] = Mos(data, "nmos", gate_size.width, gate_size.length, gate_size.fingers, copies=count)
+            mos = data.devices[key]
             circuit.add(f"mpg_{name}_{side}", mos, node, "off", level, "vss")
     circuit.add("mpchl", _mos(data, "pmos", col["mpchl"]), "bl", "pchb", "vddl", "vnw")
     circuit.add("mpchr", _mos(data, "pmos", col["mpchr"]), "blb", "pchb", "vddl", "vnw")

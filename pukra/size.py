@@ -475,21 +475,23 @@ def size(kit_name, design="design", kits="kits", signoff="signoff", report=print
     # the weights depend on the pair, so pair and weights are settled together at tt
     tt = "tt" if "tt" in corners.data else corners.names[0]
     sizing.refresh([tt])
-    for round_ in range(3):
-        weights, mean, ratio, _ = offset_weights(sizing, ("mnl",), with_mean=round_ == 0)
-        if mean is not None:
-            sizing.mean = mean
-        sizing.weights = weights
-        pair = sizing.cell["mnl"]
-        choose_latch_pair(sizing, ratio)
-        if sizing.cell["mnl"] == pair:
-            break
-        sizing.refresh([tt])
+    # the weights depend on the pair a little: weigh, choose, weigh again, and choose once more only
+    # where the second weights put the pair over a line
+    weights, mean, ratio, _ = offset_weights(sizing, ("mnl",))
+    sizing.weights, sizing.mean = weights, mean
+    choose_latch_pair(sizing, ratio)
+    sizing.refresh([tt])
     weights, mean, ratio, _ = offset_weights(sizing)
-    sizing.weights = weights
+    sizing.weights, sizing.mean = weights, mean
     sigma = offset_sigma(avt, sizing.cell, weights)
+    if sigma > OFFSET_SIGMA_MV or abs(mean * 1e3) + 3 * sigma > OFFSET_BAND_MV:
+        choose_latch_pair(sizing, ratio)
+        sizing.refresh([tt])
+        weights, mean, ratio, _ = offset_weights(sizing)
+        sizing.weights, sizing.mean = weights, mean
+        sigma = offset_sigma(avt, sizing.cell, weights)
     if sigma > 1.01 * OFFSET_SIGMA_MV or abs(mean * 1e3) + 3 * sigma > 1.01 * OFFSET_BAND_MV:
-        sizing.notes.append(f"offset: {sigma:.2f} mV sigma and {mean * 1e3:+.2f} mV mean after three rounds of pair and weights")
+        sizing.notes.append(f"offset: {sigma:.2f} mV sigma and {mean * 1e3:+.2f} mV mean")
     log(f"pukra size {kit.name}: offset weights {weights['mnl']:.3f} (NMOS) and {weights['mpl']:.3f} (PMOS), "
         f"sigma {sigma:.2f} mV, mean {mean * 1e3:+.2f} mV")
     choose_oe_delay(sizing, sigma)

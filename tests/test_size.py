@@ -137,9 +137,17 @@ def schematic(tmp_path_factory):
     return netlists, cell, model.Context(column, bank, {}, 20e-15)
 
 
+# the restore check wants a residue of some millivolts, so this cell has the narrowest preset
+NARROW_PRESET = sizes.Size(0.84, 0.25, 2)
+
+
 @pytest.fixture(scope="module")
 def cycle_at_ss_cold(tmp_path_factory, schematic):
-    netlists, cell, context = schematic
+    _, cell, context = schematic
+    cell = {**cell, "mprl": NARROW_PRESET, "mprr": NARROW_PRESET}
+    folder = tmp_path_factory.mktemp("size_cycle_cells")
+    netlists = {"els_sa": netlist.els_sa_spice(get_kit("sky130"), cell, "test_size", "a narrow preset"),
+                "column16": schematic[0]["column16"]}
     data = model.load_kit_data(get_kit("sky130"), "ss_cold", ROOT / "kits")
     timing, _ = model.find_timing(data, cell, context, IDEAL, 0.1, 100e-12)
     read = model.run_read(data, cell, context, timing, IDEAL, stop="cycle")
@@ -154,7 +162,7 @@ def cycle_at_ss_cold(tmp_path_factory, schematic):
              "echo input_r = $&split_r", "echo input_l = $&split_l"]
     deck, *_ = read_deck(folder, "ss_cold", timing, netlists["els_sa"], netlists["column16"], t1 + 20e-12, extra)
     figures, log = simulate(folder, deck)
-    return read, data, figures, log
+    return read, data, figures, log, cell
 
 
 def _value(figures, name, log):
@@ -164,29 +172,30 @@ def _value(figures, name, log):
 
 
 def test_restore_residue_at_ss_cold_against_a_two_read_run(cycle_at_ss_cold):
-    read, data, figures, log = cycle_at_ss_cold
+    read, data, figures, log, _ = cycle_at_ss_cold
     predicted = abs(read.trace.at("outr", read.t1) - read.trace.at("outl", read.t1))
     simulated = abs(_value(figures, "residue_mv", log) - _value(figures, "residue_l_mv", log))
-    # a residue of a millivolt or two: a factor of 2 either way is what the check must catch
-    assert predicted == pytest.approx(simulated, rel=0.45, abs=0.5e-3)
+    print(f"residue at ss_cold: model {predicted * 1e3:.3f} mV, ngspice {simulated * 1e3:.3f} mV")
+    assert simulated > 2e-3, "the narrow preset should leave some millivolts for the check"
+    assert predicted == pytest.approx(simulated, rel=0.4)
 
 
 def test_preb_pin_charge_against_the_simulated_positive_charge(cycle_at_ss_cold, schematic):
-    read, data, figures, log = cycle_at_ss_cold
-    _, cell, context = schematic
+    read, data, figures, log, cell = cycle_at_ss_cold
+    _, _, context = schematic
     _, _, pins, _ = model.energy_parts(data, cell, context, read)
     simulated = _value(figures, "preb_fc", log)
+    print(f"preb charge at ss_cold: model {pins['preb'] * 1e15:.2f} fC, ngspice {simulated * 1e15:.2f} fC")
     assert pins["preb"] == pytest.approx(simulated, rel=0.4)
 
 
 def test_settled_split_at_sae_against_the_same_schedule_in_ngspice(cycle_at_ss_cold):
-    read, data, figures, log = cycle_at_ss_cold
+    read, data, figures, log, _ = cycle_at_ss_cold
     simulated = _value(figures, "input_r", log) - _value(figures, "input_l", log)
+    print(f"settled split at sae, ss_cold: model {read.input * 1e3:.1f} mV, ngspice {simulated * 1e3:.1f} mV")
     assert read.input == pytest.approx(simulated, rel=0.4)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at ss_cold the model's latch split reaches 72 mV at its SAE delay "
-                   "where ngspice gives 43 mV; the model develops the split about 1.7 times too fast")
 def test_latch_split_at_the_sae_delay_against_a_short_run(tmp_path, schematic):
     netlists, cell, context = schematic
     data = model.load_kit_data(get_kit("sky130"), "ss_cold", ROOT / "kits")
@@ -199,4 +208,5 @@ def test_latch_split_at_the_sae_delay_against_a_short_run(tmp_path, schematic):
     deck, *_ = read_deck(tmp_path, "ss_cold", held, netlists["els_sa"], netlists["column16"], at + 50e-12, extra)
     figures, log = simulate(tmp_path, deck)
     simulated = _value(figures, "right", log) - _value(figures, "left", log)
+    print(f"latch split at the sae delay ({delay * 1e12:.1f} ps), ss_cold: model {target * 1e3:.1f} mV, ngspice {simulated * 1e3:.1f} mV")
     assert target == pytest.approx(simulated, rel=0.4)
