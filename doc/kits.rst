@@ -12,12 +12,16 @@ The sizing model takes its mismatch and device data from the kits themselves, ne
    * - ``kits/KIT/avt.txt``
      - Avt for each geometry of the grid and device type, the single least-squares Avt through the origin, and a geometry fit
    * - ``kits/KIT/devices_CORNER.txt``
-     - drain current, gm, gds, gate and drain capacitance per um of width, against L and bias, at one corner of the specification
+     - drain current, gm, gds, and the gate, drain and gate-to-drain capacitance per um of width, against L and bias, at one corner of the specification
+   * - ``kits/KIT/iv_CORNER.txt``
+     - drain current per um over a dense gate and drain grid, for each type and table length, with the body at its source and reverse-biased by VDDH - VDDL and by VDDH: the current grids of the sizing model (``doc/sizing.rst``)
 
-The figures below come from these two runs on this machine, with the files committed beside this page:
+The figures below come from these runs on this machine, with the files committed beside this page:
 
-- ``python -m pukra fit sky130 -j 4``: 44 ngspice runs, 67 s wall, 4.3 CPU minutes (``time``: 250 s user, 10 s system).
-- ``python -m pukra fit ihp-sg13g2 -j 4``: 44 ngspice runs, 15 s wall, 0.95 CPU minutes (55 s user, 2 s system).
+- ``python -m pukra fit sky130 -j 4``: 44 ngspice runs, 67 s wall, 4.3 CPU minutes (``time``: 250 s user, 10 s system). The device tables and current grids were made again with ``--only tables`` (24 s wall, 79 s user) and ``--only iv`` (13 s wall, 44 s user), with the same ``-j 4``.
+- ``python -m pukra fit ihp-sg13g2 -j 4``: 44 ngspice runs, 15 s wall, 0.95 CPU minutes (55 s user, 2 s system). ``--only tables`` took 1.9 s wall (3.9 s user) and ``--only iv`` 1.9 s wall (4.4 s user).
+
+A second run of each part gave the same files.
 
 A second run of each gave the same geometry lines to the last digit, since every deck has a fixed seed. Each ngspice run has a folder of its own under ``build/fit/KIT/``, one thread, and a progress line when it ends. ``-j`` sets how many run at once (the default is the core count).
 
@@ -222,7 +226,7 @@ The plan's first figures for nfet_01v8 (7.1, 4.8, 4.4 and 3.3 mV um at 1/0.15, 2
 Device tables
 -------------
 
-Method. There is one deck for each corner of the locked specification and each type, taking the corners' process, temperature, VDDH and VDDL from ``signoff/els_sa_KIT.limits.toml``. Each deck holds every L of 0.15 (SKY130) or 0.13 (SG13G2), 0.18, 0.25, 0.35, 0.5 and 1 um against every W of 0.5, 1, 2 and 4 um, each with one finger and its own gate and drain ammeters. SKY130 devices carry the same drain and source areas that ``pukra netlist`` writes. At each bias point the deck runs an operating point and then two AC runs at 100 MHz. In the first AC run the gate is driven: the real part of the drain current gives gm and the imaginary part of the gate current gives Cgg. In the second the drain is driven: the real part of the drain current gives gds and its imaginary part gives Cdd, with the drain junction included.
+Method. There is one deck for each corner of the locked specification and each type, taking the corners' process, temperature, VDDH and VDDL from ``signoff/els_sa_KIT.limits.toml``. Each deck holds every L of 0.15 (SKY130) or 0.13 (SG13G2), 0.18, 0.25, 0.35, 0.5 and 1 um against every W of 0.5, 1, 2 and 4 um, each with one finger and its own gate and drain ammeters. SKY130 devices carry the same drain and source areas that ``pukra netlist`` writes. At each bias point the deck runs an operating point and then two AC runs at 100 MHz. In the first AC run the gate is driven: the real part of the drain current gives gm, the imaginary part of the gate current gives Cgg, and the imaginary part of the drain current gives Cgd (the overlap, and the drain's share of the channel when the device is on). In the second the drain is driven: the real part of the drain current gives gds and its imaginary part gives Cdd, with the drain junction included.
 
 The gate takes 0 to VDDH in sixths. The drain takes 50 mV, VDDH - VDDL (the voltage across an off preset in idle), VDDL and VDDH. All are magnitudes, and each row is divided by the width. Every bias point is written for W = 1 um. The other widths are written at four points: on at VDDH/VDDH and VDDH/50 mV, and off at 0/VDDH and 0/VDDL. ``pmos`` has its body on its source. ``pmos_vnw`` is the access case of the plan, with the channel at VDDL and the well at VDDH: its body sits VDDH - VDDL above its source.
 
@@ -346,7 +350,12 @@ What the tables say for the design:
 - **The SKY130 library matters** (R22). The plan quoted 560 and 290 pA for a 1 um pfet_01v8 at L = 0.25 um. A scratch operating-point run in this session gave 571 and 297 pA with the kit's ngspice library (``libs.tech/ngspice/sky130.lib.spice``), and 48.8 and 29.6 pA with the combined library (``libs.tech/combined``). The plan's figures are thus the ngspice library's, 12 and 10 times the combined library's at this point. signoff and ``pukra fit`` both load the combined library, so the tables follow what signoff measures. At L = 0.15 um with 1.98 V across, the ngspice library gave 269 nA against the combined library's 206 nA (the plan's figure).
 - The SKY130 NMOS leakage is not monotonic in L: 0.218 nA/um at 0.15 um, 0.028 at 0.18 um, then 0.045 at 0.35 to 0.5 um.
 
-``tests/test_fit.py`` compares the table at one point with a direct ngspice run: pfet_01v8 1/0.25 um at ff_hot. The off currents at 1.98 and 0.66 V and the current at 1.65/0.66 V are compared with operating points within 1%. gm and gds are compared within 2% with finite differences of operating points 5 mV apart. Cgg is compared within 10%, and Cdd within 5%, with the model's own operating-point capacitances (cgg, cgso and cgdo for the gate; cdd, capbd and cgdo for the drain). On the committed table the currents, gm and gds agree to 0.001%, Cgg to 1.8% and Cdd to 1.2%.
+``tests/test_fit.py`` compares the table at one point with a direct ngspice run: pfet_01v8 1/0.25 um at ff_hot. The off currents at 1.98 and 0.66 V and the current at 1.65/0.66 V are compared with operating points within 1%. gm and gds are compared within 2% with finite differences of operating points 5 mV apart. Cgg is compared within 10%, and Cdd and Cgd within 5%, with the model's own operating-point capacitances (cgg, cgso and cgdo for the gate; cdd, capbd and cgdo for the drain; cgdo less cdg for the gate to the drain, on and off). On the committed table the currents, gm and gds agree to 0.001%, Cgg to 1.8% and Cdd to 1.2%.
+
+Current grids
+-------------
+
+The sizing model needs currents between the table's bias points, so ``pukra fit`` also writes a dense grid for each corner. Each type has one deck holding a 1 um device of each table length. The drain is stepped with ``alter`` and the gate is swept by a DC sweep: the gate in VDDH/36 steps from 0 to VDDH, and the drain at VDDH (k/24)\ :sup:`2` for k from 0 to 24, so the points crowd near zero where the linear region bends (3 mV, 12.5 mV, 28 mV, then wider). The grid is made three times, with the body at its source, reverse-biased by VDDH - VDDL (the access PMOS with its well on VDDH and its channel at VDDL) and by VDDH (the dynamic inverter's series PMOS, whose source falls towards VDDL in a sense). ``tests/test_size.py`` reads the grid through the model at three points of the device table at ff_hot and finds them within 2%.
 
 Tests
 -----
@@ -356,7 +365,7 @@ Tests
 - A synthetic set with known Avt recovered within 2%. It uses a smooth moderate-inversion device with pair shifts of exact sample sigma, swept and read as the fit does, at three geometries. The same set checks the fit through the origin, and a set on the geometry fit's own terms checks the geometry fit.
 - The threshold: log interpolation, a current that just reaches the critical current at the last point, one that stays just under it (fails), one already over it at the first point (fails), and a zero current below the crossing (fails).
 - Picks: the worst geometry of the fit through the origin and the nearest geometry to a size, each with unequal values in both orders.
-- Files: the raw reader, the Avt file and the device table on small cases in ``tests/cases/fit/``. A missing, truncated, garbled or empty file fails, and so does one without its model or corner line. A point off the grid fails. The corners come from the locked specification, a missing specification fails, and the kit name ``nokit`` fails.
+- Files: the raw reader, the Avt file, the device table and the current grid on small cases in ``tests/cases/fit/``. A grid line with a missing drain point, or gate points that do not rise, fails. A missing, truncated, garbled or empty file fails, and so does one without its model or corner line. A point off the grid fails. The corners come from the locked specification, a missing specification fails, and the kit name ``nokit`` fails.
 - Decks: the mismatch section and seed, 200 devices, and the body of ``pmos_vnw`` at VDDH - VDDL.
 - The whole command on SG13G2 with two pairs a geometry, into a temporary folder.
 - One-point checks of the committed files: the Avt comparison with the kit formulas above (the geometry fit; the single geometry is a listed miss on SG13G2), the SG13G2 NMOS leakage order, and the direct operating-point comparison above.
