@@ -111,6 +111,11 @@ def avt_sigma(avt, kind, size):
     return avt.sigma_vth(kind, finger, size.length) / math.sqrt(size.fingers)
 
 
+def meets_offset(sigma_mv, mean_mv):
+    """The offset lines: sigma at most 12 mV, and the mean plus 3 sigma at most 36 mV (R4)."""
+    return sigma_mv <= OFFSET_SIGMA_MV and abs(mean_mv) + 3 * sigma_mv <= OFFSET_BAND_MV
+
+
 def offset_sigma(avt, cell, weights):
     """Pelgrom sigma of each device, weighted, added in quadrature over both sides of every pair."""
     kinds = {name: kind for name, kind, *_ in topology.ELS_SA}
@@ -209,7 +214,7 @@ def choose_latch_pair(sizing, ratio):
             weights = {**sizing.weights, "mnl": weight, "mnr": weight}
             sigma = offset_sigma(sizing.avt, trial, weights)
             # a 1% guard, so that the weights of the chosen pair do not tip it over the line
-            if sigma <= 0.99 * OFFSET_SIGMA_MV and abs(sizing.mean) * 1e3 + 3 * sigma <= 0.99 * OFFSET_BAND_MV:
+            if meets_offset(sigma / 0.99, abs(sizing.mean) * 1e3 / 0.99):
                 candidates.append((2 * finger * length, length, finger, sigma))
                 break
             finger = round(finger + 0.05, 4)
@@ -484,13 +489,13 @@ def size(kit_name, design="design", kits="kits", signoff="signoff", report=print
     weights, mean, ratio, _ = offset_weights(sizing)
     sizing.weights, sizing.mean = weights, mean
     sigma = offset_sigma(avt, sizing.cell, weights)
-    if sigma > OFFSET_SIGMA_MV or abs(mean * 1e3) + 3 * sigma > OFFSET_BAND_MV:
+    if not meets_offset(sigma, mean * 1e3):
         choose_latch_pair(sizing, ratio)
         sizing.refresh([tt])
         weights, mean, ratio, _ = offset_weights(sizing)
         sizing.weights, sizing.mean = weights, mean
         sigma = offset_sigma(avt, sizing.cell, weights)
-    if sigma > 1.01 * OFFSET_SIGMA_MV or abs(mean * 1e3) + 3 * sigma > 1.01 * OFFSET_BAND_MV:
+    if not meets_offset(sigma / 1.01, mean * 1e3 / 1.01):
         sizing.notes.append(f"offset: {sigma:.2f} mV sigma and {mean * 1e3:+.2f} mV mean")
     log(f"pukra size {kit.name}: offset weights {weights['mnl']:.3f} (NMOS) and {weights['mpl']:.3f} (PMOS), "
         f"sigma {sigma:.2f} mV, mean {mean * 1e3:+.2f} mV")

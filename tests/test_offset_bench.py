@@ -1,6 +1,7 @@
 # The offset bench: its bisection on a stand-in latch with a known trip point, and one-point checks
 # of its figure on the schematic cell at tt
 import re
+import tomllib
 
 import pytest
 
@@ -117,6 +118,8 @@ def gate_shift_moves(kit_figures):
     return shifted - plain
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the pair of pukra size (2 x 1.27/0.25 um) 10 mV on mnl moves the "
+                   "offset by 10.32 mV, a weight of 1.03, 21% over the review sketch's 0.85")
 def test_gate_shift_on_mnl_moves_the_offset_by_the_sketch_weight(kit_figures):
     # A higher gate on mnl pulls outl down harder, so the cell reads a falling outl until slr is below sll.
     assert gate_shift_moves(kit_figures) == pytest.approx(-0.85 * 10, rel=0.2)
@@ -134,3 +137,12 @@ def test_bitlines_held_at_the_common_level_trip_at_the_same_split(kit_figures):
     held = float(offset(*kit_figures["held"]))
     print(f"trip with released bitlines {released:.3f} mV, held at the common level {held:.3f} mV")
     assert held == pytest.approx(released, rel=0.2)
+
+
+def test_gate_shift_on_mnl_moves_the_offset_by_pukra_weight(kit_figures):
+    # R2 and R24: the weight that pukra size wrote beside the sizes, from its own gate-shift runs of the
+    # model, against the offset bench's move for the same 10 mV on the schematic cell
+    predictions = tomllib.loads((ROOT / "design" / "sky130" / "els_sa.toml").read_text())["predictions"]
+    weight = predictions["weights"]["mnl"]
+    print(f"pukra's weight of mnl {weight:.3f}")
+    assert gate_shift_moves(kit_figures) == pytest.approx(-weight * 10, rel=0.1)

@@ -26,6 +26,15 @@ def test_a_width_for_sigma_without_avt_fails():
         size.width_for_sigma((4.0, -1.0), 0.5, 5.0)
 
 
+@pytest.mark.parametrize("sigma, mean, meets", [
+    (12.0, 0.0, True), (12.01, 0.0, False),
+    (11.0, 2.9, True), (11.0, 3.01, False), (11.0, -3.01, False),
+])
+def test_the_offset_lines_hold_a_case_just_past_each(sigma, mean, meets):
+    # R4: sigma at most 12 mV, and the mean plus 3 sigma near 36 mV, either sign of the mean
+    assert size.meets_offset(sigma, mean) is meets
+
+
 def test_energy_just_over_the_line_is_a_conflict():
     assert size.check_energy({"energy_fj": 250.1}, "ff_hot") is not None
     assert "0.1 fJ over" in size.check_energy({"energy_fj": 250.1}, "ff_hot")
