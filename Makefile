@@ -27,8 +27,11 @@ $(BUILD)/els_sa.spice $(BUILD)/els_sa_sizes.tcl $(BUILD)/column16.spice $(BUILD)
 
 layout: $(BUILD)/els_sa.gds
 
+# magic exits cleanly when the generator stops on an error, so only the missing GDS tells
 $(BUILD)/els_sa.gds: layout/$(KIT)/els_sa.tcl $(BUILD)/els_sa_sizes.tcl
+	rm -f $@
 	cd $(BUILD) && SIZES=els_sa_sizes.tcl OUT=els_sa magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(KIT)/els_sa.tcl </dev/null
+	test -f $@ || { echo "layout: the generator wrote no $@" >&2; exit 1; }
 
 benches: build/benches/latency.spice build/benches/offset.spice build/benches/static.spice build/benches/wake.spice build/benches/powerdown.spice
 

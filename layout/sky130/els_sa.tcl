@@ -11,8 +11,9 @@ box values 0 0 0 0
 # Units
 set unit [magic::i2u 1]
 
+# Ties round up, so that a shape centred between two grid points keeps its size
 proc in {value} {
-    expr {round($value / $::unit)}
+    expr {int(floor($value / $::unit + 0.5 + 1e-6))}
 }
 
 proc up {value} {
@@ -109,11 +110,20 @@ proc track_pin {name x y} {
     pin $name metal2 [expr {$x - $::via_half - 0.015}] $y
 }
 
+# The kit's generator centres a finger on a grid point, so it draws widths on a 0.01 um grid only
+# and rounds a width such as 0.545 um up. Such a finger is drawn 0.005 um narrower, flush with its
+# diffusion bottom, and the rest is added as a strip along its top. A top pad is then pushed out by
+# the strip, so that every finger of a row has the same contact areas.
+proc drawn_width {wf} {
+    expr {floor($wf / (2 * $::unit) + 1e-6) * 2 * $::unit}
+}
+
 # Finger cells; a bare side has its diffusion contact in li only. The cells draw the drain on the
 # west side.
 proc finger_params {kind wf l pad {bare {}}} {
     set params [sky130::sky130_fd_pr__${kind}fet_01v8_defaults]
-    dict set params w $wf
+    set drawn [drawn_width $wf]
+    dict set params w $drawn
     dict set params l $l
     dict set params nf 1
     dict set params guard 0
@@ -122,6 +132,9 @@ proc finger_params {kind wf l pad {bare {}}} {
     dict set params botc [expr {$pad eq "bottom"}]
     if {"west" in $bare} {dict set params viadrn 0}
     if {"east" in $bare} {dict set params viasrc 0}
+    if {$pad eq "top" && $wf - $drawn > $::unit / 2} {
+        dict set params gate_to_polycont [expr {[pad_offset $kind $l] + $wf - $drawn}]
+    }
     return $params
 }
 
@@ -147,12 +160,15 @@ proc finger_shape {def kind} {
     load $def
     lassign [selected_bbox ""] bx1 by1
     lassign [selected_bbox ${kind}fet] gx1 gy1 gx2 gy2
+    lassign [selected_bbox ${kind}diff] dx1 dy1 dx2 dy2
     lassign [selected_bbox polycont] px1 py1 px2 py2
     load $::build_cell
     set u $::unit
+    set gate_x [expr {($gx1 + $gx2) * $u / 2}]
     set shape($def) [dict create \
         corner_x [expr {$bx1 * $u}] corner_y [expr {$by1 * $u}] \
-        gate_x [expr {($gx1 + $gx2) * $u / 2}] \
+        gate_x $gate_x \
+        diff_west [expr {$dx1 * $u - $gate_x}] diff_east [expr {$dx2 * $u - $gate_x}] \
         diff_bottom [expr {$gy1 * $u}] diff_top [expr {$gy2 * $u}] \
         pad_y [expr {($py1 + $py2) * $u / 2}]]
     return $shape($def)
@@ -167,6 +183,7 @@ proc move_selection {dx dy} {
 
 # Place a finger with its gate centre at x and its diffusion bottom at y
 proc place_finger {inst kind wf l pad x y {bare {}}} {
+    global rule
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 $inst {*}[finger_params $kind $wf $l $pad $bare]
     set shape [finger_shape [instance list celldef $inst] $kind]
@@ -177,18 +194,32 @@ proc place_finger {inst kind wf l pad x y {bare {}}} {
     move_selection [expr {$x - $origin_x - [dict get $shape gate_x]}] \
         [expr {$y - $origin_y - [dict get $shape diff_bottom]}]
     select clear
+
+    # Strip of an odd width, where the poly crossing it forms the rest of the gate
+    set y_drawn [expr {$y + [drawn_width $wf]}]
+    set y_top [expr {$y + $wf}]
+    if {$y_top - $y_drawn > $::unit / 2} {
+        set half [expr {$l / 2.0}]
+        rect ${kind}diff [expr {$x + [dict get $shape diff_west]}] $y_drawn [expr {$x + [dict get $shape diff_east]}] $y_top
+        set y_poly [expr {$pad eq "top" ? $y_top : $y_top + $rule(gate_extension)}]
+        rect poly [expr {$x - $half}] $y_drawn [expr {$x + $half}] $y_poly
+    }
     return $shape
 }
 
-# Pad reach past the diffusion edge, measured on a probe finger
-proc pad_offset {kind wf l} {
+# Pad reach past the diffusion edge, measured on a probe finger of even width
+proc pad_offset {kind l} {
+    global offsets
+    if {[info exists offsets($kind,$l)]} {
+        return $offsets($kind,$l)
+    }
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 probe {*}[finger_params $kind $wf $l top]
+    magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 probe {*}[finger_params $kind 1.0 $l top]
     set shape [finger_shape [instance list celldef probe] $kind]
     select cell probe
     delete
     select clear
-    expr {[dict get $shape pad_y] - [dict get $shape diff_top]}
+    set offsets($kind,$l) [expr {[dict get $shape pad_y] - [dict get $shape diff_top]}]
 }
 
 set pad_poly_half [expr {$rule(contact_size) / 2 + $rule(poly_surround)}]
@@ -243,7 +274,7 @@ proc island {name kind wfs l devices pads nets x y {steps {}} {lifts {}} {bare {
     if {$lifts eq {}} {set lifts [lrepeat $count 0.0]}
     set height 0.0
     foreach wf $wfs lift $lifts {set height [expr {max($height, $lift + $wf)}]}
-    set offset [pad_offset $kind [lindex $wfs 0] $l]
+    set offset [pad_offset $kind $l]
     set reach [expr {$offset + $::pad_poly_half}]
     lassign $y edge value
     switch $edge {
@@ -388,15 +419,17 @@ proc bar {name side x1 x2} {
         [expr {max($x1, $x2) + $::mcon_half}] [expr {$y + $::mcon_half}]
 }
 
-# Metal1 from a stripe's diffusion edge to y. A bare stripe gets an mcon just inside that edge,
-# or at its middle when it is too short for one mcon at each end or is listed as met there.
+# Metal1 from a stripe's diffusion edge to y, overlapping the finger's own metal1, which stops
+# short of the edge by the strip of an odd width. A bare stripe gets an mcon just inside that
+# edge, or at its middle when it is too short for one mcon at each end or is listed as met there.
 proc reach {name index y} {
     global rule
     set x [stripe_x $name $index]
     set top [lindex [get $name stripe_tops] $index]
     set bottom [lindex [get $name stripe_bottoms] $index]
     if {$index ni [get $name bare]} {
-        if {$y > $top} {column $x $top $y} else {column $x $y $bottom}
+        set overlap [expr {2 * $::unit}]
+        if {$y > $top} {column $x [expr {$top - $overlap}] $y} else {column $x $y [expr {$bottom + $overlap}]}
         return
     }
     set inset [expr {$::mcon_half + $rule(diff_surround)}]
@@ -441,7 +474,7 @@ proc reach_net {name net y} {
     return $xs
 }
 
-# Taps: a strip of tap diffusion with li along it and one mcon at y_contact
+# Taps: a strip of tap diffusion with li along it and one mcon at y_contact, or none
 proc tap {kind x y1 y2 y_contact} {
     global rule
     set half [expr {$rule(contact_size) / 2 + $rule(tap_enclosure)}]
@@ -451,6 +484,7 @@ proc tap {kind x y1 y2 y_contact} {
     rect $diff [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
     rect $contact [expr {$x - $cut}] [expr {$y1 + $rule(tap_enclosure)}] [expr {$x + $cut}] [expr {$y2 - $rule(tap_enclosure)}]
     rect li [expr {$x - $cut}] [expr {$y1 + $rule(tap_enclosure) - 0.08}] [expr {$x + $cut}] [expr {$y2 - $rule(tap_enclosure) + 0.08}]
+    if {$y_contact eq {}} return
     rect mcon [expr {$x - $cut}] [expr {$y_contact - $cut}] [expr {$x + $cut}] [expr {$y_contact + $cut}]
     rect metal1 [expr {$x - $::stripe_half}] [expr {$y_contact - 0.2}] [expr {$x + $::stripe_half}] [expr {$y_contact + 0.2}]
 }
@@ -483,6 +517,16 @@ proc lmax {values} {
 array set kind {
     mnl n mnr n mfoot n mtnl n mtnr n mdnl n mdnr n msnl n msnr n
     mpl p mpr p mhead p mtpl p mtpr p mprl p mprr p mdenl p mdenr p mdpl p mdpr p mspl p mspr p
+}
+
+# The generator centres each gate as it does each finger, so a length off the 0.01 um grid would
+# be drawn 0.005 um long
+foreach device [array names sizes] {
+    if {![info exists kind($device)]} continue
+    set steps [expr {[size $device l] / (2 * $unit)}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$device: the finger generator draws gate lengths on a 0.01 um grid only, not [size $device l] um"
+    }
 }
 
 proc simple_width {device pad} {
@@ -539,7 +583,8 @@ proc centroid_order {nf} {
 # gate pads on end_side and the centre device on the other side; the right half is the left half
 # turned by 180 degrees. The dummies have their pads on dummy_side. The narrower device keeps its
 # pad side flush with the wider one, so that each gate bar clears all the diffusion of the row.
-proc latch_row {name ends centre end_side dummy_side source tap_kind y steps} {
+# Without middle_contacts the taps in the breaks get no mcon, and the caller places it.
+proc latch_row {name ends centre end_side dummy_side source tap_kind y steps {middle_contacts 1}} {
     global rule geo tap_half drain
     set nf [size $ends nf]
     set l [size $ends l]
@@ -603,8 +648,11 @@ proc latch_row {name ends centre end_side dummy_side source tap_kind y steps} {
     foreach i $breaks {
         lappend middle_taps [expr {([gate_x $name [expr {$i - 1}]] + [gate_x $name $i]) / 2}]
     }
-    foreach x [concat $left_tap $middle_taps $right_tap] {
+    foreach x [concat $left_tap $right_tap] {
         tap $tap_kind $x $y1 $y2 $mid
+    }
+    foreach x $middle_taps {
+        tap $tap_kind $x $y1 $y2 [expr {$middle_contacts ? $mid : {}}]
     }
     set wf [size $ends wf]
     set dummy_width [island_width $l $dummy_side]
@@ -619,6 +667,7 @@ proc latch_row {name ends centre end_side dummy_side source tap_kind y steps} {
     dict set geo($name) taps [list $left_tap $right_tap]
     dict set geo($name) middle_taps $middle_taps
     dict set geo($name) tap_y $mid
+    dict set geo($name) tap_li [list [expr {$y1 + $rule(tap_enclosure) - 0.08}] [expr {$y2 - $rule(tap_enclosure) + 0.08}]]
 
     # Cross coupling: in each half, each gate bar meets the other device's drains
     set bars {}
@@ -744,7 +793,7 @@ set outr_xs [concat [reach_net mtnr outr $y_head] [reach_net mtpr outr $y_head] 
 proc rise {device pad} {
     set wf [size $device wf]
     if {$pad ne "top"} {return [expr {$wf + $::rule(gate_extension)}]}
-    expr {$wf + [pad_offset $::kind($device) $wf [size $device l]] + $::pad_poly_half}
+    expr {$wf + [pad_offset $::kind($device) [size $device l]] + $::pad_poly_half}
 }
 
 set latch_rise [expr {max([rise mpl top], [rise mpr top])}]
@@ -762,7 +811,7 @@ pin head metal1 [lmin $head_xs] $y_link
 # Row 2: latch NMOS close under the PMOS, with the roles turned over: mnr at the ends. Each output
 # then has the end drains of one row and the drains beside the middle break of the other.
 set gap_latch 0.30
-latch_row nl mnr mnl bottom bottom foot p [list top [expr {[row_bottom {pl pl_dl pl_dr}] - $gap_latch}]] $latch_steps
+latch_row nl mnr mnl bottom bottom foot p [list top [expr {[row_bottom {pl pl_dl pl_dr}] - $gap_latch}]] $latch_steps 0
 set y_gap [expr {([pad_y pl bottom] + [pad_y nl top]) / 2}]
 set y_pbar [pad_y pl bottom]
 set y_nbar [pad_y nl top]
@@ -856,9 +905,12 @@ foreach x [get nl taps] {
     lappend vss_xs $x
 }
 
-# A middle tap of the NMOS row takes its contacts as far from the gap between the rows as the well
-# strap contacts of the PMOS row do, so that both crossings have the same neighbours
+# A middle tap of the NMOS row takes its contact as far from the gap between the rows as the well
+# strap contacts of the PMOS row do, so that both crossings have the same neighbours. Under a wide
+# PMOS row that point lies below a narrow NMOS row, and the contact stays at the end of the tap.
+lassign [get nl tap_li] y_tap_low y_tap_high
 set y_middle_tap [expr {$y_nbar - ([get pl tap_y] - $y_pbar)}]
+set y_middle_tap [expr {min(max($y_middle_tap, $y_tap_low + $mcon_half), $y_tap_high - $mcon_half)}]
 foreach x [get nl middle_taps] {
     mcon $x $y_middle_tap
     via_span $x $x $y_middle_tap
@@ -885,7 +937,7 @@ foreach {sign dyn_p dyn_n stat_p stat_n en_p outb out en} {
         bar $name $pad [lmin $xs] [lmax $xs]
         mcon $x_side $y
     }
-    column $x_side $y_nbar_side [expr {max($y_nbar, $y_pbar_side)}]
+    column $x_side $y_nbar_side $y_pbar_side
 
     # Dynamic node across the gap, then an li strip to both static inverter gates
     set x_strip [expr {$sign < 0 ? [get $stat_p right] + $inv_offset : [get $stat_p left] - $inv_offset}]
@@ -933,10 +985,14 @@ rect metal2 [expr {$x_rise - $via_half}] [expr {$y_head - $via_half}] [lmin $out
 track_pin outl [lmin $outl_xs] $y_head
 track_pin outr [lmax $outr_xs] $y_head
 
-# Hops from the latch links into the spines
+# Hops from the latch links into the spines. Each drops on metal2 to the dynamic PMOS gate pad,
+# because at the level of the latch bar a via could sit beside a contact of mdpl.
 foreach sign {-1 1} {
-    vias $y_nbar [list [expr {$sign * $x_spine}]]
-    rect metal2 [expr {$sign * $x_rise}] [expr {$y_nbar - $via_half}] [expr {$sign * $x_spine}] [expr {$y_nbar + $via_half}]
+    set x [expr {$sign * $x_spine}]
+    vias $y_pbar_side [list $x]
+    rect metal2 [expr {$sign * $x_rise}] [expr {$y_nbar - $via_half}] $x [expr {$y_nbar + $via_half}]
+    rect metal2 [expr {$x - $via_long}] [expr {min($y_nbar, $y_pbar_side) - $via_half}] \
+        [expr {$x + $via_long}] [expr {max($y_nbar, $y_pbar_side) + $via_half}]
 }
 
 # Row 3: foot switch right under the foot track, pads toward the sense enable; the enable and
