@@ -460,7 +460,7 @@ The figures below come from ``signoff run signoff/els_sa_sky130.toml`` on SKY130
      - 0.215
      - 546
 
-The head switch shorted in the layout (``tests/faults/head_short.patch``, a metal1 strap from the drains of ``mhead`` to its source) is caught. The faults check of the same run rebuilt the patched copy, extracted it in the same way and simulated the row with the schematic ``column16``. With ``head`` on ``vddh`` the latch PMOS see VDDH minus VDDL between source and gate in idle and drive current into the bitlines. An extraction of the patched GDS in Magic (on the layout before the latch rows were rebalanced) showed the drains and source of both ``mhead`` fingers on one net.
+The head switch shorted in the layout (``tests/faults/head_short.patch``, a metal1 strap from the drains of ``mhead`` to its source) is caught. The faults check of the same run rebuilt the patched copy, extracted it in the same way and simulated the row with the schematic ``column16``. With ``head`` on ``vddh`` the latch PMOS see VDDH minus VDDL between source and gate in idle and drive current into the bitlines. With the patch applied in a scratch copy of the present layout, ``make netlist layout`` builds, and ``signoff run signoff/els_sa_sky130.toml --only drc,lvs`` passes DRC and fails LVS, which finds ``head`` merged into ``vddh``.
 
 .. list-table::
    :header-rows: 1
@@ -740,9 +740,11 @@ Layout
 
 ``layout/sky130/els_sa.tcl`` draws the cell in Magic from the sizes file. The latch pairs are common-centroid ABBA rows with taps and dummies, the access gates, the presets and the head switch share one row above them, and the buffers sit beside the latch rows on short spines. The pins and the internal nets ``outl``, ``outr``, ``outlb``, ``outrb``, ``head``, ``foot``, ``enl`` and ``enr`` are labelled on metal, so that benches can probe them in the extracted cell.
 
-Both latch rows hold two fingers of each device, ``mpl`` at the ends of the PMOS row and ``mnr`` at the ends of the NMOS row. Each row is cut in the middle, so that every drain is the end of a diffusion. The end device owns the two drains at the row ends and the centre device the two drains beside the cut, and both outputs carry the same drain junctions (2.01 um\ :sup:`2` and 17.9 um in the extracted netlist). A tap stands beside each row end and in the cut, so that every drain faces a tap across the same gap and every finger has the same way to its rail. The dummies stand outside the end taps, as far from the end fingers as the two centre fingers are from each other. The three PMOS taps meet on a metal3 strap above the PMOS row, which carries the ``vnw`` pin, so the well under both devices is fed alike.
+Every finger comes from the kit's device generator, which centres a finger on a grid point and so draws widths and lengths on a 0.01 um grid only. The sizes lie on the kit's 0.005 um grid, and ``pukra size`` picks fingers such as 0.545 and 0.795 um (two-finger totals of 0.84 um plus steps of 0.25 um). Such a finger is generated 0.005 um narrower, flush with its diffusion bottom, and the generator paints the rest as a strip of diffusion along its top, where the gate poly crosses it. A gate pad on top moves out by the strip, so that neighbouring fingers of a row keep the same contact areas. A gate length off the 0.01 um grid stops the generator with an error, and ``make layout`` then fails.
 
-The right half of each row is the left half turned by 180 degrees. In the left half the end device has its gate pads below the row and the centre device above it, and in the right half the other way round, so each half has one bar of each output above and one below. In each half the drains join the other device's gate bar in li. ``outl`` leaves through its outer bars past the left row end and ``outr`` past the right, each rising in metal2 to the drain track of the top row. In each row the output whose drains sit at the row ends crosses from its bar in the far half on metal2 along the gap between the rows, ``outr`` on the NMOS side of the gap and ``outl`` on the PMOS side. In each half the two bars that face the gap carry the same output and meet in li. Each foot column crosses the lower bar of its half and each head column the upper bar of its half, so ``foot``, ``head``, ``sae`` and ``saeb`` each see one bar of either output. The foot columns drop to the foot track, with ground and then ``oeb`` below it, so that ground shields the latch from ``oeb``, and the head columns meet the head switch drains on one metal1 link. The foot switch has its sources in the middle, where the middle NMOS tap drops to the ground track.
+Both latch rows hold two fingers of each device, ``mpl`` at the ends of the PMOS row and ``mnr`` at the ends of the NMOS row. Each row is cut in the middle, so that every drain is the end of a diffusion. The end device owns the two drains at the row ends and the centre device the two drains beside the cut, and both outputs carry the same drain junctions (1.68 um\ :sup:`2` and 15.66 um in the extracted netlist of the present sizes). A tap stands beside each row end and in the cut, so that every drain faces a tap across the same gap and every finger has the same way to its rail. The dummies stand outside the end taps, as far from the end fingers as the two centre fingers are from each other. The three PMOS taps meet on a metal3 strap above the PMOS row, which carries the ``vnw`` pin, so the well under both devices is fed alike.
+
+The right half of each row is the left half turned by 180 degrees. In the left half the end device has its gate pads below the row and the centre device above it, and in the right half the other way round, so each half has one bar of each output above and one below. In each half the drains join the other device's gate bar in li. ``outl`` leaves through its outer bars past the left row end and ``outr`` past the right, each rising in metal2 to the drain track of the top row. In each row the output whose drains sit at the row ends crosses from its bar in the far half on metal2 along the gap between the rows, ``outr`` on the NMOS side of the gap and ``outl`` on the PMOS side. In each half the two bars that face the gap carry the same output and meet in li. Each foot column crosses the lower bar of its half and each head column the upper bar of its half, so ``foot``, ``head``, ``sae`` and ``saeb`` each see one bar of either output. The foot columns drop to the foot track, with ground and then ``oeb`` below it, so that ground shields the latch from ``oeb``, and the head columns meet the head switch drains on one metal1 link. The foot switch has its sources in the middle, where the middle NMOS tap drops to the ground track. Each latch node reaches its buffer spine on metal2, which drops along the spine to the gate pad of the dynamic PMOS, so that the via never sits beside a contact of ``mdp``.
 
 ``pukra wiring NETLIST`` reports the extracted capacitance of the sense and dynamic nodes against the wiring line of the plan's budgets, and the largest difference between the coupling of the two sides of each pair to a switching net. ``make signoff`` prints it after the sign-off run.
 
@@ -753,15 +755,17 @@ The right half of each row is the left half turned by 180 degrees. In the left h
      - Extracted wiring, fF
      - Line, fF
    * - ``outl``, ``outr``
-     - 5.074, 5.032
+     - 4.892, 4.860
      - 2
    * - ``outlb``, ``outrb``
-     - 1.318, 1.318
+     - 1.319, 1.319
      - 0.8
 
-The figures are from the netlist that ``signoff run signoff/els_sa_sky130.toml --only drc,lvs,pex`` extracted with ``parasitics = "rc"``. The line is missed by about 3 fF on each sense node and 0.5 fF on each dynamic node. The taps beside every drain, the well strap and the crossings added about 0.4 fF to each sense node against the layout with end taps only. The coupling of ``outl`` and ``outr`` to every switching net differs by at most 0.005 fF (``preb``), and the totals by 0.042 fF. The cell is 231.4 um\ :sup:`2`.
+The figures are from the netlist that ``signoff run signoff/els_sa_sky130.toml --only drc,lvs,pex`` extracted with ``parasitics = "rc"``. The line is missed by about 2.9 fF on each sense node and 0.5 fF on each dynamic node. On the hand sizes the taps beside every drain, the well strap and the crossings added about 0.4 fF to each sense node against the layout with end taps only. The coupling of ``outl`` and ``outr`` to every switching net differs by at most 0.006 fF (``preb``), and the totals by 0.032 fF. The cell is 188.75 um\ :sup:`2` (``els_sa.area_um2`` of the same run). On the hand sizes it was 231.4 um\ :sup:`2`, with 5.07 and 5.03 fF on the sense nodes.
 
-The nominal offset of the extracted cell is well within a millivolt at every corner. The table gives ``offset_mv`` from ``signoff sim signoff/els_sa_sky130.toml offset --corner C --samples 0`` (no mismatch, ``els_sa`` extracted with wire resistance and capacitance, ``column16`` from its schematic), and the same with ``--schematic`` for both cells.
+Besides the committed sizes, the same checks (``signoff run signoff/els_sa_sky130.toml --only drc,lvs,pex``) passed on scratch copies of the sizes file. One group at a time around the committed sizes, the latch NMOS fingers took 0.6 to 2 um at every length of 0.15, 0.18, 0.2, 0.25, 0.3 and 0.35 um, the foot took totals of 0.84 to 5.84 um in steps of 0.25 um and lengths of 0.18, 0.25 and 0.6 um, and each other two-finger device took fingers of 0.42 to 1.92 um in steps of 0.125 um and 2 um. Another 73 copies changed every group at once, with random fingers on the 0.005 um grid, the widths and lengths that ``pukra size`` steps through, and the smallest and largest sizes of these ranges (foot up to 6 um). Seven of them had ``mnl`` at half the width of ``mnr``, and in every other copy the two outputs carried the same drain junctions. ``tests/test_layout.py`` draws the cell with odd finger widths, extracts it and compares the width and length of every finger with the sizes.
+
+The nominal offset of the extracted cell is -1.0 to -1.7 mV at the present sizes, against a few hundredths of a millivolt for the schematic cell. The table gives ``offset_mv`` from ``signoff sim signoff/els_sa_sky130.toml offset --corner C --samples 0`` (no mismatch, ``els_sa`` extracted with wire resistance and capacitance, ``column16`` from its schematic), and the same with ``--schematic`` for both cells.
 
 .. list-table::
    :header-rows: 1
@@ -770,17 +774,19 @@ The nominal offset of the extracted cell is well within a millivolt at every cor
      - Extracted, mV
      - Schematic, mV
    * - tt
-     - +0.25
-     - -0.03
-   * - ss_cold
-     - +0.35
+     - -1.27
      - +0.03
+   * - ss_cold
+     - -1.66
+     - +0.04
    * - ff_hot
-     - +0.19
+     - -1.57
      - -0.02
    * - ss_hot
-     - +0.51
-     - +0.03
+     - -0.99
+     - -0.03
+
+On the hand sizes the extracted cell gave +0.25, +0.35, +0.19 and +0.51 mV at the same corners. The previous generator, which drew the present sizes with DRC errors, gave -1.85, -2.49, -2.06 and -1.63 mV. We have not traced the present offset.
 
 The same command on the layout of commit a82ef96, with one diffusion per row and end taps only, gave -8.1 mV at tt and -8.6 mV at ff_hot and ss_hot, and no trip point at ss_cold. Four things made up that offset. The row ends gave ``outr`` twice the NMOS drain junction of ``outl``, the well was fed from the right tap alone, the end fingers sat nearer to the taps than the centre fingers, and each output's bars lay on one side of its rows. Equal junctions alone brought it to about -2 mV at tt.
 
@@ -788,11 +794,12 @@ Known weaknesses
 ----------------
 
 - The overshoot stretch row is missed by about a factor of 2 at every corner, on the nodes between ``mden`` and ``mdp`` (R18). The static inverters and ``mdp`` see up to 0.4 V above the rail on their terminals. signoff does not check voltages across devices.
-- The extracted wiring carries about 2.5 times the plan's line on the sense nodes and 1.6 times on the dynamic nodes, so the energy row will be hard (R27). The latch rows alone hold more than the line.
-- The layout is 231 um\ :sup:`2`, against the 60 um\ :sup:`2` stretch row. Apart from the latch pairs, every device has a diffusion of its own. The cut latch rows with their taps added 18 um\ :sup:`2` (8%).
-- The two outputs are mirror images only in kind. In each row the drains at the row ends belong to one output, and the crossing of ``outr`` runs on the NMOS side of the gap while that of ``outl`` runs on the PMOS side, so ``outl`` couples 0.10 fF more to ``vnw`` and ``outr`` 0.07 fF more to ``vss``. With 0.042 fF added to ``outr`` in a scratch copy of the extracted netlist, the tt offset moved from +0.28 to -0.54 mV, so the totals matter at that scale. ``pukra wiring`` prints the difference after each sign-off run.
+- The extracted wiring carries about 2.4 times the plan's line on the sense nodes and 1.6 times on the dynamic nodes, so the energy row will be hard (R27). The latch rows alone hold more than the line.
+- The layout is 189 um\ :sup:`2`, against the 60 um\ :sup:`2` stretch row. Apart from the latch pairs, every device has a diffusion of its own. On the hand sizes the cut latch rows with their taps added 18 um\ :sup:`2` (8%).
+- The two outputs are mirror images only in kind. In each row the drains at the row ends belong to one output, and the crossing of ``outr`` runs on the NMOS side of the gap while that of ``outl`` runs on the PMOS side, so ``outl`` couples 0.10 fF more to ``vnw`` and ``outr`` 0.08 fF more to ``vss``. On the hand sizes, with 0.042 fF added to ``outr`` in a scratch copy of the extracted netlist, the tt offset moved from +0.28 to -0.54 mV, so the totals matter at that scale. ``pukra wiring`` prints the difference after each sign-off run.
 - The well strap is the only metal3 of the cell and passes over the latch.
-- The layout generator needs an even and equal finger count and an equal length within each latch pair. Unequal widths are drawn. With ``tests/faults/half_mnl.patch`` applied in a scratch copy, ``make netlist layout`` and ``signoff run signoff/els_sa_sky130.toml --only drc,lvs`` pass.
+- The extracted cell has a nominal offset of -1.0 to -1.7 mV at the present sizes, and we have not traced it.
+- The layout generator needs an even and equal finger count and an equal length within each latch pair, and every gate length on the 0.01 um grid. Unequal widths are drawn. Finger widths of an odd number of 0.005 um steps get a strip painted beside the kit's generated finger and a gate pad moved through one of that generator's parameters, so a new release of the kit's generator can break them. ``tests/test_layout.py`` would then fail. With ``tests/faults/half_mnl.patch`` applied in a scratch copy, ``make netlist layout`` and ``signoff run signoff/els_sa_sky130.toml --only drc,lvs`` pass.
 - The ``no_mdnl`` and ``no_mdnr`` faults leave one output precharge pull-down out of the topology, the sizes and the layout, and its place in the layout stays empty. With either patch applied in a scratch copy, ``make netlist layout`` and ``signoff run signoff/els_sa_sky130.toml --only drc,lvs`` pass with 21 devices. Their patches carry the layout generator's lines without fuzz, so an edit near those lines breaks them, and ``tests/test_faults.py`` then fails.
 - The other 63 cells of the wake bench draw exactly what the measured cell draws, so they read the same data at the same time. The bank driver's gate loads of those cells keep their PMOS sources and drains on the always-on rail, not on the gated one.
 - The gated rail carries no decoupling capacitance beyond the cells and the header's drain, and the header's gate is a bench source with a 100 ps ramp. The rail's dip in back-to-back reads (up to 9.1% of VDDH at ff_hot) comes from the peak current of 64 latches firing at once.
