@@ -19,22 +19,22 @@ First review
      - SKY130 at ss_cold: the access gates at the VDDL level pass the bitline split to the latch with a long lag, so a sense fired on 100 mV of bitline split saw about 1 mV on the latch and both outputs fell.
      - serious
      - The sense fires on the latch split, not on the bitline split. The latency bench closes the wordline where the bitline split settles at 100 mV and fires ``sae`` when the latch split reaches 95 mV.
-     - Latency bench: ``sae`` fires where the latch split reaches 95% of the bitline split, and ``latch_mv`` prints the latch split at ``sae``. With the preset (R13) the latch split follows within tens of picoseconds at every corner, ss_cold included. The swing bench that compares the predicted SAE delay is pending under ``pukra:size:*``.
+     - Latency bench: ``sae`` fires where the latch split reaches 95% of the bitline split, and ``latch_mv`` prints the latch split at ``sae``. With the preset (R13) the latch split follows within tens of picoseconds at every corner, ss_cold included. ``pukra size`` predicts the SAE delay with the wordline and access gates held on, to 6 sigma plus the mean plus the residue (``doc/sizing.rst``). ``tests/test_size.py`` runs the same stimulus in ngspice on the schematic cell at ss_cold: at the predicted delay (79.9 ps) the model's latch split is 72.0 mV and ngspice's 68.9 mV. The swing bench of the plan is not built.
    * - R2
      - A gm ratio gave the latch PMOS a weight of 0.50 in the offset model, against 0.017 from a gate-shift bisection, so the offset prediction missed by 39%.
      - serious
      - Device weights come from deterministic gate-shift runs along the real sense path.
-     - ``tests/test_offset_bench.py`` runs the offset bench on the schematic cell with 10 mV in series with the gate of ``mnl``: a weight of 0.997. Gate-shift runs of the other devices on the extracted cell gave 0.015 for the latch PMOS (``doc/els_sa.rst``, Sizes). Pukra's own weights and their comparison are pending under ``pukra:size:*`` and ``pukra:agreement:*``.
+     - ``pukra size`` takes the weights from gate-shift runs of its own model of the sense: 1.152 for the latch NMOS and under 0.001 for the latch PMOS, referred to the settled split. ``tests/test_offset_bench.py`` runs the offset bench on the schematic cell with 10 mV in series with the gate of ``mnl``: a weight of 1.09, 5.5% from Pukra's (the test holds 10%). The review sketch's 0.85 is 28% off with the present pair, a listed miss of that test. The comparison of offset sigma with the 40-sample run is printed by ``pukra compare sky130``.
    * - R3
      - A foot switch four times longer added only 18 to 95 ps at ss_cold, so a cell with margin still meets latency with the fault.
      - serious
-     - Pukra predicts the faulty latency. The fault stays a ``[[fault]]`` entry and a listed miss where it is not caught. The foot is never narrowed to catch it.
+     - Pukra predicts the faulty latency (``latency_long_foot_ps`` of ``design/sky130/els_sa.toml``). The fault stays a ``[[fault]]`` entry and a listed miss where it is not caught. The foot is never narrowed to catch it; ``pukra size`` sets it for latency alone.
      - The ``long_foot`` ``[[fault]]`` entry of ``signoff/els_sa_sky130.toml``. It is not caught: with the extracted cell and the schematic column the faulty foot reads in 428 ps at ss_cold and 435 ps at ss_hot. The miss stands in ``signoff/pending``.
    * - R4
      - A 13.9 mV offset budget fails the 40-sample rows by chance 35% of the time.
      - serious
      - The budget is 12 mV in all, and Pukra sizes for the mean plus 3 sigma near 36 mV.
-     - The offset bench: 8.36 mV of sigma and a mean of +0.36 mV on 300 samples at tt outside CI, and 8.02 mV and +2.18 mV on the 40 samples of the rows (``doc/els_sa.rst``, The offset bench). The rows stay pending while the column is a schematic. The Pukra test with a case just past the 3-sigma limit is pending under ``pukra:size:*``.
+     - The offset bench: 8.36 mV of sigma and a mean of +0.36 mV on 300 samples at tt outside CI, and 8.02 mV and +2.18 mV on the 40 samples of the rows (``doc/els_sa.rst``, The offset bench). The rows stay pending while the column is a schematic. ``pukra size`` sizes the pair for 12 mV and the mean plus 3 sigma under 36 mV, and ``tests/test_size.py`` holds a case just past each line, with either sign of the mean.
    * - R5
      - With one output pull-down removed, the first read after wake-up is right and the bench stopped looking.
      - serious
@@ -54,7 +54,7 @@ First review
      - One Avt through the origin was 35% high at 2/0.5 um on SKY130, and a pair coefficient had been quoted as a device's.
      - serious
      - Avt is stated per device and kept for each geometry of a grid, beside the single fit through the origin and a geometry fit with the terms of the kits' formulas.
-     - ``pukra fit`` writes ``kits/KIT/avt.txt`` (``doc/kits.rst``). On the 4-by-4 grid with the 0.5 um width the single fit is 84% high at 2/0.5 um on SKY130 NMOS. ``tests/test_fit.py`` holds the geometry fit within 10% of the kit's formula at 2/0.5 um on each type and kit (0.0 to 3.9%). The review's own test, the fit within 10% of the geometry's 100-pair run at 2/0.5 um, passes on SKY130 and misses on SG13G2 by 11.5% (NMOS) and 12.6% (PMOS). There the run itself lies 11% and 15% under the kit's formula, with a sampling error of about 7%. Both SG13G2 cases stay in the test as listed misses, and the miss is pending as ``pukra:review:R8``. The sizing model that reads the fit is pending under ``pukra:size:*``.
+     - ``pukra fit`` writes ``kits/KIT/avt.txt`` (``doc/kits.rst``). On the 4-by-4 grid with the 0.5 um width the single fit is 84% high at 2/0.5 um on SKY130 NMOS. ``tests/test_fit.py`` holds the geometry fit within 10% of the kit's formula at 2/0.5 um on each type and kit (0.0 to 3.9%). The review's own test, the fit within 10% of the geometry's 100-pair run at 2/0.5 um, passes on SKY130 and misses on SG13G2 by 11.5% (NMOS) and 12.6% (PMOS). There the run itself lies 11% and 15% under the kit's formula, with a sampling error of about 7%. Both SG13G2 cases stay in the test as listed misses, and the miss is pending as ``pukra:review:R8``. ``pukra size`` reads the geometry fit at each finger's size.
    * - R9
      - Both outputs fell during the latch's common-mode dip when the dynamic inverters were enabled by ``saeb``.
      - serious
@@ -64,7 +64,7 @@ First review
      - On SG13G2 an enable inverter inside the cell could not meet both its leakage and delay lines.
      - serious
      - The bank's enable driver supplies ``sae``, ``saeb`` and ``oeb``, so the cell holds no enable logic.
-     - The cell netlist has no enable inverter (this release). ``kits/ihp-sg13g2/devices_ff_hot.txt`` gives sg13_lv_nmos 7.1, 30 and 46.5 nA/um at L of 0.13, 0.25 and 0.5 um with VDDH across, and ``tests/test_fit.py`` checks that order on the committed table. The SG13G2 runs are pending under ``els_sa_sg13g2:*``, and the refusal of a longer NMOS under ``pukra:size:*``.
+     - The cell netlist has no enable inverter (this release). ``kits/ihp-sg13g2/devices_ff_hot.txt`` gives sg13_lv_nmos 7.1, 30 and 46.5 nA/um at L of 0.13, 0.25 and 0.5 um with VDDH across, and ``tests/test_fit.py`` checks that order on the committed table. ``pukra size`` refuses to lengthen an SG13G2 NMOS against leakage and writes the group's excess down as a conflict; ``tests/test_size.py`` holds the refusal, and keeps every NMOS at the minimum length when the start's foot leaks over its share on SG13G2. The SG13G2 runs are pending under ``els_sa_sg13g2:*``.
    * - R11
      - SKY130 at ss_cold: the latch nodes were still 189 mV apart 2 ns after a read, larger than the next read's input.
      - serious
@@ -99,22 +99,22 @@ These cases were found by reading the plan and the specification, without simula
      - No load was defined on ``q`` and ``qb``, so latency and energy could pass with open outputs.
      - serious
      - One output load for each kit, 20 fF on SKY130, is placed on both outputs in every bench and written in the sizes file.
-     - Latency bench (this release). Its use in the sizing model and the datasheet is pending under ``pukra:size:*`` and ``pukra:views:*``.
+     - Latency bench, and the sizing model, which puts ``output_load_ff`` on both outputs of its read. The datasheet is pending under ``pukra:views:*``.
    * - S3
      - The droop read at 6 sigma used a matched cell, so a cell with offset that resolves later could drop both outputs.
      - serious
      - A fourth read uses 12 mV, the 6 sigma input less 5 sigma of opposing offset, referred to the input. The oeb delay must clear it.
-     - Latency bench, the last ``droop_pct``. The case held: with 0.5 um output precharge devices the extracted cell at ss_hot dropped both outputs on that read. Widening them to 1 um lowered the dynamic inverters' threshold, and the read now shows 1.9% droop. Sizing the oeb delay on this case belongs to ``pukra:size:*``.
+     - Latency bench, the last ``droop_pct``. The case held: with 0.5 um output precharge devices the extracted cell at ss_hot dropped both outputs on that read. Widening them to 1 um lowered the dynamic inverters' threshold, and the read now shows 1.9% droop. ``pukra size`` sets the oeb delay on this case: the shortest delay that keeps the droop of a 1 sigma read under 1% at every corner, plus 40 ps (``doc/sizing.rst``).
    * - S4
      - The SAE delay model starts from equal latch nodes, while the restore leaves up to 20 mV against the next read of opposite data.
      - serious
      - The SAE delay target must add the differential restore residue, and the swing read must follow an opposite read.
-     - Pending: ``pukra:size:*``. The latency bench already reads after an opposite read.
+     - ``pukra size`` adds the residue of its two-read cycle to the SAE delay's target. ``tests/test_size.py`` compares the residue at ss_cold with a two-read ngspice run of a cell with the narrowest preset (20.5 mV predicted, 18.0 mV simulated).
    * - S5
      - The energy row left out the charge that the enable driver puts into the cell's ``sae``, ``saeb`` and ``oeb`` gates.
      - serious
      - ``energy_fj`` must add VDDH times the charge delivered into the three enable pins, and Pukra's prediction the same term.
-     - Pending: the energy bench under ``els_sa_sky130:*``.
+     - ``pukra size`` predicts each enable pin's charge and adds VDDH times it to the energy. ``tests/test_size.py`` compares the ``preb`` pin's charge with ngspice's positive charge into that pin over a cycle at ss_cold (3.94 and 3.92 fC). The energy bench is pending under ``els_sa_sky130:spec:energy``.
    * - S6
      - The wake bench charged one cell's rail, not a bank's.
      - serious
@@ -143,7 +143,7 @@ These findings came from the slow-corner study of the first cell, from the revie
    * - R14
      - The preset lifts the bitlines above VDDL (to about 1.5 V at ss_cold), which forward-biased column PMOS drains whose wells sat on VDDL, and made the net VDDL energy of a read negative.
      - serious
-     - Every PMOS well of ``column16`` sits on ``vnw``, the always-on VDDH (a new column pin). The energy row will count VDDL only where the net charge is positive.
+     - Every PMOS well of ``column16`` sits on ``vnw``, the always-on VDDH (a new column pin). The energy row will count VDDL only where the net charge is positive, and ``pukra size`` counts it so.
      - ``tests/test_netlist.py`` checks every column well. The energy bench is pending under ``els_sa_sky130:spec:energy``.
    * - R15
      - Enable edges push floating internal nodes above VDDH (``outlb`` to 2.21 V on a 1.98 V rail at ff_hot in the first cell).
@@ -158,7 +158,7 @@ These findings came from the slow-corner study of the first cell, from the revie
    * - R17
      - A 3/0.25 um preset left the floating latch nodes 12 to 14% above the rail when ``preb`` rose, and a 2/0.25 um preset left 23 mV of residue at ss_cold. A minimum-length preset would leak 70 nA in idle.
      - serious
-     - The preset keeps L of at least 0.25 um on SKY130. Its width is set for the restore line (3 um for now), and the overlap of R25 removes the kick.
+     - The preset keeps L of at least 0.25 um on SKY130. ``pukra size`` sets its width for the restore line (1.59 um on SKY130), and the overlap of R25 removes the kick.
      - ``tests/test_netlist.py`` (preset length), ``residue_mv`` and ``overshoot_mv_outl``/``overshoot_mv_outr`` of the latency bench, and ``static_na`` of the static bench at every corner, which holds the preset's idle leakage (on the schematic ``column16`` until the column has a layout).
    * - R18
      - The dynamic output stage overshoots at every corner whatever the sizes: the node between ``mden`` and ``mdp`` floats and takes the kick of ``mden`` when ``oeb`` rises.
@@ -169,7 +169,7 @@ These findings came from the slow-corner study of the first cell, from the revie
      - With the preset the study's cells drew 357 to 385 fJ at ff_hot; ``preb`` and ``accb`` alone took 70 fJ, and the access NMOS carried almost no current.
      - serious
      - The access NMOS is at the minimum width (0.42 um). The energy bench will print each enable pin's charge.
-     - ``tests/test_netlist.py`` (access NMOS width). The energy bench is pending under ``els_sa_sky130:spec:energy``.
+     - ``tests/test_netlist.py`` (access NMOS width). ``pukra size`` predicts each pin's charge (``pin_charge_fc``), compared at one point with ngspice (S5). The energy bench is pending under ``els_sa_sky130:spec:energy``.
    * - R20
      - The fault runs were left out of the CI count.
      - serious
@@ -179,7 +179,7 @@ These findings came from the slow-corner study of the first cell, from the revie
      - On SG13G2 the idle leakage of the preset, which has VDDH minus VDDL across it, was not bounded.
      - minor
      - The SG13G2 preset length comes from its off-current table.
-     - The table exists: ``kits/ihp-sg13g2/devices_ff_hot.txt`` gives sg13_lv_pmos 8.1, 2.6 and 1.4 nA/um at L of 0.13, 0.25 and 0.5 um with 0.44 V across (``doc/kits.rst``). The length chosen from it and the static bench are pending under ``els_sa_sg13g2:*`` and ``pukra:size:*``.
+     - The table exists: ``kits/ihp-sg13g2/devices_ff_hot.txt`` gives sg13_lv_pmos 8.1, 2.6 and 1.4 nA/um at L of 0.13, 0.25 and 0.5 um with 0.44 V across (``doc/kits.rst``). ``pukra size`` lengthens an off PMOS group from the table until it holds its share at ff_hot, each device at the drain voltage it sees in idle. The SG13G2 sizes and static bench are pending under ``els_sa_sg13g2:*``.
    * - R22
      - The plan quoted the SKY130 off current at L = 0.25 um 16 times low.
      - minor
@@ -194,7 +194,7 @@ These findings came from the slow-corner study of the first cell, from the revie
      - An offset bench with ideal bitline sources senses from VDDL, not from the common level of a real read, and the released split overstates the offset by a factor of 2.8.
      - serious
      - The offset bench releases precharged bitlines and prints the settled split at ``sae`` at the trip point.
-     - The offset bench prints ``common_v`` (1.693 to 1.697 V at tt) against the latency bench's 1.717 V, within the 50 mV of the finding. The gate shift on ``mnl`` and the run with bitlines held at the common level are in ``tests/test_offset_bench.py``. The rows are held on the schematic column under ``els_sa_sky130:spec:offset_sigma`` and ``els_sa_sky130:spec:offset_3sigma``. The comparison with the weight that Pukra uses is pending under ``pukra:size:*``.
+     - The offset bench prints ``common_v`` (1.693 to 1.697 V at tt) against the latency bench's 1.717 V, within the 50 mV of the finding. The gate shift on ``mnl`` and the run with bitlines held at the common level are in ``tests/test_offset_bench.py``. The rows are held on the schematic column under ``els_sa_sky130:spec:offset_sigma`` and ``els_sa_sky130:spec:offset_3sigma``. ``tests/test_offset_bench.py`` compares the move with the weight that Pukra uses (1.09 against 1.152).
    * - R25
      - With the preset ending before the access gates open, the floating latch nodes were kicked 176 to 272 mV above the rail.
      - serious
