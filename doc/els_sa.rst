@@ -136,62 +136,106 @@ The wordline rises as the preset ends. While ``preb`` is still low, the preset P
 Sizes
 -----
 
-The sizes in ``design/sky130/els_sa.toml`` come from a hand calculation against the budgets of the plan and from sketch simulations of the review. The sizing model replaces them once ``pukra size`` exists. Widths are totals, in um.
+``pukra size sky130`` writes the sizes in ``design/sky130/els_sa.toml``, with the model's predictions beside them (``doc/sizing.rst`` gives the model and the search). It sized this cell with the wiring of the layout drawn for its first sizes (``design/sky130/wiring.toml``). The command took 36 s. Widths are totals, in um.
 
 .. list-table::
    :header-rows: 1
 
    * - Devices
      - W / L (fingers)
-     - Reason
+     - Hand sizes
+     - Set by
    * - ``mnl``, ``mnr``
+     - 3.44 / 0.18 (2)
      - 3 / 0.3 (2)
-     - offset: 0.9 um\ :sup:`2` of gate a device, lengthened from 0.2 um after the first offset runs
+     - the least gate area with 12 mV of offset sigma and the mean plus 3 sigma under 36 mV: 11.84 mV predicted, with a weight of 1.152 from the model's gate-shift runs
    * - ``mpl``, ``mpr``
      - 1 / 0.15 (2)
-     - regeneration only, their offset weight is small
+     - 1 / 0.15 (2)
+     - the start; their weight is under 0.001
    * - ``mhead``
      - 2 / 0.25 (2)
-     - off between reads, so the length is above the leaky 0.15 um bin
+     - 2 / 0.25 (2)
+     - the start, lengthened to 0.25 um as an off PMOS (R22)
    * - ``mfoot``
+     - 0.84 / 0.15 (2)
      - 4 / 0.15 (2)
-     - regeneration current at ss_cold
+     - the narrowest that reads in 400 ps at ss_cold (320 ps predicted)
    * - ``mtpl``, ``mtpr``
+     - 1.09 / 0.15 (2)
      - 2 / 0.15 (2)
-     - tracking from the preset level; the PMOS carries the current
+     - the narrowest whose latch split is within 5% of the bitline split 150 ps after the wordline closes at ss_cold
    * - ``mtnl``, ``mtnr``
      - 0.42 / 0.15 (1)
-     - minimum width: with the nodes above the bitlines its gate drive is small, and its gate charge costs energy (R19)
+     - 0.42 / 0.15 (1)
+     - minimum width (R19)
    * - ``mprl``, ``mprr``
+     - 1.59 / 0.25 (2)
      - 3 / 0.25 (2)
-     - restore to VDDH within the cycle; off in idle with VDDH minus VDDL across it, so at least 0.25 um long (R17)
+     - the narrowest that leaves at most 10 mV of residue at ss_cold (0.19 mV predicted), at 0.25 um as an off PMOS
    * - ``mdenl``, ``mdenr``
      - 2 / 0.25 (2)
-     - off between reads, same length rule as the head switch
-   * - ``mdpl``, ``mdpr``
-     - 2 / 0.15 (2)
-     - raise ``outxb`` quickly once ``oeb`` is low
-   * - ``mdnl``, ``mdnr``
-     - 1 / 0.15 (1)
-     - output precharge device; holds the dynamic inverter's threshold low during the common-mode dip
-   * - ``mspl``, ``mspr``
-     - 1 / 0.15 (1)
-     - holds the output high
-   * - ``msnl``, ``msnr``
-     - 2 / 0.15 (2)
-     - pulls the 20 fF output load down
+     - 2 / 0.25 (2)
+     - the start, lengthened to 0.25 um as an off PMOS
+   * - ``mdpl``, ``mdpr``, ``mdnl``, ``mdnr``, ``mspl``, ``mspr``, ``msnl``, ``msnr``
+     - as the hand sizes
+     - 2, 1, 1 and 2 / 0.15
+     - the start; the search does not size the output buffer yet
 
-Offset. The budget is 12 mV of sigma in all, and the mean plus 3 sigma should stay near 36 mV (R4). The kit's models shift the threshold of every transistor instance by a Gaussian of 3.356 mV (nfet_01v8) or 5.856 mV (pfet_01v8) over sqrt(W·L), with W and L in um, and the NMOS figure is further multiplied by three geometry factors of 1.0 to 1.3 (``models_fet.spice`` of the combined library). The extracted cell has one instance a finger, so each 1.5/0.3 um finger of the latch pair has 3.356 × 1.205 × 1.128 × 1.124 / 0.671 = 7.6 mV, a two-finger device 5.4 mV and the pair 7.6 mV. The weights of the devices, referred to the settled bitline split, came from gate-shift runs of the offset bench at tt (10 mV in series with the gates of one device, in scratch copies of the extracted netlist of the first sizes): 1.07 for the latch NMOS, 0.015 for the latch PMOS, 0.042 for the access PMOS (of the opposite sign), 0.006 for the preset and under 0.001 for the access NMOS. The latch senses from about 1.67 V with ``head`` at VDDH, so the latch PMOS start off and the NMOS pair sets the trip. ``tests/test_offset_bench.py`` measures the NMOS weight on the schematic cell of the present sizes at 0.997. The pair then gives 7.6 mV, and the latch PMOS (21 mV × 0.015) and the access PMOS (15 mV × 0.042) add under 0.1 mV in quadrature, so we predict 7.6 mV. The offset bench measured 8.36 mV on 300 samples (see The offset bench).
+The ``oeb`` delay is 100 ps: the model's shortest delay that keeps a 1 sigma read's droop under 1% at every corner is 60 ps, and 40 ps is added for what the model does not see (``doc/sizing.rst``). The static groups all hold their shares at ff_hot with these lengths, so nothing else was lengthened.
 
-The first sizes had a 3/0.2 um pair, from a hand calculation that took 6 mV um for a whole device and predicted 10.1 mV. On the extracted cell 300 samples gave 13.1 mV with a mean of -7.2 mV, and the 40 samples of the row 17.1 mV. Each 1.5/0.2 um finger has 10.8 mV in the kit's model, 17% more per device than the single w = 3, nf = 2 instance of the schematic netlist, and the layout of the time added -7.2 mV of systematic offset (see Layout). The pair went to 0.3 um, which cuts the finger's sigma by 29%. On the layout of the time (commit a82ef96, ``signoff run``) that cost 1 to 10 ps of latency.
+These are the model's predictions (``design/sky130/els_sa.toml``). The energy row is predicted to miss at tt and ff_hot with the wiring of the present layout, and the command printed both conflicts.
 
-Preset. After a sense one node sits at ground and must be back at VDDH before the next develop phase, about 0.8 ns later on the 2 ns cycle. We take 10 to 20 fF on the node: the latch drains and opposite gates, the access and preset drains, the dynamic inverter gates and 4.5 fF of extracted wiring. An operating-point run of a 3/0.25 um pfet_01v8 at ss and -40 C with 1.62 V on its gate gave 160 uA with 1.62 V across it and 8.5 uA with 20 mV across it (2.4 kOhm). The node then slews up in 0.1 to 0.2 ns and settles with a time constant of 25 to 50 ps, so it is within 10 mV of VDDH after about 0.4 ns. The review sketches agree: 3 um left 1 mV of residue at ss_cold, 2 um left 23 mV (R17).
+.. list-table::
+   :header-rows: 1
 
-Access gates. With the nodes preset to VDDH, the access PMOS has its source on the node and about 1 V of gate drive when it opens, so 2 um track the bitline split within tens of picoseconds even at ss_cold. The sketches used 1 to 4 um. A wider gate adds junction to the node and gate charge to ``accb``.
+   * - Corner
+     - Latency, ps
+     - Latency with the long foot, ps
+     - Energy, fJ
+     - Static, nA
+     - SAE delay, ps
+     - Residue, mV
+   * - tt
+     - 234.5
+     - 291.3
+     - 279.7
+     - 0.016
+     - 61.0
+     - 0.03
+   * - ss_hot
+     - 311.5
+     - 465.8
+     - 227.7
+     - 0.385
+     - 105.3
+     - 0.0002
+   * - ss_cold
+     - 320.2
+     - 409.3
+     - 224.2
+     - 0.021
+     - 88.7
+     - 0.19
+   * - ff_hot
+     - 202.3
+     - 260.2
+     - 348.0
+     - 2.60
+     - 50.0
+     - 0.08
 
-Latency. The budget at ss_cold is 250 ps of regeneration, 150 ps for output enable and buffer, and 100 ps of margin. The latch now senses from the common level that the preset nodes and the bitlines settle to (about 1.5 V at ss_cold), which is higher than the VDDL level of the first cell, so the NMOS pair starts with more gate drive. The ``oeb`` delay is 130 ps after ``sae`` (see Results).
+The energy at ff_hot is 348 fJ against 250 fJ. Of it, 102 fJ goes into the enable pins, and the wiring of the present layout (4.8 fF on each latch node, 1.3 fF on each dynamic node and 0.7 to 4.1 fF on the enable pins) is about three times the plan's line. The compact layout of the energy row is the next step for it.
 
-Static current. Between reads ``mhead``, ``mdenl``, ``mdenr``, ``mfoot``, ``msnl`` or ``msnr``, and the preset pair are off. The device tables of ``pukra fit sky130`` (``doc/kits.rst``) give, at ff_hot with 1.98 V across, 206 nA/um for pfet_01v8 at L = 0.15 um, 48.9 pA/um at L = 0.25 um, and 0.218 nA/um for nfet_01v8 at L = 0.15 um. Every PMOS that is off between reads is therefore 0.25 um long. The preset pair sees VDDH on its source and VDDL on its drain in idle, 0.66 V across, where the table gives 29.6 pA/um. Each 3 um preset then leaks about 0.09 nA at ff_hot. The first hand estimate took the plan's 290 pA/um for this point and came to 0.9 nA a preset, and with the first cell's 1.8 nA to about 3.5 nA against the 20 nA row. The plan's figure is that of the kit's ngspice library, ten times that of the combined library that signoff loads (R22). With the table's figure the same sum is about 2.0 nA, and the static bench measures 1.67 nA at ff_hot (see The static bench below). A sum device by device, each at its own idle drain voltage, is the sizing model's (pending under ``pukra:size:*``).
+The model against an ngspice sweep. We swept the foot width (0.84 and 1.59 um, the rest at the sizes of commit a96e5eb) for the latency at ss_cold, once with ``signoff sim signoff/els_sa_sky130.toml latency --corner ss_cold --schematic`` in two scratch copies and once with the model's wordline search and read cycle on the same sizes and the schematic's wiring (no extracted wiring). ngspice took 28.4 CPU seconds a point (``/usr/bin/time``, 28.43 and 28.41 s user) and gave 315.2 and 309.8 ps. The model took 1.6 and 1.4 CPU seconds and gave 281.6 and 280.2 ps, 10% under. That is a ratio of about 19 for one figure at one corner. The whole ``pukra size sky130`` took 36 s, about 24 such points, which at the bench's 28.4 s a point would be about 11 CPU minutes of ngspice. The extrapolation counts the latency bench only; the model's static, restore and offset steps have no single bench of the same cost.
+
+The hand calculation that the first sizes came from is kept below, because the model's choices follow the same lines.
+
+Offset. The budget is 12 mV of sigma in all, and the mean plus 3 sigma should stay near 36 mV (R4). The kit's models shift the threshold of every transistor instance by a Gaussian of 3.356 mV (nfet_01v8) or 5.856 mV (pfet_01v8) over sqrt(W·L), with W and L in um, and the NMOS figure is further multiplied by three geometry factors of 1.0 to 1.3 (``models_fet.spice`` of the combined library). The extracted cell has one instance a finger, so each 1.5/0.3 um finger of the hand sizes had 3.356 × 1.205 × 1.128 × 1.124 / 0.671 = 7.6 mV, a two-finger device 5.4 mV and the pair 7.6 mV. The weights, referred to the settled bitline split, came from gate-shift runs of the offset bench at tt on the extracted netlist of the first sizes: 1.07 for the latch NMOS, 0.015 for the latch PMOS, 0.042 for the access PMOS (of the opposite sign), 0.006 for the preset and under 0.001 for the access NMOS. The latch senses from near VDDH with ``head`` at VDDH, so the latch PMOS start off and the NMOS pair sets the trip. The model's gate-shift runs cover the latch devices only, so the access PMOS and the preset are not in its sum. At the hand weights they would add under 0.1 mV in quadrature.
+
+Preset. After a sense one node sits at ground and must be back at VDDH before the next develop phase, about 0.8 ns later on the 2 ns cycle. An operating-point run of a 3/0.25 um pfet_01v8 at ss and -40 C with 1.62 V on its gate gave 160 uA with 1.62 V across it and 8.5 uA with 20 mV across it (2.4 kOhm), so a 3 um preset settles the node with a time constant of 25 to 50 ps. The review sketches agree: 3 um left 1 mV of residue at ss_cold and 2 um left 23 mV (R17). The model finds 1.59 um enough for 10 mV, because its nodes carry less capacitance than the sketches' 20 fF.
+
+Static current. Between reads ``mhead``, ``mdenl``, ``mdenr``, ``mfoot``, ``msnl`` or ``msnr``, and the preset pair are off. The device tables of ``pukra fit sky130`` (``doc/kits.rst``) give, at ff_hot with 1.98 V across, 206 nA/um for pfet_01v8 at L = 0.15 um, 48.9 pA/um at L = 0.25 um, and 0.218 nA/um for nfet_01v8 at L = 0.15 um. Every PMOS that is off between reads is therefore 0.25 um long. The model sums the devices at the drain voltage each sees in idle (``static_devices_na`` and ``idle_drain_v`` in the sizes file). At ff_hot the output pull-downs ``msnl`` and ``msnr`` lead with 0.44 nA each at 1.98 V, then the presets with 0.32 nA each at 0.66 V.
 
 The column
 ----------

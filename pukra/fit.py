@@ -653,24 +653,23 @@ def mismatch_jobs(kit, pairs):
     return jobs
 
 
-def table_jobs(kit, corners):
+def corner_jobs(kit, corners, part, kinds, deck, points):
+    """One job a corner and type: the deck's raw file PART.raw read by points(path, kit, kind, corner)."""
     jobs = []
     for corner in corners:
-        for kind in TABLE_KINDS:
+        for kind in kinds:
             def read(path, kind=kind, corner=corner):
-                return table_points(path / "table.raw", kit, kind, corner)
-            jobs.append(Job(f"table_{kind}_{corner.name}", table_deck(kit, kind, corner), read))
+                return points(path / f"{part}.raw", kit, kind, corner)
+            jobs.append(Job(f"{part}_{kind}_{corner.name}", deck(kit, kind, corner), read))
     return jobs
+
+
+def table_jobs(kit, corners):
+    return corner_jobs(kit, corners, "table", TABLE_KINDS, table_deck, table_points)
 
 
 def iv_jobs(kit, corners):
-    jobs = []
-    for corner in corners:
-        for kind in KINDS:
-            def read(path, kind=kind, corner=corner):
-                return iv_curves(path / "iv.raw", kit, kind, corner)
-            jobs.append(Job(f"iv_{kind}_{corner.name}", iv_deck(kit, kind, corner), read))
-    return jobs
+    return corner_jobs(kit, corners, "iv", KINDS, iv_deck, iv_curves)
 
 
 def run_jobs(kit, jobs, folder, workers, report=print):

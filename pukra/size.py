@@ -2,7 +2,6 @@
 the current layout, with the model's predictions at every corner beside them."""
 import math
 import time
-import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -427,9 +426,9 @@ def read_wiring(path):
     if not path.is_file():
         raise SizingError(f"{path}: no wiring file; extract the layout and run `pukra wiring NETLIST --write {path}`")
     try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
+        table = sizes_module.read_toml(path)
+    except sizes_module.SizesError as error:
+        raise SizingError(str(error)) from None
     nets = table.get("nets")
     if not isinstance(nets, dict) or not nets:
         raise SizingError(f"{path}: no [nets] table")
