@@ -804,16 +804,8 @@ def static_figures(data, cell, context):
     parts = {"vddh": abs(vddh), "sll": abs(pins["sll"]), "slr": abs(pins["slr"])}
     by_device = {}
     for name, mos, drain, gate, source, body in devices:
-        vds = abs(levels[drain] - levels[source])
-        vgs = abs(levels[gate] - (levels[source] if mos.sign > 0 else levels[source]))
-        by_device[name] = (abs(currents[name]), vds)
+        by_device[name] = (abs(currents[name]), abs(levels[drain] - levels[source]))
     return sum(parts.values()), parts, by_device, levels
-
-
-def restore_residue(data, cell, context, timing, edges, read):
-    """Latch split when the access gates open for the next read, from the cycle run."""
-    trace = read.trace
-    return abs(trace.at("outr", read.t1) - trace.at("outl", read.t1))
 
 
 def energy_parts(data, cell, context, read):

@@ -94,16 +94,6 @@ def refuse_nmos_lengthening(kit, name, kind, length):
                           f"{kit.nmos} leaks more at ff_hot; no NMOS is lengthened on this kit")
 
 
-def width_for_sigma(avts, length, target):
-    """Gate width (um) that brings sigma(Vth) of a pair's devices to target (mV) at length L. Where the two
-    devices carry different Avt (mV um), the larger one sets the width."""
-    if not avts or any(value <= 0 for value in avts):
-        raise SizingError(f"Avt must be positive: {avts}")
-    if target <= 0 or length <= 0:
-        raise SizingError("the sigma target and the length must be positive")
-    return (max(avts) / target) ** 2 / length
-
-
 def avt_sigma(avt, kind, size):
     """sigma(Vth) of a device in mV: each finger is an instance with its own mismatch."""
     finger = size.width / size.fingers
@@ -113,6 +103,13 @@ def avt_sigma(avt, kind, size):
 def meets_offset(sigma_mv, mean_mv):
     """The offset lines: sigma at most 12 mV, and the mean plus 3 sigma at most 36 mV (R4)."""
     return sigma_mv <= OFFSET_SIGMA_MV and abs(mean_mv) + 3 * sigma_mv <= OFFSET_BAND_MV
+
+
+def pair_sigma(avt, cell, weight, names=("mnl", "mnr"), kind="nmos"):
+    """Offset sigma of a pair at one weight. Where its two devices carry different Avt, the worse one sets
+    the figure for both, so the width is chosen for it."""
+    worst = max(avt_sigma(avt, kind, cell[name]) for name in names)
+    return weight * math.sqrt(2) * worst
 
 
 def offset_sigma(avt, cell, weights):
@@ -210,8 +207,8 @@ def choose_latch_pair(sizing, ratio):
         finger = max(kit.wmin, 0.42 if kit.name == "sky130" else kit.wmin)
         while finger <= 4.0:
             trial = with_size(sizing.cell, ["mnl", "mnr"], width=2 * finger, length=length, fingers=2)
-            weights = {**sizing.weights, "mnl": weight, "mnr": weight}
-            sigma = offset_sigma(sizing.avt, trial, weights)
+            others = {name: value for name, value in sizing.weights.items() if name not in ("mnl", "mnr")}
+            sigma = math.hypot(pair_sigma(sizing.avt, trial, weight), offset_sigma(sizing.avt, trial, others))
             # a 1% guard, so that the weights of the chosen pair do not tip it over the line
             if meets_offset(sigma / 0.99, abs(sizing.mean) * 1e3 / 0.99):
                 candidates.append((2 * finger * length, length, finger, sigma))
@@ -393,12 +390,20 @@ def predict_corner(sizing, corner, sigma_mv, mean_mv):
     }
 
 
+def check_energy(figures, corner):
+    """The energy line: a figure over it is a conflict the command reports, never accepted silently."""
+    value = figures["energy_fj"]
+    if value > ENERGY_LINE_FJ:
+        return f"energy at {corner}: {value:.1f} fJ, {value - ENERGY_LINE_FJ:.1f} fJ over the {ENERGY_LINE_FJ:g} fJ line"
+    return None
+
+
 def conflicts(predictions):
     lines = []
     for corner, figures in predictions.items():
-        if figures["energy_fj"] > ENERGY_LINE_FJ:
-            lines.append(f"energy at {corner}: {figures['energy_fj']:.1f} fJ, {figures['energy_fj'] - ENERGY_LINE_FJ:.1f} fJ "
-                         f"over the {ENERGY_LINE_FJ:g} fJ line")
+        energy = check_energy(figures, corner)
+        if energy:
+            lines.append(energy)
         if figures["latency_ps"] > LATENCY_LINE_PS:
             lines.append(f"latency at {corner}: {figures['latency_ps']:.1f} ps against the {LATENCY_LINE_PS:g} ps line")
         if figures["restore_residue_mv"] > RESTORE_LINE_MV:
@@ -410,12 +415,7 @@ def conflicts(predictions):
     return lines
 
 
-def check_energy(figures, corner):
-    """The energy line: a figure over it is a conflict the command reports, never accepted silently."""
-    value = figures["energy_fj"]
-    if value > ENERGY_LINE_FJ:
-        return f"energy at {corner}: {value:.1f} fJ, {value - ENERGY_LINE_FJ:.1f} fJ over the {ENERGY_LINE_FJ:g} fJ line"
-    return None
+
 
 
 # ---------------------------------------------------------------- the command

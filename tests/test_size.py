@@ -14,16 +14,13 @@ IDEAL = {pin: {"rise": (0.0, EDGE), "fall": (0.0, EDGE)} for pin in (*model.ENAB
 
 # ---------------------------------------------------------------- rules
 
-@pytest.mark.parametrize("avts", [(4.0, 5.0), (5.0, 4.0)])
-def test_the_larger_avt_of_a_pair_sets_the_width(avts):
-    assert size.width_for_sigma(avts, 0.5, 5.0) == pytest.approx((5.0 / 5.0) ** 2 / 0.5)
-
-
-def test_a_width_for_sigma_without_avt_fails():
-    with pytest.raises(size.SizingError):
-        size.width_for_sigma((), 0.5, 5.0)
-    with pytest.raises(size.SizingError):
-        size.width_for_sigma((4.0, -1.0), 0.5, 5.0)
+@pytest.mark.parametrize("left, right", [(sizes.Size(3.0, 0.3, 2), sizes.Size(1.5, 0.3, 2)),
+                                         (sizes.Size(1.5, 0.3, 2), sizes.Size(3.0, 0.3, 2))])
+def test_the_worse_device_of_a_pair_sets_its_sigma(left, right):
+    avt = fit.read_avt(ROOT / "kits" / "sky130" / "avt.txt")
+    narrow = size.avt_sigma(avt, "nmos", sizes.Size(1.5, 0.3, 2))
+    assert narrow > size.avt_sigma(avt, "nmos", sizes.Size(3.0, 0.3, 2))
+    assert size.pair_sigma(avt, {"mnl": left, "mnr": right}, 1.0) == pytest.approx(math.sqrt(2) * narrow)
 
 
 @pytest.mark.parametrize("sigma, mean, meets", [
