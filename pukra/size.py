@@ -34,6 +34,10 @@ STATIC_GROUPS = {
 OFF_DEVICES = {"preset": ("mprl", "mprr"), "head": ("mhead",), "foot": ("mfoot",), "buffer": ("mdenl", "mdenr", "msnl", "msnr")}
 # the plan's floor for PMOS that sit off with VDDH on one side (R17, R22), by kit
 PMOS_OFF_FLOOR = {"sky130": 0.25}
+# the shortest latch pair whose offset on the extracted cell matched the Vth-mismatch fit, by kit. On
+# SKY130 a 1.5/0.3 um finger read 8.02 mV against 7.6 mV predicted, while 1.5/0.2 um read 13.1 mV against
+# 10.1 mV and 1.72/0.18 um 18.7 mV against 11.8 mV (doc/sizing.rst)
+LATCH_LENGTH_FLOOR = {"sky130": 0.3}
 OUTPUT_LOAD_FF = 20.0
 PAIRS = (("mnl", "mnr"), ("mpl", "mpr"), ("mtnl", "mtnr"), ("mtpl", "mtpr"), ("mprl", "mprr"), ("mdenl", "mdenr"),
          ("mdpl", "mdpr"), ("mdnl", "mdnr"), ("mspl", "mspr"), ("msnl", "msnr"))
@@ -202,7 +206,8 @@ def choose_latch_pair(sizing, ratio):
     kit = sizing.kit
     weight = sizing.weights.get("mnl", 1.0 / ratio)
     candidates = []
-    lengths = [length for length in (kit.lmin, 0.18, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5) if length >= kit.lmin]
+    floor = LATCH_LENGTH_FLOOR.get(kit.name, kit.lmin)
+    lengths = [length for length in (kit.lmin, 0.18, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5) if length >= floor]
     for length in lengths:
         finger = max(kit.wmin, 0.42 if kit.name == "sky130" else kit.wmin)
         while finger <= 4.0:
