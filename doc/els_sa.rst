@@ -136,7 +136,7 @@ The wordline rises as the preset ends. While ``preb`` is still low, the preset P
 Sizes
 -----
 
-``pukra size sky130`` writes the sizes in ``design/sky130/els_sa.toml``, with the model's predictions beside them (``doc/sizing.rst`` gives the model and the search). It sized this cell with the wiring of the layout drawn for its first sizes (``design/sky130/wiring.toml``). The command took 36 s. Widths are totals, in um.
+``pukra size sky130`` writes the sizes in ``design/sky130/els_sa.toml``, with the model's predictions beside them (``doc/sizing.rst`` gives the model and the search). It sized this cell with the wiring of the layout drawn for its first sizes (``design/sky130/wiring.toml``). The command took 31 s and printed a progress line for each step. Widths are totals, in um.
 
 .. list-table::
    :header-rows: 1
@@ -146,9 +146,9 @@ Sizes
      - Hand sizes
      - Set by
    * - ``mnl``, ``mnr``
-     - 3.44 / 0.18 (2)
+     - 2.14 / 0.3 (2)
      - 3 / 0.3 (2)
-     - the least gate area with 12 mV of offset sigma and the mean plus 3 sigma under 36 mV: 11.84 mV predicted, with a weight of 1.152 from the model's gate-shift runs
+     - the least gate area with 12 mV of offset sigma and the mean plus 3 sigma under 36 mV, no shorter than 0.3 um (``doc/sizing.rst``, Short latch pairs): 11.08 mV predicted, with a weight of 1.095 from the model's gate-shift runs
    * - ``mpl``, ``mpr``
      - 1 / 0.15 (2)
      - 1 / 0.15 (2)
@@ -160,7 +160,7 @@ Sizes
    * - ``mfoot``
      - 0.84 / 0.15 (2)
      - 4 / 0.15 (2)
-     - the narrowest that reads in 400 ps at ss_cold (320 ps predicted)
+     - the narrowest that reads in 400 ps at ss_cold (332 ps predicted)
    * - ``mtpl``, ``mtpr``
      - 1.09 / 0.15 (2)
      - 2 / 0.15 (2)
@@ -172,7 +172,7 @@ Sizes
    * - ``mprl``, ``mprr``
      - 1.59 / 0.25 (2)
      - 3 / 0.25 (2)
-     - the narrowest that leaves at most 10 mV of residue at ss_cold (0.19 mV predicted), at 0.25 um as an off PMOS
+     - the narrowest that leaves at most 10 mV of residue at ss_cold (0.06 mV predicted), at 0.25 um as an off PMOS
    * - ``mdenl``, ``mdenr``
      - 2 / 0.25 (2)
      - 2 / 0.25 (2)
@@ -197,35 +197,35 @@ These are the model's predictions (``design/sky130/els_sa.toml``). The energy ro
      - SAE delay, ps
      - Residue, mV
    * - tt
-     - 234.5
-     - 291.3
-     - 279.7
+     - 241.2
+     - 304.3
+     - 277.3
      - 0.016
-     - 61.0
+     - 56.6
      - 0.03
    * - ss_hot
-     - 311.5
-     - 465.8
-     - 227.7
-     - 0.385
-     - 105.3
-     - 0.0002
+     - 332.9
+     - 482.0
+     - 224.8
+     - 0.445
+     - 98.0
+     - 0.05
    * - ss_cold
-     - 320.2
-     - 409.3
-     - 224.2
+     - 332.0
+     - 420.9
+     - 221.6
      - 0.021
-     - 88.7
-     - 0.19
+     - 82.4
+     - 0.06
    * - ff_hot
-     - 202.3
-     - 260.2
-     - 348.0
-     - 2.60
-     - 50.0
-     - 0.08
+     - 207.2
+     - 272.3
+     - 345.9
+     - 2.35
+     - 46.8
+     - 0.09
 
-The energy at ff_hot is 348 fJ against 250 fJ. Of it, 102 fJ goes into the enable pins, and the wiring of the present layout (4.8 fF on each latch node, 1.3 fF on each dynamic node and 0.7 to 4.1 fF on the enable pins) is about three times the plan's line. The compact layout of the energy row is the next step for it.
+The energy at ff_hot is 346 fJ against 250 fJ. Of it, 122 fJ goes into the enable pins, and the wiring of the present layout (4.8 fF on each latch node, 1.3 fF on each dynamic node and 0.7 to 4.1 fF on the enable pins) is about three times the plan's line. The compact layout of the energy row is the next step for it.
 
 The model against an ngspice sweep. We swept the foot width (0.84 and 1.59 um, the rest at the sizes of commit a96e5eb) for the latency at ss_cold, once with ``signoff sim signoff/els_sa_sky130.toml latency --corner ss_cold --schematic`` in two scratch copies and once with the model's wordline search and read cycle on the same sizes and the schematic's wiring (no extracted wiring). ngspice took 28.4 CPU seconds a point (``/usr/bin/time``, 28.43 and 28.41 s user) and gave 315.2 and 309.8 ps. The model took 1.6 and 1.4 CPU seconds and gave 281.6 and 280.2 ps, 10% under. That is a ratio of about 19 for one figure at one corner. The whole ``pukra size sky130`` took 36 s, about 24 such points, which at the bench's 28.4 s a point would be about 11 CPU minutes of ngspice. The extrapolation counts the latency bench only; the model's static, restore and offset steps have no single bench of the same cost.
 

@@ -62,7 +62,7 @@ The search starts from the hand calculation's widths at the kit's minimum length
    * - lengths
      - the PMOS that are off between reads (head, presets, ``mden``) at 0.25 um or more on SKY130 (R17, R22); then each group of the static line lengthened to the next table length until it holds its share at ff_hot (presets 6 nA, head 4, foot and latch 4, output buffer 4). An SG13G2 NMOS is never lengthened (R10): the request is refused and the group's excess is written down as a conflict.
    * - latch pair
-     - ``mnl``, ``mnr``, two fingers each for the common-centroid row: the least gate area on a grid of lengths and finger widths whose offset sigma is at most 12 mV and whose mean plus 3 sigma is at most 36 mV (R4), with a 1% guard
+     - ``mnl``, ``mnr``, two fingers each for the common-centroid row: the least gate area on a grid of lengths and finger widths whose offset sigma is at most 12 mV and whose mean plus 3 sigma is at most 36 mV (R4), with a 1% guard. Where the two devices carry different Avt, the worse one sets the figure. On SKY130 the pair is no shorter than 0.3 um (see Short latch pairs below).
    * - preset
      - ``mprl``, ``mprr``: the narrowest that leaves at most 10 mV of residue at ss_cold
    * - access PMOS
@@ -77,3 +77,30 @@ The search starts from the hand calculation's widths at the kit's minimum length
      - checked at every corner against 250 fJ. Where it misses, the command prints the conflict and how far over it is, and writes the sizes it has.
 
 Every candidate is judged by a run of the model. A run that fails (a read that never tracks, for example) counts as not meeting the line. The widths are two-finger totals from two minimum fingers in 0.25 um steps.
+
+Short latch pairs
+-----------------
+
+The offset prediction is a Pelgrom sum of the constant-current Vth mismatch that ``pukra fit`` measures. On SKY130 it holds for a 0.3 um pair and not for shorter ones. These are the 40 samples of ``offset_sigma`` at tt on the extracted cell with the schematic column (``signoff run`` or ``signoff sim ... offset --samples 40``), against the prediction for the same pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair, fingers
+     - Predicted, mV
+     - Extracted cell, mV
+     - Schematic cell, mV
+   * - 2 x 1.5/0.3 um (hand sizes)
+     - 7.6
+     - 8.02
+     - not run
+   * - 2 x 1.5/0.2 um (first sizes)
+     - 10.1
+     - 13.1 (300 samples)
+     - not run
+   * - 2 x 1.72/0.18 um (``pukra size`` before the floor)
+     - 11.84
+     - 18.69
+     - 12.55
+
+A 100-pair run of a single 1.72/0.18 um finger with ``pukra fit``'s method gave 10.51 mV of Vth sigma against the fit's 10.28 mV, so the fit itself holds there. ngspice gate shifts of 10 mV on the schematic cell moved the offset by 0.37 mV for the access PMOS, 0.10 mV for the latch PMOS, 0.07 mV for the preset and under 0.04 mV for the output devices, so no other device explains the gap either. With a 4 um foot the extracted cell still gave 18.90 mV, and with the hand calculation's access gates and presets 16.09 mV. The schematic netlist has one instance of two fingers for each device and the extracted one an instance a finger, and the gap opens only with the short pair. We have not found the cause. The kit's mismatch may carry more than a threshold shift at short lengths, which a constant-current threshold does not see. Until the model accounts for it, ``pukra size`` keeps the SKY130 pair at 0.3 um or longer, the length where the prediction and the extracted cell agreed.

@@ -657,7 +657,8 @@ def find_timing(data, cell, context, edges, target, oe_delay, shifts=None, foot_
                 tracked = time
                 break
         if tracked is None:
-            continue
+            # not tracked by the time the plateau is read: the bench's lag runs to the end of its window
+            tracked = first.t0 + 0.48e-9
         lag = max(lag, tracked - first.t0 - probe)
         tracked_any = True
     if not tracked_any:

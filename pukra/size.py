@@ -18,6 +18,10 @@ OFFSET_SIGMA_MV = 12.0
 OFFSET_BAND_MV = 36.0
 LATENCY_LINE_PS = 400.0  # 500 ps less the 100 ps margin, at the slowest corner
 RESTORE_LINE_MV = 10.0
+# the model's residue against which the preset is sized: a tenth of the line, because on the extracted cell
+# at ss_cold the bench left 67 mV where the model, with the bench's own access timing, left 10.9 mV
+# (1.59 um preset, doc/sizing.rst)
+RESTORE_MODEL_LINE_MV = RESTORE_LINE_MV / 10
 TRACKING_LINE = 0.05
 DROOP_LINE_PCT = 1.0  # a tenth of the row, for the read with 5 sigma of opposing offset
 ENERGY_LINE_FJ = 250.0
@@ -42,6 +46,8 @@ OUTPUT_LOAD_FF = 20.0
 PAIRS = (("mnl", "mnr"), ("mpl", "mpr"), ("mtnl", "mtnr"), ("mtpl", "mtpr"), ("mprl", "mprr"), ("mdenl", "mdenr"),
          ("mdpl", "mdpr"), ("mdnl", "mdnr"), ("mspl", "mspr"), ("msnl", "msnr"))
 OE_DELAYS = tuple(range(60, 241, 10))
+# the latency bench's first runs hold the access gates open this long
+PROBE_WINDOW = 0.5e-9
 # added to the model's shortest oeb delay: the model sees no mismatch beyond 5 sigma and no asymmetry of the
 # layout other than its wiring totals, and a drawn cell once needed 30 ps more than its schematic
 OE_MARGIN_PS = 40
@@ -261,12 +267,25 @@ def smallest(sizing, names, widths, meets, what):
     return True
 
 
+def latest_close(timing):
+    """The bench's search can hold the access gates open for as long as its first runs do, so the restore
+    line is judged with the gates closing that late and the preset starting late with them."""
+    return replace(timing, access=timing.wordline + PROBE_WINDOW)
+
+
+def residue_at_latest_close(sizing, corner, cell=None):
+    cell = cell or sizing.cell
+    data = sizing.corners.data[corner]
+    timing = latest_close(replace(sizing.timings[corner], oe_delay=sizing.oe_delay))
+    read = model.run_read(data, cell, sizing.context, timing, sizing.edges[corner], stop="cycle")
+    return abs(read.trace.at("outr", read.t1) - read.trace.at("outl", read.t1))
+
+
 def choose_preset(sizing):
     corner = sizing.corners.slow
 
     def meets(cell):
-        read = sizing.read(corner, cell)
-        return abs(read.trace.at("outr", read.t1) - read.trace.at("outl", read.t1)) * 1e3 <= RESTORE_LINE_MV
+        return residue_at_latest_close(sizing, corner, cell) * 1e3 <= RESTORE_MODEL_LINE_MV
 
     smallest(sizing, ["mprl", "mprr"], two_finger_widths(sizing.kit), meets, f"restore at {corner}")
 
@@ -362,6 +381,7 @@ def predict_corner(sizing, corner, sigma_mv, mean_mv):
     small_latency, small_droop, _ = sense_latency(sizing, corner, split=split)
     long_latency, _, _ = sense_latency(sizing, corner, foot_length=4 * sizing.cell["mfoot"].length)
     residue = abs(trace.at("outr", read.t1) - trace.at("outl", read.t1))
+    latest = residue_at_latest_close(sizing, corner)
     energy, parts, pins, vddl_net = model.energy_parts(data, sizing.cell, sizing.context, read)
     static, static_parts, by_device, levels = model.static_figures(data, sizing.cell, sizing.context)
     target = (6 * sigma_mv + abs(mean_mv)) * 1e-3 + residue
@@ -375,6 +395,7 @@ def predict_corner(sizing, corner, sigma_mv, mean_mv):
         "droop_pct": max(droop, small_droop),
         "latency_long_foot_ps": long_latency * 1e12 if long_latency else math.inf,
         "restore_residue_mv": residue * 1e3,
+        "restore_residue_latest_close_mv": latest * 1e3,
         "sae_delay_ps": delay * 1e12,
         "sae_target_mv": target * 1e3,
         "energy_fj": energy * 1e15,
@@ -411,8 +432,9 @@ def conflicts(predictions):
             lines.append(energy)
         if figures["latency_ps"] > LATENCY_LINE_PS:
             lines.append(f"latency at {corner}: {figures['latency_ps']:.1f} ps against the {LATENCY_LINE_PS:g} ps line")
-        if figures["restore_residue_mv"] > RESTORE_LINE_MV:
-            lines.append(f"restore at {corner}: {figures['restore_residue_mv']:.2f} mV against {RESTORE_LINE_MV:g} mV")
+        residue = max(figures["restore_residue_mv"], figures.get("restore_residue_latest_close_mv", 0.0))
+        if residue > RESTORE_LINE_MV:
+            lines.append(f"restore at {corner}: {residue:.2f} mV against {RESTORE_LINE_MV:g} mV")
         if figures["static_na"] > STATIC_LINE_NA:
             lines.append(f"static current at {corner}: {figures['static_na']:.2f} nA against {STATIC_LINE_NA:g} nA")
         if figures["droop_pct"] > DROOP_LINE_PCT:
