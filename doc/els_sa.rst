@@ -136,7 +136,7 @@ The wordline rises as the preset ends. While ``preb`` is still low, the preset P
 Sizes
 -----
 
-``pukra size sky130`` writes the sizes in ``design/sky130/els_sa.toml``, with the model's predictions beside them (``doc/sizing.rst`` gives the model and the search). It sized this cell with the wiring of the layout drawn for its first sizes (``design/sky130/wiring.toml``). The command took 31 s and printed a progress line for each step. Widths are totals, in um.
+``pukra size sky130`` writes the sizes in ``design/sky130/els_sa.toml``, with the model's predictions beside them (``doc/sizing.rst`` gives the model and the search). It sized this cell with the wiring of the layout drawn for its first sizes (``design/sky130/wiring.toml``). The command took 35 s and printed a progress line for each step. Widths are totals, in um.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,7 @@ Sizes
    * - ``mnl``, ``mnr``
      - 2.14 / 0.3 (2)
      - 3 / 0.3 (2)
-     - the least gate area with 12 mV of offset sigma and the mean plus 3 sigma under 36 mV, no shorter than 0.3 um (``doc/sizing.rst``, Short latch pairs): 11.08 mV predicted, with a weight of 1.095 from the model's gate-shift runs
+     - the least gate area with 12 mV of offset sigma and the mean plus 3 sigma under 36 mV, no shorter than 0.3 um (``doc/sizing.rst``, Short latch pairs): 11.47 mV predicted, with a weight of 1.134 from the model's gate-shift runs
    * - ``mpl``, ``mpr``
      - 1 / 0.15 (2)
      - 1 / 0.15 (2)
@@ -160,7 +160,7 @@ Sizes
    * - ``mfoot``
      - 0.84 / 0.15 (2)
      - 4 / 0.15 (2)
-     - the narrowest that reads in 400 ps at ss_cold (332 ps predicted)
+     - the narrowest that reads in 400 ps at ss_cold (329 ps predicted)
    * - ``mtpl``, ``mtpr``
      - 1.09 / 0.15 (2)
      - 2 / 0.15 (2)
@@ -170,9 +170,9 @@ Sizes
      - 0.42 / 0.15 (1)
      - minimum width (R19)
    * - ``mprl``, ``mprr``
-     - 1.59 / 0.25 (2)
+     - 2.34 / 0.25 (2)
      - 3 / 0.25 (2)
-     - the narrowest that leaves at most 10 mV of residue at ss_cold (0.06 mV predicted), at 0.25 um as an off PMOS
+     - the narrowest whose residue at ss_cold stays under 1 mV in the model with the access gates closing late (0.23 mV predicted), at 0.25 um as an off PMOS
    * - ``mdenl``, ``mdenr``
      - 2 / 0.25 (2)
      - 2 / 0.25 (2)
@@ -195,45 +195,45 @@ These are the model's predictions (``design/sky130/els_sa.toml``). The energy ro
      - Energy, fJ
      - Static, nA
      - SAE delay, ps
-     - Residue, mV
+     - Residue, mV (bench timing, latest close)
    * - tt
-     - 241.2
-     - 304.3
-     - 277.3
-     - 0.016
-     - 56.6
-     - 0.03
+     - 241.0
+     - 303.8
+     - 285.0
+     - 0.0159
+     - 57.7
+     - 0.03, 0.01
    * - ss_hot
-     - 332.9
-     - 482.0
-     - 224.8
-     - 0.445
-     - 98.0
-     - 0.05
+     - 333.3
+     - 484.9
+     - 231.0
+     - 0.274
+     - 99.7
+     - 0.02, 0.22
    * - ss_cold
-     - 332.0
-     - 420.9
-     - 221.6
-     - 0.021
-     - 82.4
-     - 0.06
+     - 329.1
+     - 416.4
+     - 226.9
+     - 0.0209
+     - 82.8
+     - 0.06, 0.23
    * - ff_hot
-     - 207.2
-     - 272.3
-     - 345.9
-     - 2.35
-     - 46.8
-     - 0.09
+     - 208.1
+     - 278.0
+     - 356.5
+     - 1.31
+     - 47.8
+     - 0.06, 0.07
 
-The energy at ff_hot is 346 fJ against 250 fJ. Of it, 122 fJ goes into the enable pins, and the wiring of the present layout (4.8 fF on each latch node, 1.3 fF on each dynamic node and 0.7 to 4.1 fF on the enable pins) is about three times the plan's line. The compact layout of the energy row is the next step for it.
+The energy at ff_hot is 356 fJ against 250 fJ. Of it, 129 fJ goes into the enable pins, and the wiring of the present layout (4.8 fF on each latch node, 1.3 fF on each dynamic node and 0.7 to 4.1 fF on the enable pins) is about three times the plan's line. The compact layout of the energy row is the next step for it.
 
-The model against an ngspice sweep. We swept the foot width (0.84 and 1.59 um, the rest at the sizes of commit a96e5eb) for the latency at ss_cold, once with ``signoff sim signoff/els_sa_sky130.toml latency --corner ss_cold --schematic`` in two scratch copies and once with the model's wordline search and read cycle on the same sizes and the schematic's wiring (no extracted wiring). ngspice took 28.4 CPU seconds a point (``/usr/bin/time``, 28.43 and 28.41 s user) and gave 315.2 and 309.8 ps. The model took 1.6 and 1.4 CPU seconds and gave 281.6 and 280.2 ps, 10% under. That is a ratio of about 19 for one figure at one corner. The whole ``pukra size sky130`` took 36 s, about 24 such points, which at the bench's 28.4 s a point would be about 11 CPU minutes of ngspice. The extrapolation counts the latency bench only; the model's static, restore and offset steps have no single bench of the same cost.
+The model against an ngspice sweep. We swept the foot width (0.84 and 1.59 um, the rest at the sizes of commit a96e5eb) for the latency at ss_cold, once with ``signoff sim signoff/els_sa_sky130.toml latency --corner ss_cold --schematic`` in two scratch copies and once with the model's wordline search and read cycle on the same sizes without extracted wiring. ngspice took 28.4 CPU seconds a point (``/usr/bin/time``, 28.43 and 28.41 s user) and gave 315.2 and 309.8 ps. The model took 1.8 and 2.2 CPU seconds (``time.process_time``) and gave 281.6 and 280.0 ps, 10% under. That is a ratio of about 14 for one figure at one corner. The whole ``pukra size sky130`` took 35 s, about 17 such points, which at the bench's 28.4 s a point would be about 8 CPU minutes of ngspice. The extrapolation counts the latency bench only. The model's static, restore and offset steps have no single bench of the same cost.
 
 The hand calculation that the first sizes came from is kept below, because the model's choices follow the same lines.
 
 Offset. The budget is 12 mV of sigma in all, and the mean plus 3 sigma should stay near 36 mV (R4). The kit's models shift the threshold of every transistor instance by a Gaussian of 3.356 mV (nfet_01v8) or 5.856 mV (pfet_01v8) over sqrt(W·L), with W and L in um, and the NMOS figure is further multiplied by three geometry factors of 1.0 to 1.3 (``models_fet.spice`` of the combined library). The extracted cell has one instance a finger, so each 1.5/0.3 um finger of the hand sizes had 3.356 × 1.205 × 1.128 × 1.124 / 0.671 = 7.6 mV, a two-finger device 5.4 mV and the pair 7.6 mV. The weights, referred to the settled bitline split, came from gate-shift runs of the offset bench at tt on the extracted netlist of the first sizes: 1.07 for the latch NMOS, 0.015 for the latch PMOS, 0.042 for the access PMOS (of the opposite sign), 0.006 for the preset and under 0.001 for the access NMOS. The latch senses from near VDDH with ``head`` at VDDH, so the latch PMOS start off and the NMOS pair sets the trip. The model's gate-shift runs cover the latch devices only, so the access PMOS and the preset are not in its sum. At the hand weights they would add under 0.1 mV in quadrature.
 
-Preset. After a sense one node sits at ground and must be back at VDDH before the next develop phase, about 0.8 ns later on the 2 ns cycle. An operating-point run of a 3/0.25 um pfet_01v8 at ss and -40 C with 1.62 V on its gate gave 160 uA with 1.62 V across it and 8.5 uA with 20 mV across it (2.4 kOhm), so a 3 um preset settles the node with a time constant of 25 to 50 ps. The review sketches agree: 3 um left 1 mV of residue at ss_cold and 2 um left 23 mV (R17). The model finds 1.59 um enough for 10 mV, because its nodes carry less capacitance than the sketches' 20 fF.
+Preset. After a sense one node sits at ground and must be back at VDDH before the next develop phase, about 0.8 ns later on the 2 ns cycle. An operating-point run of a 3/0.25 um pfet_01v8 at ss and -40 C with 1.62 V on its gate gave 160 uA with 1.62 V across it and 8.5 uA with 20 mV across it (2.4 kOhm), so a 3 um preset settles the node with a time constant of 25 to 50 ps. The review sketches agree: 3 um left 1 mV of residue at ss_cold and 2 um left 23 mV (R17). ``pukra size`` chose 2.34 um, and at 1.59 um the extracted cell left 67 mV (``doc/sizing.rst``).
 
 Static current. Between reads ``mhead``, ``mdenl``, ``mdenr``, ``mfoot``, ``msnl`` or ``msnr``, and the preset pair are off. The device tables of ``pukra fit sky130`` (``doc/kits.rst``) give, at ff_hot with 1.98 V across, 206 nA/um for pfet_01v8 at L = 0.15 um, 48.9 pA/um at L = 0.25 um, and 0.218 nA/um for nfet_01v8 at L = 0.15 um. Every PMOS that is off between reads is therefore 0.25 um long. The model sums the devices at the drain voltage each sees in idle (``static_devices_na`` and ``idle_drain_v`` in the sizes file). At ff_hot the output pull-downs ``msnl`` and ``msnr`` lead with 0.44 nA each at 1.98 V, then the presets with 0.32 nA each at 0.66 V.
 

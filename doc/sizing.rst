@@ -24,7 +24,7 @@ The model is a table model of the cell on its column, stepped in time in Python.
 
 Each step is a forward-Euler step no longer than 2 ps, and short enough that no node moves more than 4 mV. A cycle of read 0 (about 2.8 ns) takes about 0.3 s.
 
-The bench is followed exactly where it decides a figure. The wordline search takes the largest tracking lag of four first pulses (40, 70, 110 and 170 ps) with the access gates held open, then a secant on the square root of the settled split sets it to 100 mV, and the access gates close at the pulse plus the lag. Latency runs from ``sae`` at VDDH/2 to ``q`` at VDDH/2, droop is the lowest level of ``qb`` during the sense, and the restore residue is the latch split when the access gates open for the next read.
+The bench is followed where it decides a figure. The wordline search takes the largest tracking lag of four first pulses (40, 70, 110 and 170 ps) with the access gates held open, then a secant on the square root of the settled split sets it to 100 mV, and the access gates close at the pulse plus the lag. A first pulse whose latch split never reaches 95% of its bitline split before the plateau is read (the 170 ps pulse at ss_cold, whose split is over 400 mV) counts with the lag of the whole window, as the bench's own search then finds no earlier crossing. Latency runs from ``sae`` at VDDH/2 to ``q`` at VDDH/2, droop is the lowest level of ``qb`` during the sense, and the restore residue is the latch split when the access gates open for the next read.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,7 @@ The search starts from the hand calculation's widths at the kit's minimum length
    * - latch pair
      - ``mnl``, ``mnr``, two fingers each for the common-centroid row: the least gate area on a grid of lengths and finger widths whose offset sigma is at most 12 mV and whose mean plus 3 sigma is at most 36 mV (R4), with a 1% guard. Where the two devices carry different Avt, the worse one sets the figure. On SKY130 the pair is no shorter than 0.3 um (see Short latch pairs below).
    * - preset
-     - ``mprl``, ``mprr``: the narrowest that leaves at most 10 mV of residue at ss_cold
+     - ``mprl``, ``mprr``: the narrowest whose residue at ss_cold stays under a tenth of the 10 mV line in the model, with the access gates closing as late as the bench's first runs hold them (the pulse plus 0.5 ns). The tenth is the model's error on the extracted cell: with a 1.59 um preset the latency bench left 67 mV of residue at ss_cold, where the model with the bench's own access timing left 10.9 mV. With 2.09 um the bench left 5.5 mV and with 3 um 0.86 mV (``signoff sim ... latency --corner ss_cold`` in scratch copies).
    * - access PMOS
      - ``mtpl``, ``mtpr``: the narrowest whose latch split is within 5% of the bitline split 150 ps after the wordline closes at ss_cold. The access NMOS stays at the minimum width (R19).
    * - foot
