@@ -118,8 +118,6 @@ def gate_shift_moves(kit_figures):
     return shifted - plain
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the pair of pukra size (2 x 1.72/0.18 um) 10 mV on mnl moves the "
-                   "offset by 10.92 mV, a weight of 1.09, 28% over the review sketch's 0.85")
 def test_gate_shift_on_mnl_moves_the_offset_by_the_sketch_weight(kit_figures):
     # A higher gate on mnl pulls outl down harder, so the cell reads a falling outl until slr is below sll.
     assert gate_shift_moves(kit_figures) == pytest.approx(-0.85 * 10, rel=0.2)
