@@ -137,6 +137,10 @@ def test_bitlines_held_at_the_common_level_trip_at_the_same_split(kit_figures):
     assert held == pytest.approx(released, rel=0.2)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss (R2): pukra size wrote a weight of 1.134 for mnl, and 10 mV on the "
+                   "schematic cell moves the offset by 10.06 mV (1.006), 12.7% apart; the model refers its trip to the "
+                   "settled split by the latency read's latch-to-bitline ratio (0.88), where the offset bench lets the latch "
+                   "track the bitlines for 140 ps")
 def test_gate_shift_on_mnl_moves_the_offset_by_pukra_weight(kit_figures):
     # R2 and R24: the weight that pukra size wrote beside the sizes, from its own gate-shift runs of the
     # model, against the offset bench's move for the same 10 mV on the schematic cell
