@@ -24,17 +24,17 @@ First review
      - A gm ratio gave the latch PMOS a weight of 0.50 in the offset model, against 0.017 from a gate-shift bisection, so the offset prediction missed by 39%.
      - serious
      - Device weights come from deterministic gate-shift runs along the real sense path.
-     - ``pukra size`` takes the weights from gate-shift runs of its own model of the sense: 1.152 for the latch NMOS and under 0.001 for the latch PMOS, referred to the settled split. ``tests/test_offset_bench.py`` runs the offset bench on the schematic cell with 10 mV in series with the gate of ``mnl``: a weight of 1.09, 5.5% from Pukra's (the test holds 10%). The review sketch's 0.85 is 28% off with the present pair, a listed miss of that test. The comparison of offset sigma with the 40-sample run is printed by ``pukra compare sky130``.
+     - ``pukra size`` takes the weights from gate-shift runs of its own model of the sense: 1.134 for the latch NMOS and 0.013 for the latch PMOS, referred to the settled split. ``tests/test_offset_bench.py`` runs the offset bench on the schematic cell with 10 mV in series with the gate of ``mnl``: a weight of 1.006, within 20% of the sketch's 0.85 and of 1.0 by hand, and 12.7% under Pukra's. That last case is a listed miss of the test and the pending row ``pukra:review:R2``: the model refers its trip point to the settled split by the latency read's latch-to-bitline ratio (0.88), while the offset bench lets the latch track for 140 ps. ``pukra compare sky130`` prints offset sigma against the 40-sample run (11.47 mV predicted, 13.80 mV measured, -16.9%).
    * - R3
      - A foot switch four times longer added only 18 to 95 ps at ss_cold, so a cell with margin still meets latency with the fault.
      - serious
      - Pukra predicts the faulty latency (``latency_long_foot_ps`` of ``design/sky130/els_sa.toml``). The fault stays a ``[[fault]]`` entry and a listed miss where it is not caught. The foot is never narrowed to catch it; ``pukra size`` sets it for latency alone.
-     - The ``long_foot`` ``[[fault]]`` entry of ``signoff/els_sa_sky130.toml``. It is not caught: with the extracted cell and the schematic column the faulty foot reads in 428 ps at ss_cold and 435 ps at ss_hot. The miss stands in ``signoff/pending``.
+     - The ``long_foot`` ``[[fault]]`` entry of ``signoff/els_sa_sky130.toml``. With the foot that ``pukra size`` chose (0.84 um) it is caught: the faulty foot reads in 587 ps at ss_hot and 528 ps at ss_cold on the extracted cell with the schematic column, where the model predicted 485 and 416 ps. With the hand sizes' 4 um foot it was not caught (428 and 435 ps).
    * - R4
      - A 13.9 mV offset budget fails the 40-sample rows by chance 35% of the time.
      - serious
      - The budget is 12 mV in all, and Pukra sizes for the mean plus 3 sigma near 36 mV.
-     - The offset bench: 8.36 mV of sigma and a mean of +0.36 mV on 300 samples at tt outside CI, and 8.02 mV and +2.18 mV on the 40 samples of the rows (``doc/els_sa.rst``, The offset bench). The rows stay pending while the column is a schematic. ``pukra size`` sizes the pair for 12 mV and the mean plus 3 sigma under 36 mV, and ``tests/test_size.py`` holds a case just past each line, with either sign of the mean.
+     - The offset bench (``doc/els_sa.rst``, The offset bench). The rows stay pending while the column is a schematic. ``pukra size`` sizes the pair for 12 mV and the mean plus 3 sigma under 36 mV, and ``tests/test_size.py`` holds a case just past each line, with either sign of the mean. For the pair it chose (2 x 1.07/0.3 um), 300 samples at tt gave 12.56 mV, over the 12 mV of the finding, and the 40 samples of the rows 13.80 mV with a mean of -0.10 mV (pending as ``pukra:review:R4``).
    * - R5
      - With one output pull-down removed, the first read after wake-up is right and the bench stopped looking.
      - serious
@@ -158,7 +158,7 @@ These findings came from the slow-corner study of the first cell, from the revie
    * - R17
      - A 3/0.25 um preset left the floating latch nodes 12 to 14% above the rail when ``preb`` rose, and a 2/0.25 um preset left 23 mV of residue at ss_cold. A minimum-length preset would leak 70 nA in idle.
      - serious
-     - The preset keeps L of at least 0.25 um on SKY130. ``pukra size`` sets its width for the restore line (1.59 um on SKY130), and the overlap of R25 removes the kick.
+     - The preset keeps L of at least 0.25 um on SKY130. ``pukra size`` sets its width for the restore line (2.34 um on SKY130), and the overlap of R25 removes the kick.
      - ``tests/test_netlist.py`` (preset length), ``residue_mv`` and ``overshoot_mv_outl``/``overshoot_mv_outr`` of the latency bench, and ``static_na`` of the static bench at every corner, which holds the preset's idle leakage (on the schematic ``column16`` until the column has a layout).
    * - R18
      - The dynamic output stage overshoots at every corner whatever the sizes: the node between ``mden`` and ``mdp`` floats and takes the kick of ``mden`` when ``oeb`` rises.
