@@ -298,9 +298,9 @@ Each driver's delay from input to pin is measured in every run, and each input e
 Results
 -------
 
-``signoff run signoff/els_sa_sky130.toml`` on SKY130 extracts ``els_sa`` from its layout with wire resistance and capacitance (``parasitics = "rc"``). Because ``column16`` has no layout yet, signoff holds the bench to its item ``latency/schematic``, which uses the extracted ``els_sa`` with the schematic ``column16``.
+``signoff run signoff/els_sa_sky130.toml`` on SKY130 extracts ``els_sa`` from its layout with wire resistance and capacitance (``parasitics = "rc"``). Because ``column16`` has no layout yet, signoff holds the bench to its item ``latency/schematic``, which uses the extracted ``els_sa`` with the schematic ``column16``. The figures below are from that run on the sizes of ``pukra size`` (commit of this release, 2 x 1.07/0.3 um latch pair, 0.84 um foot, 1.09 um access PMOS, 2.34 um presets, ``oeb`` 100 ps after ``sae``).
 
-These are its figures (every read right at every corner; input splits of reads 0 and 1 from 99.8 to 100.2 mV):
+Every read was right at every corner, and the input splits of reads 0 and 1 lay between 99.99 and 100.05 mV once the search had settled.
 
 .. list-table::
    :header-rows: 1
@@ -313,39 +313,41 @@ These are its figures (every read right at every corner; input splits of reads 0
      - least margin, ps
      - common_v (read 0, read 1)
    * - tt
-     - 304, 283
-     - 0.13, 0.23, 0.15, 0.25
-     - 0.83
+     - 298, 286
+     - 0.17, 0.15, 0.16, 0.16
+     - 0.42
      - 18.7
      - 10.0
-     - 1.717, 1.714
+     - 1.686, 1.684
    * - ss_hot
-     - 384, 359
-     - 0.12, 0.25, 0.19, 0.28
-     - 0.66
-     - 17.9
+     - 422, 409
+     - 0.17, 0.19, 0.21, 0.21
+     - 0.23
+     - 16.1
      - 10.0
-     - 1.528, 1.526
+     - 1.505, 1.502
    * - ss_cold
-     - 393, 365
-     - 0.16, 0.46, 0.41, 0.48
-     - 3.22
-     - 19.2
+     - 420, 414
+     - 0.19, 0.33, 0.34, 0.34
+     - 2.33
+     - 19.9
      - 10.0
-     - 1.470, 1.468
+     - 1.448, 1.446
    * - ff_hot
-     - 262, 250
-     - 0.15, 0.27, 0.17, 0.29
-     - 1.17
+     - 247, 238
+     - 0.14, 0.11, 0.13, 0.13
+     - 0.26
      - 17.9
      - 10.0
-     - 1.970, 1.967
+     - 1.938, 1.934
 
-The least margin is the overlap window of the access gates and the preset, which the bench sets to 30 ps at the pins, 10 ps from each end of the 20 to 40 ps window. The droop of the 12 mV read at ff_hot set the ``oeb`` delay. On an earlier layout, whose latch nodes differed by 0.08 fF, a 100 ps delay left 26% droop there: both dynamic inverters still switched during the common-mode dip. 130 ps brought it to 3.3% and 160 ps to 0.6%. On the first balanced layout 100 ps left 0.49% (``signoff sim signoff/els_sa_sky130.toml latency --corner ff_hot`` with the delay edited), but we keep 130 ps as margin against such asymmetries and against mismatch beyond the 5 sigma that the read stands for. The 30 ps cost latency at every corner.
+The least margin is the overlap window of the access gates and the preset, which the bench sets to 30 ps at the pins, 10 ps from each end of the 20 to 40 ps window. The hand sizes read in 304, 384, 393 and 262 ps at tt, ss_hot, ss_cold and ff_hot. The model's sizes are 6 to 38 ps slower, because the smaller latch pair and the 0.84 um foot regenerate more slowly, and every corner still meets 500 ps.
 
-The residue of 0.7 to 3.2 mV is the latch split when the access gates open for read 1, after the preset. With the lighter enables of the previous release it was 0.7 to 1.1 mV, and it is largest at ss_cold. It stays well under the 10 mV of R11.
+The ``oeb`` delay is 100 ps, the model's shortest delay with its 40 ps margin (see Sizes). On an earlier layout of the hand sizes, whose latch nodes differed by 0.08 fF, a 100 ps delay left 26% droop at ff_hot, where both dynamic inverters switched during the common-mode dip. On the present layout the largest droop is 0.34%, on the reads at ss_cold that follow an opposite read.
 
-The schematic netlists of both cells (``signoff sim signoff/els_sa_sky130.toml latency --schematic --corner C`` for each corner) read every read right at all four corners. Extraction adds 20 to 54 ps to the latency, most at the slow corners. The residue is under 0.3 mV there.
+The residue is the latch split when the access gates open for read 1, after the preset. It is under 2.4 mV at every corner, against the 10 mV of R11. With the 1.59 um preset that the model first chose it was 67 mV at ss_cold (see ``doc/sizing.rst``).
+
+The schematic netlists of both cells (``signoff sim signoff/els_sa_sky130.toml latency --schematic --corner C`` for each corner) read every read right at all four corners. Extraction adds 36 to 98 ps to the latency, most at the slow corners.
 
 .. list-table::
    :header-rows: 1
@@ -356,29 +358,69 @@ The schematic netlists of both cells (``signoff sim signoff/els_sa_sky130.toml l
      - residue_mv
      - overshoot_pct
    * - tt
-     - 271, 257
-     - 0.07
-     - 0.007
-     - 21.0
-   * - ss_hot
-     - 332, 313
-     - 0.09
+     - 247, 234
      - 0.03
-     - 21.3
+     - 0.02
+     - 21.1
+   * - ss_hot
+     - 326, 312
+     - 0.04
+     - 0.01
+     - 21.2
    * - ss_cold
-     - 339, 316
-     - 0.11
-     - 0.30
-     - 26.8
+     - 322, 305
+     - 0.07
+     - 0.33
+     - 26.5
    * - ff_hot
-     - 238, 230
-     - 0.09
-     - 0.003
-     - 19.6
+     - 211, 204
+     - 0.04
+     - 0.004
+     - 19.7
 
-The whole run, with the offset, latency, static, wake and power-down benches and the half_mnl, head_short, long_foot, no_mdnl and no_mdnr faults, took 28.7 CPU minutes (1698 s user and 24 s system from ``/usr/bin/time -v signoff run signoff/els_sa_sky130.toml``, 9 min 51 s of wall time on 8 cores that a 300-sample offset run shared). Of the 40 CPU minutes that a kit may take, the 40 offset samples take about 7 and the 40 samples of the half_mnl fault as many again. The wake bench takes 26 to 30 CPU seconds a corner (``signoff sim signoff/els_sa_sky130.toml wake --corner C`` under ``/usr/bin/time``, extraction included), so it and each of its two faults add about 2 minutes, and the power-down bench adds about 12 seconds.
+The whole run, with the offset, latency, static, wake and power-down benches and the half_mnl, head_short, long_foot, no_mdnl and no_mdnr faults, took 33.2 CPU minutes (1961 s user and 28 s system from ``/usr/bin/time -v signoff run signoff/els_sa_sky130.toml``, 13 min 47 s of wall time on 8 cores that a 300-sample offset run and the Python tests shared). The sizes of the previous release took 28.7 CPU minutes. The long_foot fault is now caught, so it simulates more reads before it fails, and the slower reads take longer.
 
-Overshoot. The largest excursion is on ``enl`` and ``enr``, the nodes between ``mden`` and ``mdp``. When ``oeb`` rises on the side whose latch node stays high, ``mdp`` is off and the node floats at VDDH while ``mden``'s gate overlap and channel charge kick it up. ``tests/test_overshoot_hand.py`` compares the simulated kick on a schematic deck of the cell at tt with a hand calculation from its operating-point capacitances: 504 mV simulated against 695 mV by hand. The overshoot row is a stretch row, and this excursion is a property of the dynamic output stage (R18), so the row is listed as missed. On the extracted cell the latch nodes rise 6 to 9% above the rail and the head node 11 to 14%.
+``pukra compare sky130`` after that run printed offset sigma and latency within the 25% band at every corner, the model low by 15.7 to 21.6%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, corner
+     - Predicted
+     - Measured
+     - Error
+   * - offset_sigma, tt
+     - 11.47 mV
+     - 13.80 mV
+     - -16.9%
+   * - latency, tt
+     - 241 ps
+     - 298 ps
+     - -19.1%
+   * - latency, ss_hot
+     - 333 ps
+     - 422 ps
+     - -21.0%
+   * - latency, ss_cold
+     - 329 ps
+     - 420 ps
+     - -21.6%
+   * - latency, ff_hot
+     - 208 ps
+     - 247 ps
+     - -15.7%
+   * - static_current, ff_hot
+     - 1.31 nA
+     - 1.26 nA
+     - +3.8%
+   * - wake, ss_hot
+     - 1.58 ns
+     - 1.70 ns
+     - -6.7%
+
+On the schematic cell the model's latency was within 5% of the bench, so most of the latency gap is the extracted wiring's resistance and the layout's junctions, which the model does not carry. The droop is printed only: the model gives 0.002 to 0.04%, against 0.14 to 0.34% measured, so it does not see what dips the other output in the bench. Energy is not measured yet.
+
+Overshoot. The largest excursion is on ``enl`` and ``enr``, the nodes between ``mden`` and ``mdp``. When ``oeb`` rises on the side whose latch node stays high, ``mdp`` is off and the node floats at VDDH while ``mden``'s gate overlap and channel charge kick it up. ``tests/test_overshoot_hand.py`` compares the simulated kick on a schematic deck of the cell at tt with a hand calculation from its operating-point capacitances: 504 mV simulated against 695 mV by hand. The overshoot row is a stretch row, and this excursion is a property of the dynamic output stage (R18), so the row is listed as missed. On the extracted cell the latch nodes rise 6 to 8% above the rail and the head node 11 to 15%.
 
 The offset bench
 ----------------
@@ -399,9 +441,9 @@ Each ngspice run is one mismatch sample. A first transient run with no split giv
    * - ``sharing_ratio``
      - least-squares slope of the settled against the released split over the steps
 
-``tests/test_offset_bench.py`` runs the bench on a stand-in latch with a trip point set in the test, and on the schematic cell at tt without mismatch. The stand-in's trip point is found within 0.1 mV at plus and minus 7.3 mV and 1 mV inside either end of the range, and a trip point 1 mV outside either end, an inverted latch, a latch that never reaches a rail and a missing sense node give no figure. On the schematic cell, 10 mV in series with the gate of ``mnl`` moved the offset from -0.03 to -10.00 mV. That is a weight of 0.997, within 20% of the sketch's 0.85 and of the 1.0 that we expect by hand. With the bitlines held by the bench sources at the printed common level, the shifted cell trips at -9.30 mV, 7% from the released bench's -10.00 mV (the test allows 20%).
+``tests/test_offset_bench.py`` runs the bench on a stand-in latch with a trip point set in the test, and on the schematic cell at tt without mismatch. The stand-in's trip point is found within 0.1 mV at plus and minus 7.3 mV and 1 mV inside either end of the range, and a trip point 1 mV outside either end, an inverted latch, a latch that never reaches a rail and a missing sense node give no figure. On the schematic cell of the present sizes, 10 mV in series with the gate of ``mnl`` moved the offset from -0.03 to -10.09 mV. That is a weight of 1.006, within 20% of the sketch's 0.85 and of the 1.0 that we expect by hand, and 12.7% under the 1.134 that ``pukra size`` wrote, a listed miss of the 10% that R2 asks (``doc/sizing.rst``). With the bitlines held by the bench sources at the printed common level, the shifted cell trips within 20% of the released bench's figure, as the test asks.
 
-The rows take 40 samples at tt. ``signoff run signoff/els_sa_sky130.toml`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance and the schematic ``column16``, holds them on the items ``offset_sigma/schematic`` and ``offset_3sigma/schematic``. The 300 samples come from ``signoff sim signoff/els_sa_sky130.toml offset --corner tt --samples 300 -j 3``, outside CI (54 CPU minutes, 3173 s user and 51 s system).
+The rows take 40 samples at tt. ``signoff run signoff/els_sa_sky130.toml`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance and the schematic ``column16``, holds them on the items ``offset_sigma/schematic`` and ``offset_3sigma/schematic``. The 300 samples come from ``signoff sim signoff/els_sa_sky130.toml offset --corner tt --samples 300 -j 4``, outside CI (57 CPU minutes, 3374 s user and 49 s system, 17 min 22 s wall). That run had the present latch pair with the model's first presets (1.59 um), whose weight on the offset is under 0.01.
 
 .. list-table::
    :header-rows: 1
@@ -413,18 +455,18 @@ The rows take 40 samples at tt. ``signoff run signoff/els_sa_sky130.toml`` on SK
      - Mean minus and plus 3 sigma, mV
    * - ``signoff run``
      - 40
-     - 8.02
-     - +2.18
-     - -21.9, +26.2
+     - 13.80
+     - -0.10
+     - -41.5, +41.3
    * - ``signoff sim``, 300 samples
      - 300
-     - 8.36
-     - +0.36
-     - -24.7, +25.4
+     - 12.56
+     - -0.53
+     - -38.2, +37.2
 
-Both rows hold with margin: 8.0 mV against 15 mV, and 26.2 mV against 45 mV. The 300 samples meet the 12 mV of R4, and their sigma is 10% above the 7.6 mV that we predict. Without mismatch the offset is +0.25 mV (see Layout). Over the 40 samples ``common_v`` lay between 1.693 and 1.697 V and ``sharing_ratio`` between 0.340 and 0.342. The latency bench's latch nodes sit at 1.717 V at ``sae`` of read 0 at tt, 20 to 24 mV higher, and R24 asks for the two to agree within 50 mV.
+Both rows hold: 13.80 mV against 15 mV, and 41.5 mV against 45 mV. The margin is thinner than with the hand sizes (8.02 mV and 26.2 mV), because ``pukra size`` spent it on a smaller pair for the energy row (R32). The 300 samples miss the 12 mV of R4 by 5%, and the model predicted 11.47 mV (pending as ``pukra:review:R4``). Without mismatch the offset is -0.32 mV (see Layout). Over the 40 samples ``common_v`` lay between 1.657 and 1.660 V and ``sharing_ratio`` between 0.396 and 0.401. The latency bench's latch nodes sit at 1.686 V at ``sae`` of read 0 at tt, 26 to 29 mV higher, and R24 asks for the two to agree within 50 mV.
 
-With ``mnl`` at half width (``tests/faults/half_mnl.patch``) no sample of the 40 found its trip point within the range, so each prints ``failed`` and ``offset_3sigma/schematic`` fails. The same patched copy without mismatch, with the range widened to plus and minus 800 mV of released split in a scratch run, trips at +89.6 mV.
+With ``mnl`` at half width (``tests/faults/half_mnl.patch``) the faults check of the same run found ``offset_3sigma/schematic`` failing: the samples that found a trip point lay between +19.8 and +60.0 mV, and the others found none within the range.
 
 The static bench
 ----------------
@@ -476,33 +518,35 @@ The figures below come from ``signoff run signoff/els_sa_sky130.toml`` on SKY130
      - slr, nA
      - input_mv
    * - tt
-     - 0.036
+     - 0.035
      - 0.0082
      - 0.025
-     - 0.0014
-     - 0.0014
-     - 486
+     - 0.0010
+     - 0.0010
+     - 569
    * - ss_hot
-     - 0.365
+     - 0.297
      - 0.078
-     - 0.217
-     - 0.035
-     - 0.035
-     - 217
+     - 0.204
+     - 0.0075
+     - 0.0075
+     - 247
    * - ss_cold
      - 0.028
      - 0.0065
      - 0.019
      - 0.0012
      - 0.0012
-     - 373
+     - 432
    * - ff_hot
-     - 1.67
+     - 1.26
      - 1.02
-     - 0.224
-     - 0.215
-     - 0.215
-     - 546
+     - 0.211
+     - 0.016
+     - 0.016
+     - 609
+
+With the hand sizes the figure at ff_hot was 1.67 nA. The smaller presets and latch pair lower the ``sll`` and ``slr`` parts from 0.215 to 0.016 nA each. ``pukra size`` predicted 1.31 nA at ff_hot, 3.8% high, with the output pull-downs ``msnl`` and ``msnr`` leading at 0.44 nA each and the presets next at 0.17 nA each. The model does not carry ``vnw`` (0.21 nA here).
 
 The head switch shorted in the layout (``tests/faults/head_short.patch``, a metal1 strap from the drains of ``mhead`` to its source) is caught. The faults check of the same run rebuilt the patched copy, extracted it in the same way and simulated the row with the schematic ``column16``. With ``head`` on ``vddh`` the latch PMOS see VDDH minus VDDL between source and gate in idle and drive current into the bitlines. With the patch applied in a scratch copy of the present layout, ``make netlist layout`` builds, and ``signoff run signoff/els_sa_sky130.toml --only drc,lvs`` passes DRC and fails LVS, which finds ``head`` merged into ``vddh``.
 
@@ -512,13 +556,13 @@ The head switch shorted in the layout (``tests/faults/head_short.patch``, a meta
    * - Corner
      - static_na with head_short
    * - tt
-     - 1042
+     - 1025
    * - ss_hot
-     - 3110
+     - 2980
    * - ss_cold
      - 4.35
    * - ff_hot
-     - 33953
+     - 30527
 
 Each corner of the bench takes 8 to 9 CPU seconds (``signoff sim signoff/els_sa_sky130.toml static --corner C`` under ``/usr/bin/time -v``, on the layout before the latch rows were rebalanced).
 
@@ -569,29 +613,29 @@ The figures below come from ``signoff run signoff/els_sa_sky130.toml`` on SKY130
      - wake_vddh_v, mV
      - wake_outlb_v, wake_outrb_v, mV
    * - tt
-     - 1.568
-     - 0.101
-     - 7.6
-     - -0.08
-     - -2.2, -1.8
+     - 1.545
+     - 0.100
+     - 7.2
+     - -0.07
+     - -2.3, -2.3
    * - ss_hot
-     - 1.680
-     - 0.107
-     - 8.2
-     - -0.09
-     - -0.9, -0.6
+     - 1.698
+     - 0.105
+     - 7.0
+     - -0.08
+     - +0.1, +0.1
    * - ss_cold
-     - 1.700
-     - 0.123
-     - 6.6
+     - 1.696
+     - 0.121
+     - 6.0
      - -0.12
-     - -3.0, -2.6
+     - -1.0, -1.0
    * - ff_hot
-     - 1.520
-     - 0.086
-     - 9.1
-     - +0.21
-     - -4.2, -3.5
+     - 1.494
+     - 0.084
+     - 8.1
+     - +0.23
+     - -2.9, -3.0
 
 The rail reaches VDDH/2 about 100 ps after the release, within the header's own 100 ps gate edge, so the wake time is set by the read cycle and not by the rail. The first ``sae`` finds both dynamic outputs within 5 mV of ground (R31).
 
@@ -605,16 +649,16 @@ The faults ``no_mdnl`` and ``no_mdnr`` (``tests/faults/``) each leave one output
      - wake_outlb_v, first run and second run, V
    * - tt
      - 12.3
-     - 1.84, 2.28
+     - 1.83, 2.28
    * - ss_hot
      - 12.3
-     - 1.68, 2.03
+     - 1.67, 2.02
    * - ss_cold
      - 12.3
-     - 1.63, 2.01
+     - 1.64, 2.01
    * - ff_hot
      - 12.3
-     - 2.08, 2.42
+     - 2.06, 2.41
 
 Power-down
 ----------
@@ -689,7 +733,7 @@ The operating point is off by up to 6%, high at ss_hot and low at ss_cold. At ss
 
 The latch nodes at tt still move by up to 14 mV between 10 and 100 ms, and from 100 ms on the figure stays within 0.01% at every corner, so the 1 s hold leaves a factor of 10. With the split the other way round, in the same decks, the figure moved by less than 0.01% at every corner.
 
-The figures below come from ``signoff sim signoff/els_sa_sky130.toml powerdown --corner C`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance and the schematic ``column16``. The row holds at every corner by a factor of more than 40, and the whole ``signoff run`` gave the same figures to three digits. Each corner took 2.8 to 3.0 s of user CPU time under ``/usr/bin/time``, the extraction included, and the deck alone 0.8 s in plain ngspice.
+The figures below come from ``signoff run signoff/els_sa_sky130.toml`` on SKY130 with the sizes of ``pukra size``, ``els_sa`` extracted with wire resistance and capacitance and the schematic ``column16``. The row holds at every corner by a factor of more than 80. On the hand sizes each corner took 2.8 to 3.0 s of user CPU time under ``/usr/bin/time``, the extraction included, and the deck alone 0.8 s in plain ngspice. The comparison with an operating point, the settling table and the table of enables left active above were measured on the hand sizes of the previous release and were not repeated on these.
 
 .. list-table::
    :header-rows: 1
@@ -701,31 +745,31 @@ The figures below come from ``signoff sim signoff/els_sa_sky130.toml powerdown -
      - slr, nA
      - Gated rail, V
    * - tt
-     - 0.0288
-     - 0.0288
+     - 0.0284
+     - 0.0284
      - 0.0000009
-     - 0.0000025
+     - 0.0000021
      - 1.684
    * - ss_hot
-     - 0.403
-     - 0.371
-     - 0.0160
-     - 0.0159
-     - 1.497
+     - 0.233
+     - 0.214
+     - 0.0093
+     - 0.0093
+     - 1.618
    * - ss_cold
      - 0.0262
      - 0.0262
-     - 0.00000002
+     - 0.0000004
      - 0.0000015
      - 1.296
    * - ff_hot
-     - 0.299
-     - 0.267
-     - 0.0157
-     - 0.0157
+     - 0.237
+     - 0.218
+     - 0.0093
+     - 0.0093
      - 1.977
 
-The gated rail settles 3 to 324 mV below VDDH, where the header's leakage at zero gate drive meets what the 64 cells draw.
+The gated rail settles 2 to 324 mV below VDDH, where the header's leakage at zero gate drive meets what the 64 cells draw.
 
 At tt and ss_cold the figure is mostly ngspice's ``gmin`` (1e-12 S across every junction), not the devices' leakage. Plain ngspice runs of the bench with the schematic cells and ``.option gmin=1e-15`` gave 0.00034 nA at tt and 0.000024 nA at ss_cold, against 0.0163 and 0.0150 nA with the default, and 0.220 and 0.355 nA at ff_hot and ss_hot, against 0.245 and 0.378 nA. The bench keeps the default, as the static bench does, which errs high by far less than the margin of the row.
 
@@ -799,17 +843,17 @@ The right half of each row is the left half turned by 180 degrees. In the left h
      - Extracted wiring, fF
      - Line, fF
    * - ``outl``, ``outr``
-     - 4.892, 4.860
+     - 4.836, 4.801
      - 2
    * - ``outlb``, ``outrb``
      - 1.319, 1.319
      - 0.8
 
-The figures are from the netlist that ``signoff run signoff/els_sa_sky130.toml --only drc,lvs,pex`` extracted with ``parasitics = "rc"``. The line is missed by about 2.9 fF on each sense node and 0.5 fF on each dynamic node. On the hand sizes the taps beside every drain, the well strap and the crossings added about 0.4 fF to each sense node against the layout with end taps only. The coupling of ``outl`` and ``outr`` to every switching net differs by at most 0.006 fF (``preb``), and the totals by 0.032 fF. The cell is 188.75 um\ :sup:`2` (``els_sa.area_um2`` of the same run). On the hand sizes it was 231.4 um\ :sup:`2`, with 5.07 and 5.03 fF on the sense nodes.
+The figures are from the netlist that ``signoff run signoff/els_sa_sky130.toml`` extracted with ``parasitics = "rc"`` for the sizes of ``pukra size``. The line is missed by about 2.8 fF on each sense node and 0.5 fF on each dynamic node. On the hand sizes the taps beside every drain, the well strap and the crossings added about 0.4 fF to each sense node against the layout with end taps only. The coupling of ``outl`` and ``outr`` to every switching net differs by at most 0.005 fF (``preb``), and the totals by 0.035 fF. The cell is 194.5 um\ :sup:`2` (``els_sa.area_um2`` of the same run). On the hand sizes it was 231.4 um\ :sup:`2`, with 5.07 and 5.03 fF on the sense nodes.
 
 Besides the committed sizes, the same checks (``signoff run signoff/els_sa_sky130.toml --only drc,lvs,pex``) passed on scratch copies of the sizes file. One group at a time around the committed sizes, the latch NMOS fingers took 0.6 to 2 um at every length of 0.15, 0.18, 0.2, 0.25, 0.3 and 0.35 um, the foot took totals of 0.84 to 5.84 um in steps of 0.25 um and lengths of 0.18, 0.25 and 0.6 um, and each other two-finger device took fingers of 0.42 to 1.92 um in steps of 0.125 um and 2 um. Another 73 copies changed every group at once, with random fingers on the 0.005 um grid, the widths and lengths that ``pukra size`` steps through, and the smallest and largest sizes of these ranges (foot up to 6 um). Seven of them had ``mnl`` at half the width of ``mnr``, and in every other copy the two outputs carried the same drain junctions. ``tests/test_layout.py`` draws the cell with odd finger widths, extracts it and compares the width and length of every finger with the sizes.
 
-The nominal offset of the extracted cell is -1.0 to -1.7 mV at the present sizes, against a few hundredths of a millivolt for the schematic cell. The table gives ``offset_mv`` from ``signoff sim signoff/els_sa_sky130.toml offset --corner C --samples 0`` (no mismatch, ``els_sa`` extracted with wire resistance and capacitance, ``column16`` from its schematic), and the same with ``--schematic`` for both cells.
+The nominal offset of the extracted cell is -0.3 to -1.0 mV at the present sizes, against a few hundredths of a millivolt for the schematic cell. The table gives ``offset_mv`` from ``signoff sim signoff/els_sa_sky130.toml offset --corner C --samples 0`` (no mismatch, ``els_sa`` extracted with wire resistance and capacitance, ``column16`` from its schematic), and the same with ``--schematic`` for both cells.
 
 .. list-table::
    :header-rows: 1
@@ -818,19 +862,19 @@ The nominal offset of the extracted cell is -1.0 to -1.7 mV at the present sizes
      - Extracted, mV
      - Schematic, mV
    * - tt
-     - -1.27
-     - +0.03
+     - -0.32
+     - -0.03
    * - ss_cold
-     - -1.66
-     - +0.04
+     - -0.96
+     - -0.04
    * - ff_hot
-     - -1.57
+     - -0.30
      - -0.02
    * - ss_hot
-     - -0.99
+     - no trip point found
      - -0.03
 
-On the hand sizes the extracted cell gave +0.25, +0.35, +0.19 and +0.51 mV at the same corners. The previous generator, which drew the present sizes with DRC errors, gave -1.85, -2.49, -2.06 and -1.63 mV. We have not traced the present offset.
+On the hand sizes the extracted cell gave +0.25, +0.35, +0.19 and +0.51 mV at the same corners. With the model's 2 x 1.52/0.2 um pair the layout gave -1.27, -1.66, -1.57 and -0.99 mV. At ss_hot the bench found no trip point on the extracted cell of the present sizes: no step of the bisection brought the latch split beyond VDDH/2 within 0.4 ns of ``sae``. The offset rows are at tt only, so no row depends on it, but the bench's 0.4 ns decision is too short for this cell at ss_hot. We have not traced either.
 
 The same command on the layout of commit a82ef96, with one diffusion per row and end taps only, gave -8.1 mV at tt and -8.6 mV at ff_hot and ss_hot, and no trip point at ss_cold. Four things made up that offset. The row ends gave ``outr`` twice the NMOS drain junction of ``outl``, the well was fed from the right tap alone, the end fingers sat nearer to the taps than the centre fingers, and each output's bars lay on one side of its rows. Equal junctions alone brought it to about -2 mV at tt.
 
@@ -853,15 +897,15 @@ Known weaknesses
 - The wordline search has no tolerance of its own. It stops after five runs, and every read prints its real input as ``input_mv``.
 - A short wordline pulse at the fast corners is a runt that does not reach the rail, because the schematic column develops its split at about 4 mV/ps. The column's wiring will slow that down.
 - The ``sae`` edge and the closing access gates move the bitline split by about 10% between the latch's isolation and ``sae``, so the settled split at ``sae`` is somewhat larger than the split the latch holds (``latch_mv``).
-- ``column16`` is simulated from its schematic, so the bitlines carry no wiring capacitance yet. The long_foot fault is not caught. In the faults check of ``signoff run signoff/els_sa_sky130.toml`` the faulty foot (0.6 um, extracted cell, schematic column) read in 428 and 424 ps at ss_cold against 393 and 365 ps intact, and in 435 and 425 ps at ss_hot against 384 and 359 ps, so ``latency/schematic`` still meets 500 ps and signoff reports that the row fails without the fault too (R3).
+- ``column16`` is simulated from its schematic, so the bitlines carry no wiring capacitance yet. The long_foot fault is caught with the model's 0.84 um foot (587 ps at ss_hot and 528 ps at ss_cold on the extracted cell), and was not with the hand sizes' 4 um foot. With the column's wiring the reads will slow, and the margin of the intact cell (422 ps at ss_hot) will shrink.
 - The static figures come from the schematic ``column16`` as well, so ``static_current`` stays pending although every corner meets it on ``static_current/schematic``.
 - The offset rows are held on the schematic ``column16``, so they stay pending although both meet their limits on ``offset_sigma/schematic`` and ``offset_3sigma/schematic``.
 - The offset bench decides each step by the sign of the latch split 0.4 ns after ``sae``. Close to the trip point the split is still small there (tens of millivolts on the last steps at tt), so a latch that regenerated much more slowly could be decided by a residual split. The bench fails a sample only when no step reaches VDDH/2.
-- The offset bench holds the access gates open for 140 ps, the access time of the 100 mV read at tt. It is run at tt only, where the rows are.
-- The device weights behind the offset prediction come from gate-shift runs on scratch copies of the extracted netlist of the first sizes. Only the NMOS weight is measured by a test, on the schematic cell of the present sizes.
+- The offset bench holds the access gates open for 140 ps, the access time of the 100 mV read at tt. It is run at tt only, where the rows are. At ss_hot the extracted cell of the present sizes reaches no rail 0.4 ns after ``sae`` in any step, so the bench gives no figure there.
+- The weights behind the offset prediction come from gate-shift runs of the sizing model, of the latch devices only. The offset bench's gate shift on the schematic cell gives 1.006 for ``mnl`` against the model's 1.134 (R2, a listed miss), and the 40 samples on the extracted cell read 13.80 mV against the 11.47 mV predicted. The access PMOS and preset weights of the hand sizes (0.042 and 0.006) were measured on the extracted netlist of the first sizes, and on the present schematic cell as 0.037 and 0.007.
 - The shorted head switch stays under the 20 nA row at ss_cold. The fault is caught by the three other corners, ff_hot among them.
 - The static bench counts current that enters through ``vnw`` and leaves through a bitline pin in both parts. It integrates with Gear and the latency bench with the trapezoidal rule.
-- The first hand estimate of the static figure at ff_hot was twice the measured figure. Most of the gap was the preset's off current, which the estimate took from the kit's ngspice library, ten times the combined library's (``doc/kits.rst``). With the device table the estimate is 2.0 nA against 1.67 nA measured. We have not broken it down device by device. On the layout before the latch rows were rebalanced the ``sll`` and ``slr`` parts differed by a factor of 6 at ss_hot, and now they are equal; we have not traced that either.
+- The first hand estimate of the static figure at ff_hot was twice the measured figure. Most of the gap was the preset's off current, which the estimate took from the kit's ngspice library, ten times the combined library's (``doc/kits.rst``). With the device table the estimate was 2.0 nA against 1.67 nA measured. ``pukra size`` now sums the devices one by one at their idle drain voltages and predicts 1.31 nA at ff_hot for the present sizes, against 1.26 nA measured. Its per-um off current for fingers narrower than 1 um is interpolated between the table's 0.5 and 1 um widths, and SKY130's width bins make that uncertain (a 0.5 um pfet at 0.25 um leaks 18 times as much per um as a 1 um one). On the layout before the latch rows were rebalanced the ``sll`` and ``slr`` parts differed by a factor of 6 at ss_hot, and now they are equal; we have not traced that either.
 - The power-down figures come from the schematic ``column16`` too. At tt and ss_cold they are mostly the simulator's ``gmin``, so they say only that the leakage there is well under a tenth of a nanoampere.
 - The other 63 cells on the gated rail draw exactly what the measured cell draws, in the same latch state.
 - At tt one enable left active raises the power-down figure by at most 51% (``oeb``), and ``preb`` and ``saeb`` lower it, so the figure there tells little about the enables.
