@@ -102,5 +102,9 @@ The offset prediction is a Pelgrom sum of the constant-current Vth mismatch that
      - 11.84
      - 18.69
      - 12.55
+   * - 2 x 1.07/0.3 um (``pukra size``)
+     - 11.47
+     - 13.80 (12.56 on 300 samples)
+     - not run
 
-A 100-pair run of a single 1.72/0.18 um finger with ``pukra fit``'s method gave 10.51 mV of Vth sigma against the fit's 10.28 mV, so the fit itself holds there. ngspice gate shifts of 10 mV on the schematic cell moved the offset by 0.37 mV for the access PMOS, 0.10 mV for the latch PMOS, 0.07 mV for the preset and under 0.04 mV for the output devices, so no other device explains the gap either. With a 4 um foot the extracted cell still gave 18.90 mV, and with the hand calculation's access gates and presets 16.09 mV. The schematic netlist has one instance of two fingers for each device and the extracted one an instance a finger, and the gap opens only with the short pair. We have not found the cause. The kit's mismatch may carry more than a threshold shift at short lengths, which a constant-current threshold does not see. Until the model accounts for it, ``pukra size`` keeps the SKY130 pair at 0.3 um or longer, the length where the prediction and the extracted cell agreed.
+A 100-pair run of a single 1.72/0.18 um finger with ``pukra fit``'s method gave 10.51 mV of Vth sigma against the fit's 10.28 mV, so the fit itself holds there. ngspice gate shifts of 10 mV on the schematic cell moved the offset by 0.37 mV for the access PMOS, 0.10 mV for the latch PMOS, 0.07 mV for the preset and under 0.04 mV for the output devices, so no other device explains the gap either. With a 4 um foot the extracted cell still gave 18.90 mV, and with the hand calculation's access gates and presets 16.09 mV. The schematic netlist has one instance of two fingers for each device and the extracted one an instance a finger, and the gap opens only with the short pair. We have not found the cause. The kit's mismatch may carry more than a threshold shift at short lengths, which a constant-current threshold does not see. Until the model accounts for it, ``pukra size`` keeps the SKY130 pair at 0.3 um or longer, the length where the prediction and the extracted cell agreed best. Even there the pair it chose reads 13% over its prediction on 300 samples, so the 12 mV of R4 is missed by 5% (pending as ``pukra:review:R4``).
