@@ -442,9 +442,6 @@ def conflicts(predictions):
     return lines
 
 
-
-
-
 # ---------------------------------------------------------------- the command
 
 def read_wiring(path):
