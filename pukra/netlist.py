@@ -56,11 +56,16 @@ def els_sa_spice(kit, sizes, command, source):
 
 
 def column16_spice(kit, sizes, command, source):
+    # Flat, so that the storage nodes q0 to qb15 keep their names in the extracted column, where the
+    # benches set and check them
     text = header(command, source)
-    text += subcircuit(kit, "bitcell6t", topology.BITCELL_PORTS, topology.BITCELL, topology.BITCELL_WELL, sizes)
     lines = [f".subckt column16 {' '.join(topology.COLUMN_PORTS)}"]
     for row in range(topology.COLUMN_ROWS):
-        lines.append(f"xrow{row} bl blb wl[{row}] vddh vnw vss bitcell6t")
+        nets = topology.bitcell_nets(row)
+        for device, kind, drain, gate, source_net in topology.BITCELL:
+            body = "vss" if kind == "nmos" else topology.BITCELL_WELL
+            lines.append(device_line(kit, f"{device}{row}", kind, nets[drain], nets[gate], nets[source_net], body,
+                                     sizes[device]))
     for device, kind, drain, gate, source in topology.COLUMN_PRECHARGE:
         lines.append(device_line(kit, device, kind, drain, gate, source, topology.COLUMN_WELL, sizes[device]))
     lines.append(".ends")

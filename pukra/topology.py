@@ -53,6 +53,13 @@ BITCELL = (
 
 BITCELL_WELL = "vnw"
 
+
+def bitcell_nets(row):
+    """Nets of the bitcell in a given row of the flat column: its storage nodes are q<row> and qb<row>."""
+    nets = {port: port for port in BITCELL_PORTS}
+    nets.update({"wl": f"wl[{row}]", "q": f"q{row}", "qb": f"qb{row}"})
+    return nets
+
 COLUMN_ROWS = 16
 
 COLUMN_PORTS = ("bl", "blb", *(f"wl[{row}]" for row in range(COLUMN_ROWS)), "pchb", "vddh", "vddl", "vnw", "vss")

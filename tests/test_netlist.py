@@ -45,7 +45,7 @@ def test_column_wells_on_the_always_on_rail():
     kit, sizes, _, _ = netlist.sizes_module.load(Path("design/sky130/column16.toml"), netlist.COLUMN_DEVICES)
     lines = netlist.column16_spice(kit, sizes, "test", "x").splitlines()
     pmos = [line.split() for line in lines if "pfet" in line]
-    assert len(pmos) == 5
+    assert len(pmos) == 16 * 2 + 3
     assert all(fields[4] == "vnw" for fields in pmos)
     assert ".subckt column16 bl blb " + " ".join(f"wl[{row}]" for row in range(16)) + " pchb vddh vddl vnw vss" in lines
 
@@ -75,9 +75,14 @@ def test_junctions_by_hand():
 def test_column_has_sixteen_rows():
     kit, sizes, _, _ = netlist.sizes_module.load(Path("design/sky130/column16.toml"), netlist.COLUMN_DEVICES)
     text = netlist.column16_spice(kit, sizes, "test", "x")
-    rows = [line for line in text.splitlines() if line.startswith("xrow")]
-    assert len(rows) == 16
-    assert rows[15] == "xrow15 bl blb wl[15] vddh vnw vss bitcell6t"
+    cells = [line.split() for line in text.splitlines() if line.startswith("xmp") and not line.startswith(("xmpch", "xmpeq"))]
+    assert len(cells) == 16 * 6
+    # the storage nodes of each row are named, so that they keep their names in the extracted column
+    row15 = {fields[0]: fields[1:5] for fields in cells if fields[0].endswith("15")}
+    assert row15["xmpgl15"] == ["bl", "wl[15]", "q15", "vss"]
+    assert row15["xmpgr15"] == ["blb", "wl[15]", "qb15", "vss"]
+    assert row15["xmpdl15"] == ["q15", "qb15", "vss", "vss"]
+    assert row15["xmpur15"] == ["qb15", "q15", "vddh", "vnw"]
 
 
 def test_missing_sizes_file():

@@ -126,7 +126,7 @@ def read_deck(folder, corner, timing, cell_text, column_text, stop, extra):
     for pin in (*model.ENABLES, "wl0", "pchb"):
         points = [(time * 1e9, level) for time, level in waves[pin].points]
         lines.append(f"v{pin} {pin} 0 {pwl(points)}")
-    stored = " ".join(f"v(xcol.xrow{row}.q)={'{vdd}' if row == 1 else 0} v(xcol.xrow{row}.qb)={0 if row == 1 else '{vdd}'}"
+    stored = " ".join(f"v(xcol.q{row})={'{vdd}' if row == 1 else 0} v(xcol.qb{row})={0 if row == 1 else '{vdd}'}"
                       for row in range(16))
     lines += [f".ic {stored}", ".control", f"tran 1p {stop * 1e9:.4f}n", *extra, ".endc", ".end"]
     return "\n".join(lines) + "\n", data, t0, s0, t1

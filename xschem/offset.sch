@@ -125,8 +125,8 @@ C {vsource.sym} -900 1040 0 0 {name=vin_oeb value="pwl(0 \{vdd\} \{s0+oe_delay-f
 C {lab_pin.sym} -900 1010 1 0 {name=lin_oeb_src lab=in_oeb}
 C {gnd.sym} -900 1070 0 0 {name=gin_oeb_src lab=0}
 T {stored data: alternate rows store 0 and 1} -1000 1240 0 0 0.3 0.3 {}
-C {code_shown.sym} -1000 1300 0 0 {name=initial_state only_toplevel=false value=".ic v(xcol.xrow0.q)=0 v(xcol.xrow1.q)=\{vdd\} v(xcol.xrow2.q)=0 v(xcol.xrow3.q)=\{vdd\} v(xcol.xrow4.q)=0 v(xcol.xrow5.q)=\{vdd\} v(xcol.xrow6.q)=0 v(xcol.xrow7.q)=\{vdd\} v(xcol.xrow8.q)=0 v(xcol.xrow9.q)=\{vdd\} v(xcol.xrow10.q)=0 v(xcol.xrow11.q)=\{vdd\} v(xcol.xrow12.q)=0 v(xcol.xrow13.q)=\{vdd\} v(xcol.xrow14.q)=0 v(xcol.xrow15.q)=\{vdd\}
-.ic v(xcol.xrow0.qb)=\{vdd\} v(xcol.xrow1.qb)=0 v(xcol.xrow2.qb)=\{vdd\} v(xcol.xrow3.qb)=0 v(xcol.xrow4.qb)=\{vdd\} v(xcol.xrow5.qb)=0 v(xcol.xrow6.qb)=\{vdd\} v(xcol.xrow7.qb)=0 v(xcol.xrow8.qb)=\{vdd\} v(xcol.xrow9.qb)=0 v(xcol.xrow10.qb)=\{vdd\} v(xcol.xrow11.qb)=0 v(xcol.xrow12.qb)=\{vdd\} v(xcol.xrow13.qb)=0 v(xcol.xrow14.qb)=\{vdd\} v(xcol.xrow15.qb)=0"}
+C {code_shown.sym} -1000 1300 0 0 {name=initial_state only_toplevel=false value=".ic v(xcol.q0)=0 v(xcol.q1)=\{vdd\} v(xcol.q2)=0 v(xcol.q3)=\{vdd\} v(xcol.q4)=0 v(xcol.q5)=\{vdd\} v(xcol.q6)=0 v(xcol.q7)=\{vdd\} v(xcol.q8)=0 v(xcol.q9)=\{vdd\} v(xcol.q10)=0 v(xcol.q11)=\{vdd\} v(xcol.q12)=0 v(xcol.q13)=\{vdd\} v(xcol.q14)=0 v(xcol.q15)=\{vdd\}
+.ic v(xcol.qb0)=\{vdd\} v(xcol.qb1)=0 v(xcol.qb2)=\{vdd\} v(xcol.qb3)=0 v(xcol.qb4)=\{vdd\} v(xcol.qb5)=0 v(xcol.qb6)=\{vdd\} v(xcol.qb7)=0 v(xcol.qb8)=\{vdd\} v(xcol.qb9)=0 v(xcol.qb10)=\{vdd\} v(xcol.qb11)=0 v(xcol.qb12)=\{vdd\} v(xcol.qb13)=0 v(xcol.qb14)=\{vdd\} v(xcol.qb15)=0"}
 T {bisection and measurements} 600 -780 0 0 0.3 0.3 {}
 C {code.sym} 600 -720 0 0 {name=control only_toplevel=false value=".control
 * The split runs from sll up to slr, as in reads 0 and 2 of the latency bench, so a positive

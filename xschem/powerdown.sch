@@ -188,5 +188,5 @@ T {starting state: stored data as in the static bench, latch nodes at VDDL as in
 C {code_shown.sym} -1000 1300 0 0 {name=initial_state only_toplevel=false value="* A symmetric start would hold the latch on its metastable point, which mismatch and noise leave in
 * silicon, so the nodes start 100 mV apart and the latch takes a side.
 .ic v(xdut.outl)=\{vddl+0.05\} v(xdut.outr)=\{vddl-0.05\}
-.ic v(xcol.xrow0.q)=0 v(xcol.xrow1.q)=\{vdd\} v(xcol.xrow2.q)=0 v(xcol.xrow3.q)=0 v(xcol.xrow4.q)=0 v(xcol.xrow5.q)=0 v(xcol.xrow6.q)=0 v(xcol.xrow7.q)=0 v(xcol.xrow8.q)=0 v(xcol.xrow9.q)=0 v(xcol.xrow10.q)=0 v(xcol.xrow11.q)=0 v(xcol.xrow12.q)=0 v(xcol.xrow13.q)=0 v(xcol.xrow14.q)=0 v(xcol.xrow15.q)=0
-.ic v(xcol.xrow0.qb)=\{vdd\} v(xcol.xrow1.qb)=0 v(xcol.xrow2.qb)=\{vdd\} v(xcol.xrow3.qb)=\{vdd\} v(xcol.xrow4.qb)=\{vdd\} v(xcol.xrow5.qb)=\{vdd\} v(xcol.xrow6.qb)=\{vdd\} v(xcol.xrow7.qb)=\{vdd\} v(xcol.xrow8.qb)=\{vdd\} v(xcol.xrow9.qb)=\{vdd\} v(xcol.xrow10.qb)=\{vdd\} v(xcol.xrow11.qb)=\{vdd\} v(xcol.xrow12.qb)=\{vdd\} v(xcol.xrow13.qb)=\{vdd\} v(xcol.xrow14.qb)=\{vdd\} v(xcol.xrow15.qb)=\{vdd\}"}
+.ic v(xcol.q0)=0 v(xcol.q1)=\{vdd\} v(xcol.q2)=0 v(xcol.q3)=0 v(xcol.q4)=0 v(xcol.q5)=0 v(xcol.q6)=0 v(xcol.q7)=0 v(xcol.q8)=0 v(xcol.q9)=0 v(xcol.q10)=0 v(xcol.q11)=0 v(xcol.q12)=0 v(xcol.q13)=0 v(xcol.q14)=0 v(xcol.q15)=0
+.ic v(xcol.qb0)=\{vdd\} v(xcol.qb1)=0 v(xcol.qb2)=\{vdd\} v(xcol.qb3)=\{vdd\} v(xcol.qb4)=\{vdd\} v(xcol.qb5)=\{vdd\} v(xcol.qb6)=\{vdd\} v(xcol.qb7)=\{vdd\} v(xcol.qb8)=\{vdd\} v(xcol.qb9)=\{vdd\} v(xcol.qb10)=\{vdd\} v(xcol.qb11)=\{vdd\} v(xcol.qb12)=\{vdd\} v(xcol.qb13)=\{vdd\} v(xcol.qb14)=\{vdd\} v(xcol.qb15)=\{vdd\}"}

@@ -39,10 +39,10 @@ vin_wl1 in_wl1 0 0
 vin_pchb in_pchb 0 0
 
 * stored data as in the bench
-.nodeset v(xcol.xrow0.q)=0 v(xcol.xrow1.q)={vdd} v(xcol.xrow2.q)=0 v(xcol.xrow3.q)=0 v(xcol.xrow4.q)=0
-.nodeset v(xcol.xrow5.q)=0 v(xcol.xrow6.q)=0 v(xcol.xrow7.q)=0 v(xcol.xrow8.q)=0 v(xcol.xrow9.q)=0
-.nodeset v(xcol.xrow10.q)=0 v(xcol.xrow11.q)=0 v(xcol.xrow12.q)=0 v(xcol.xrow13.q)=0 v(xcol.xrow14.q)=0
-.nodeset v(xcol.xrow15.q)=0
+.nodeset v(xcol.q0)=0 v(xcol.q1)={vdd} v(xcol.q2)=0 v(xcol.q3)=0 v(xcol.q4)=0
+.nodeset v(xcol.q5)=0 v(xcol.q6)=0 v(xcol.q7)=0 v(xcol.q8)=0 v(xcol.q9)=0
+.nodeset v(xcol.q10)=0 v(xcol.q11)=0 v(xcol.q12)=0 v(xcol.q13)=0 v(xcol.q14)=0
+.nodeset v(xcol.q15)=0
 
 .control
 op
@@ -50,9 +50,9 @@ foreach pin vddh vnw sll slr
   let value = i(vsense_$pin)*1e9
   echo idle_{$pin}_na = $&value
 end
-let value = v(xcol.xrow0.q)
+let value = v(xcol.q0)
 echo stored_row0 = $&value
-let value = v(xcol.xrow1.q)
+let value = v(xcol.q1)
 echo stored_row1 = $&value
 .endc
 .end
