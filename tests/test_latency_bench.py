@@ -81,9 +81,23 @@ def outputs(latencies_ps, dips, wrong_read):
     return {name: sorted(points) for name, points in drawn.items()}
 
 
+def storage(cells, rows):
+    """Storage nodes of the column: row 1 holds a 1 and the others a 0, and each (time, q level) in
+    cells[row] moves q there in 50 ps, with qb at the rail less q."""
+    lines = []
+    for row in rows:
+        level = RAIL if row == 1 else 0.0
+        points = [(0, level)]
+        for time, moved in sorted(cells.get(row, ())):
+            points += [(time - 0.05, points[-1][1]), (time, moved)]
+        lines.append(f"vq{row} q{row} vss {pwl(points)}")
+        lines.append(f"vqb{row} qb{row} vss {pwl([(time, RAIL - value) for time, value in points])}")
+    return "\n".join(lines)
+
+
 def deck(latencies_ps=(150, 200, 250, 300), dips=((0,), (0,), (0,), (0,)), inputs_mv=(100, 100, 100, 100),
          latches_mv=(300, 300, 300, 300), residue_mv=0.0, excursions_mv=None, moves=None, wrong_read=None,
-         probes=PROBES):
+         probes=PROBES, cells=None, rows=range(16)):
     times = edges()
     times.update(moves or {})
     times = {edge: time for edge, time in times.items() if time is not None}
@@ -115,6 +129,7 @@ def deck(latencies_ps=(150, 200, 250, 300), dips=((0,), (0,), (0,), (0,)), input
     cell = "\n".join(cell)
 
     drawn = outputs(latencies_ps, dips, wrong_read)
+    column = storage(cells or {}, rows)
     starts = "\n".join(f"let starts[{k}] = {start}n" for k, start in enumerate(STARTS))
     direction = "\n".join(f"let direction[{k}] = {value}" for k, value in enumerate(DIRECTION))
     return f"""* drawn waveforms for the final measurements of the latency bench
@@ -129,6 +144,10 @@ vsll sll 0 {pwl(side(LINE_REST, line_split, -1))}
 vslr slr 0 {pwl(side(LINE_REST, line_split, 1))}
 vq q 0 {pwl(drawn["q"])}
 vqb qb 0 {pwl(drawn["qb"])}
+.subckt column16 vss
+{column}
+.ends
+xcol 0 column16
 vacc acc 0 {pwl(enable("acc", times))}
 vaccb accb 0 {pwl(enable("accb", times))}
 vpreb preb 0 {pwl(enable("preb", times))}
@@ -144,6 +163,7 @@ setplot
 set half = {HALF}
 set rail = {RAIL}
 set cycle = {CYCLE}e-9
+set tstop = 9e-9
 tran 1p 9n
 {final_block("latency")}
 .end
@@ -302,3 +322,58 @@ def test_wrong_output_falling_gives_no_latency(tmp_path):
     assert "out of interval" in log and "v(qb)" in log
     assert is_number(figures["latency_ps"][0])
     assert not any(is_number(value) for value in figures["latency_ps"][1:])
+
+
+def test_cells_that_keep_their_data_pass(tmp_path):
+    figures, _ = run(tmp_path, deck())
+    assert numbers(figures["flipped_cells"]) == [0, 0, 0, 0]
+    assert all(is_number(value) for value in figures["latency_ps"])
+    assert float(figures["storage_margin_v"][0]) == pytest.approx(RAIL, abs=1e-3)
+
+
+def test_read_that_flips_an_unselected_cell_fails(tmp_path):
+    # row 5 holds a 0 and is flipped during read 1, and stays flipped
+    figures, log = run(tmp_path, deck(cells={5: [(3.5, RAIL)]}))
+    assert numbers(figures["flipped_cells"]) == [0, 1, 1, 1]
+    assert is_number(figures["latency_ps"][0])
+    assert figures["latency_ps"][1] == "failed"
+    assert figures["droop_pct"][1:] == ["failed"] * 3
+    assert "read 1 leaves 1 stored cells flipped" in log
+
+
+def test_flip_of_the_read_cell_fails(tmp_path):
+    figures, _ = run(tmp_path, deck(cells={1: [(1.2, 0.0)]}))
+    assert figures["latency_ps"] == ["failed", "failed"]
+
+
+@pytest.mark.parametrize("end_q, intact", [(0.43, True), (0.47, False)])
+def test_cell_left_near_half_rail(tmp_path, end_q, intact):
+    # row 9 holds a 0; q rests at end_q after read 2, so the stored difference is 2*end_q - 1.8 V,
+    # -0.94 and -0.86 V against a limit of half the rail
+    figures, _ = run(tmp_path, deck(cells={9: [(5.5, end_q)]}))
+    assert numbers(figures["flipped_cells"])[2:] == ([0, 0] if intact else [1, 1])
+    assert is_number(figures["latency_ps"][0]) and is_number(figures["latency_ps"][1])
+
+
+@pytest.mark.parametrize("first, second", [(0.6, 0.7), (0.7, 0.6)])
+def test_storage_margin_is_the_least_of_two_disturbed_cells(tmp_path, first, second):
+    # rows 3 and 12 are disturbed during read 0 and recover
+    cells = {3: [(1.3, first), (1.5, 0.0)], 12: [(1.3, second), (1.5, 0.0)]}
+    figures, _ = run(tmp_path, deck(cells=cells))
+    assert numbers(figures["flipped_cells"]) == [0, 0, 0, 0]
+    # the cell pushed further towards a 1 is the weaker one
+    deepest = max(first, second)
+    assert float(figures["storage_margin_v"][0]) == pytest.approx(RAIL - 2 * deepest, abs=5e-3)
+    assert float(figures["storage_margin_row"][0]) == (3 if first > second else 12)
+
+
+def test_missing_storage_node_fails_every_read(tmp_path):
+    figures, _ = run(tmp_path, deck(rows=[row for row in range(16) if row != 9]))
+    assert numbers(figures["flipped_cells"]) == [1, 1, 1, 1]
+    assert figures["latency_ps"] == ["failed", "failed"]
+
+
+def test_bitline_peak_of_each_read(tmp_path):
+    figures, _ = run(tmp_path, deck(inputs_mv=(100, 300, 100, 100)))
+    # each bitline rests at 1.2 V and one side rises by half the split
+    assert numbers(figures["bitline_peak_v"]) == pytest.approx([1.25, 1.35, 1.25, 1.25], abs=2e-3)

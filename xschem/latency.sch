@@ -351,6 +351,44 @@ else
   echo overshoot_pct = $&overshoot_pct
 end
 
+* stored data: after each read, every cell must hold the value that it held at the start, on the
+* side of VDDH/2 that it started on. A missing node or a failed measure counts as a flipped cell.
+let flipped = vector(4)*0
+let weakest = 1e3
+let weakest_row = -1
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  unlet stored start_level least
+  let start_level = 0
+  let least = -1e3
+  let stored = v(xcol.q$row) - v(xcol.qb$row)
+  meas tran start_level find stored at=50p
+  if abs(start_level) > $rail/2
+    let held = stored*start_level/abs(start_level)
+    meas tran least min held from=0.1n to=$tstop
+  end
+  if least < weakest
+    let weakest = least
+    let weakest_row = $row
+  end
+  foreach k 0 1 2 3
+    unlet end_level
+    let end_level = 0
+    let check = starts[$k] + $cycle - 0.1n
+    meas tran end_level find stored at=$&check
+    let kept = 0
+    if start_level*end_level > 0
+      if abs(end_level) > $rail/2
+        let kept = 1
+      end
+    end
+    if kept = 0
+      let flipped[$k] = flipped[$k] + 1
+    end
+  end
+end
+echo storage_margin_v = $&weakest
+echo storage_margin_row = $&weakest_row
+
 foreach k 0 1 2 3
   let start = starts[$k]
   let finish = start + $cycle
@@ -445,6 +483,23 @@ foreach k 0 1 2 3
   echo input_mv = $&input_mv
   echo latch_mv = $&latch_mv
   echo common_v = $&common
+  unlet peak_sll peak_slr
+  meas tran peak_sll max v(sll) from=$&start to=$&finish
+  meas tran peak_slr max v(slr) from=$&start to=$&finish
+  let peaks = vector(2)*0 - 1
+  let peaks[0] = peak_sll
+  let peaks[1] = peak_slr
+  let bitline_peak = vecmax(peaks)
+  echo bitline_peak_v = $&bitline_peak
+  let value = flipped[$k]
+  echo flipped_cells = $&value
+  if flipped[$k] > 0
+    echo read $k leaves $&value stored cells flipped
+    echo droop_pct = failed
+    if $k < 2
+      echo latency_ps = failed
+    end
+  else
   if vecmin(margin) < 0
     echo read $k has a negative enable margin
     echo droop_pct = failed
@@ -456,6 +511,7 @@ foreach k 0 1 2 3
     if $k < 2
       echo latency_ps = $&latency
     end
+  end
   end
 
   * split carried into the read of opposite data
