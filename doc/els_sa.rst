@@ -289,6 +289,8 @@ Every row but row 1 stores 0, so the fifteen unselected cells leak against read 
 
 The bench prints, for every read, ``input_mv`` (the bitline split at ``sae``) and ``latch_mv`` (the latch split at ``sae``), and the margin of each enable ordering in ps (``margin_preset_acc_ps``, ``margin_sense_acc_ps``, ``margin_overlap_acc_min_ps``, ``margin_overlap_acc_max_ps``, ``margin_output_preset_ps`` and the same for ``accb``). A read with a negative margin, or whose edges are not within a cycle of its start, prints ``failed`` in place of its figures. ``common_v`` is the common level of ``outl`` and ``outr`` at ``sae``. ``residue_mv`` is the latch split carried into read 1 when its access gates open. ``overshoot_pct`` is the largest excursion above ``vddh`` of any of ``outl``, ``outr``, ``outlb``, ``outrb``, ``head``, ``foot``, ``enl`` and ``enr`` over the whole run, as a share of VDDH, with each node's peak printed as ``overshoot_mv_NODE``.
 
+Every read must also leave the data of the column intact. The preset lifts the bitlines well above VDDL during a read (to 1.51 V at ss_cold, against 1.08 V of VDDL), and that charge flows back through any cell whose pass gate is on. After each read, 0.1 ns before the next one starts, the bench compares every cell's stored difference ``v(xcol.qN) - v(xcol.qbN)`` with its value at the start of the run. A cell that has changed sign or has fallen within VDDH/2 of the other side counts as flipped, and so does a cell whose node is missing. ``flipped_cells`` is printed for each read, and a read with any flipped cell prints ``failed`` in place of its latency and droop. ``storage_margin_v`` is the least stored difference of any cell over the whole run, with its row in ``storage_margin_row``, and ``bitline_peak_v`` is the highest level of either bitline during each read. On the extracted cell with the schematic column at ss_cold (``signoff sim signoff/els_sa_sky130.toml latency --corner ss_cold``), no cell flipped, the least stored difference was 1.594 V (row 1, the cell that is read) and the bitlines peaked at 1.51 to 1.52 V.
+
 The bench takes five transient runs a corner, all in one ngspice run:
 
 The first run gives each read a different wordline pulse (40, 70, 110 and 170 ps) and holds the access gates open for 350 ps after it. These samples bracket every target at every corner, and they give the driver delays and the time from the end of a pulse to the latch split reaching 95% of the bitline split. In the second and third runs each read's pulse is interpolated between the nearest samples below and above its target, in the square root of the settled split, which grows about linearly with the width of a short pulse, and the access gates close at the tracking time of the first run. The fourth and fifth runs take their pulses from a secant through each read's own last two samples, which share the access timing, unless the secant reaches further than their spacing, and the fifth prints the figures. Near the wordline driver's dead time the split grows faster than the square of the pulse width. With four runs the 12 mV read at tt landed at 32 mV once the bank drivers had their full width (``signoff run``, extracted cell), and the fifth run brought it to 11.5 mV.
