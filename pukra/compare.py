@@ -37,6 +37,10 @@ CORNER_FIGURES = (
     Figure("static_current", "static_na", "static", "nA", False),
     Figure("wake", "wake_ns", "wake", "ns", False),
 )
+# enable pins whose charge at each corner is read from the energy bench's log (R19)
+PINS = ("sae", "saeb", "acc", "accb", "preb", "oeb")
+PIN_UNIT = "fC"
+PIN_NETLIST = "energy log"
 UNITS = {"offset_sigma": OFFSET_UNIT, "offset_3sigma": OFFSET_UNIT, **{figure.row: figure.unit for figure in CORNER_FIGURES}}
 
 
@@ -75,7 +79,7 @@ class Comparison:
                            row.netlist or "-", _percent(row.error), row.result) for row in self.rows]
         widths = [max(len(line[column]) for line in cells) for column in range(len(head))]
         lines = [f"pukra compare {self.kit}: predictions of {self.sizes} against {self.values}",
-                 f"Only offset_sigma and latency are held to the {100 * BAND:g}% band.", ""]
+                 f"Only offset_sigma, latency and each enable pin's charge are held to the {100 * BAND:g}% band.", ""]
         lines += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in cells]
         lines.append("")
         if self.misses:
@@ -136,6 +140,12 @@ def read_predictions(path, kit, corners):
             raise CompareError(f"{path}: no [predictions.{corner}] table, and {corner} is a corner of the specification")
         by_corner[corner] = {figure.key: _number(section, figure.key, f"{path}: [predictions.{corner}]")
                              for figure in CORNER_FIGURES if figure.key in section}
+        charges = section.get("pin_charge_fc")
+        if charges is not None:
+            if not isinstance(charges, dict) or set(charges) != set(PINS):
+                raise CompareError(f"{path}: [predictions.{corner}] pin_charge_fc must give each of {', '.join(PINS)}")
+            by_corner[corner]["pin_charge_fc"] = {pin: _number(charges, pin, f"{path}: [predictions.{corner}] pin_charge_fc")
+                                                  for pin in PINS}
     return offset, by_corner
 
 
@@ -206,6 +216,30 @@ def read_values(path, corners):
             raise CompareError(f"{where}: {row} names no netlist")
         values.setdefault((row, corner), {}).setdefault(netlist, []).append(value)
     return values
+
+
+def read_pin_charges(path):
+    """Each enable pin's charge in fC from the log of one run of the energy bench, printed once each."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise CompareError(f"{path}: no such file (the log of the energy bench)") from None
+    found = {}
+    for pin, value in re.findall(r"^q_(\w+)_fc = (\S*)\s*$", text, re.M):
+        found.setdefault(pin, []).append(value)
+    charges = {}
+    for pin in PINS:
+        values = found.get(pin, [])
+        if len(values) != 1:
+            raise CompareError(f"{path}: q_{pin}_fc is printed {len(values)} times, where once is expected")
+        try:
+            charge = float(values[0])
+        except ValueError:
+            charge = math.nan
+        if not math.isfinite(charge):
+            raise CompareError(f"{path}: q_{pin}_fc is not a number: {values[0]!r}")
+        charges[pin] = charge
+    return charges
 
 
 # ---------------------------------------------------------------- the comparison
@@ -288,6 +322,19 @@ def compare(kit_name, design="design", signoff="signoff", build="build/signoff")
                 continue
             measured = _measured(values, figure.row, corner, max, guess is not None, values_path, figure.bench)
             rows += _rows(figure.row, corner, guess, figure.unit, measured, figure.banded, values_path)
+
+    for corner in corners:
+        guesses = predicted[corner].get("pin_charge_fc")
+        if guesses is None:
+            continue
+        if "energy" not in benches:
+            rows += [Row(f"pin_charge_{pin}", corner, guesses[pin], None, PIN_UNIT, "", None, "not measured")
+                     for pin in PINS]
+            continue
+        charges = read_pin_charges(run / "spec" / "energy" / corner / "run.log")
+        for pin in PINS:
+            rows += _rows(f"pin_charge_{pin}", corner, guesses[pin], PIN_UNIT, {PIN_NETLIST: charges[pin]}, True,
+                          values_path)
 
     # one pending row a key, so a figure that misses on two netlists gives one row with both reasons
     reasons = {}

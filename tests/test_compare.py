@@ -286,3 +286,119 @@ def test_run_on_the_fixture(tmp_path):
     assert "energy              tt       210        -         fJ    -          -       not measured" in lines
     assert lines[-1] == ("pukra:agreement:sky130_latency_ss_cold predicted 290 ps, measured 393 ps (schematic), "
                          "-26.3%")
+
+
+# ---------------------------------------------------------------- enable pin charges (R19)
+
+PIN_GUESS = {"sae": 3.0, "saeb": 7.0, "acc": 8.0, "accb": 10.0, "preb": 17.0, "oeb": 18.0}
+
+
+def with_pin_charges(guesses=PIN_GUESS):
+    # the fixture run has no energy bench, so the energy figure itself is not predicted here
+    table = predictions()
+    for corner in CORNERS:
+        table[corner]["pin_charge_fc"] = dict(guesses)
+        del table[corner]["energy_fj"]
+    return table
+
+
+def pin_sizes_text(table):
+    # the inline table of each corner's pin charges
+    text = sizes_text({key: value for key, value in table.items()})
+    return text.replace("'", '"').replace(": ", " = ")
+
+
+def energy_logs(root, charges, corners=CORNERS):
+    for corner in corners:
+        log = root / RUN / "spec" / "energy" / corner / "run.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        lines = ["Circuit: energy bench", "energy_fj = 300"]
+        lines += [f"q_{pin}_fc = {value}" for pin, value in charges.get(corner, charges["tt"]).items()]
+        log.write_text("\n".join(lines) + "\n")
+
+
+def pin_project(tmp_path, table=None):
+    table = with_pin_charges() if table is None else table
+    return project(tmp_path, sizes=pin_sizes_text(table), config=config_text(ALL_BENCHES))
+
+
+def test_pin_charges_inline_tables_are_read(tmp_path):
+    root = pin_project(tmp_path)
+    energy_logs(root, {"tt": PIN_GUESS})
+    comparison = run(root)
+    row = one(comparison, "pin_charge_preb", "ff_hot", "energy log")
+    assert (row.predicted, row.measured, row.result) == (17.0, 17.0, "agrees")
+
+
+@pytest.mark.parametrize("error, result", [(0.249, "agrees"), (-0.249, "agrees"), (0.251, "miss"), (-0.251, "miss")])
+def test_pin_charge_band_of_25_percent(tmp_path, error, result):
+    root = pin_project(tmp_path)
+    measured = dict(PIN_GUESS)
+    measured["preb"] = PIN_GUESS["preb"] / (1 + error)
+    energy_logs(root, {"tt": PIN_GUESS, "ff_hot": measured})
+    comparison = run(root)
+    row = one(comparison, "pin_charge_preb", "ff_hot", "energy log")
+    assert row.error == pytest.approx(error, abs=1e-6)
+    assert row.result == result
+    keys = [miss.key for miss in comparison.misses if "pin_charge" in miss.key]
+    assert keys == (["pukra:agreement:sky130_pin_charge_preb_ff_hot"] if result == "miss" else [])
+    assert one(comparison, "pin_charge_preb", "tt", "energy log").result == "agrees"
+
+
+@pytest.mark.parametrize("pin", ["sae", "oeb"])
+def test_each_pin_is_compared_on_its_own(tmp_path, pin):
+    root = pin_project(tmp_path)
+    measured = dict(PIN_GUESS)
+    measured[pin] = 2 * PIN_GUESS[pin]
+    energy_logs(root, {"tt": measured})
+    comparison = run(root)
+    misses = {miss.key for miss in comparison.misses if "pin_charge" in miss.key}
+    assert misses == {f"pukra:agreement:sky130_pin_charge_{pin}_{corner}" for corner in CORNERS}
+
+
+def test_missing_energy_log_fails(tmp_path):
+    root = pin_project(tmp_path)
+    energy_logs(root, {"tt": PIN_GUESS}, corners=("tt", "ss_hot", "ss_cold"))
+    with pytest.raises(compare.CompareError, match="log of the energy bench"):
+        run(root)
+
+
+def test_pin_missing_from_the_log_fails(tmp_path):
+    root = pin_project(tmp_path)
+    energy_logs(root, {"tt": {pin: value for pin, value in PIN_GUESS.items() if pin != "accb"}})
+    with pytest.raises(compare.CompareError, match="q_accb_fc is printed 0 times"):
+        run(root)
+
+
+def test_pin_printed_twice_fails(tmp_path):
+    root = pin_project(tmp_path)
+    energy_logs(root, {"tt": PIN_GUESS})
+    log = root / RUN / "spec" / "energy" / "ss_hot" / "run.log"
+    log.write_text(log.read_text() + "q_sae_fc = 3.1\n")
+    with pytest.raises(compare.CompareError, match="q_sae_fc is printed 2 times"):
+        run(root)
+
+
+def test_garbled_pin_charge_fails(tmp_path):
+    root = pin_project(tmp_path)
+    garbled = dict(PIN_GUESS)
+    garbled["acc"] = "failed"
+    energy_logs(root, {"tt": garbled})
+    with pytest.raises(compare.CompareError, match="q_acc_fc is not a number"):
+        run(root)
+
+
+def test_prediction_without_every_pin_fails(tmp_path):
+    short = {pin: value for pin, value in PIN_GUESS.items() if pin != "saeb"}
+    root = pin_project(tmp_path, with_pin_charges(short))
+    energy_logs(root, {"tt": PIN_GUESS})
+    with pytest.raises(compare.CompareError, match="pin_charge_fc must give each of"):
+        run(root)
+
+
+def test_pin_charges_not_measured_without_the_energy_bench(tmp_path):
+    benches = [name for name in ALL_BENCHES if name != "energy"]
+    root = project(tmp_path, sizes=pin_sizes_text(with_pin_charges()), config=config_text(benches))
+    comparison = run(root)
+    row = one(comparison, "pin_charge_oeb", "ss_cold")
+    assert (row.predicted, row.measured, row.result) == (18.0, None, "not measured")

@@ -18,7 +18,7 @@ Both set themselves up: the first call makes a virtual environment in `.venv` wi
 
 `make fit KIT=sky130` (or `KIT=ihp-sg13g2`) runs `pukra fit` again and rewrites `kits/KIT/`. It is not part of the two commands above: it takes about 4 CPU minutes on SKY130 and 1 on SG13G2, and its output is committed. `doc/kits.rst` gives the method and the figures.
 
-`make size KIT=sky130` runs `pukra size`, which writes `design/KIT/els_sa.toml` with every size and the model's predictions at every corner, from the fitted tables and `design/KIT/wiring.toml`. That file is the wiring of the last extraction, written by `python -m pukra wiring build/signoff/els_sa_sky130/netlists/els_sa.spice --write design/sky130/wiring.toml`. Both are committed and neither runs in the two commands above. After each sign-off run, `make signoff` prints `pukra compare KIT`, the predictions against the measured figures. A figure outside the 25% band is printed as a miss with a pending row, and does not fail the run.
+`make size KIT=sky130` runs `pukra size`, which writes `design/KIT/els_sa.toml` with every size and the model's predictions at every corner, from the fitted tables and `design/KIT/wiring.toml`. That file is the wiring of the last extraction, written by `python -m pukra wiring build/signoff/els_sa_sky130/netlists/els_sa.spice --write design/sky130/wiring.toml`. Both are committed and neither runs in the two commands above. After each sign-off run, `make signoff` prints `pukra compare KIT`, the predictions against the measured figures. Offset sigma, latency and the charge of each enable pin (read from the energy bench's log at each corner) are held to a 25% band. A figure outside it is printed as a miss with a pending row, and does not fail the run.
 
 The sign-off is the command `signoff`, installed on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints after every run.
 
