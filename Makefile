@@ -33,7 +33,8 @@ $(BUILD)/els_sa.gds: layout/$(KIT)/els_sa.tcl $(BUILD)/els_sa_sizes.tcl
 	cd $(BUILD) && SIZES=els_sa_sizes.tcl OUT=els_sa magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(KIT)/els_sa.tcl </dev/null
 	test -f $@ || { echo "layout: the generator wrote no $@" >&2; exit 1; }
 
-benches: build/benches/latency.spice build/benches/offset.spice build/benches/static.spice build/benches/wake.spice build/benches/powerdown.spice
+benches: build/benches/latency.spice build/benches/offset.spice build/benches/static.spice build/benches/wake.spice build/benches/powerdown.spice \
+	build/benches/energy.spice build/benches/kickback.spice
 
 # bench decks; the cell symbols live beside the benches
 build/benches/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
