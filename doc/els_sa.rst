@@ -418,7 +418,7 @@ The whole run, with the offset, latency, static, wake and power-down benches and
      - 1.70 ns
      - -6.7%
 
-On the schematic cell the model's latency was within 5% of the bench, so most of the latency gap is the extracted wiring's resistance and the layout's junctions, which the model does not carry. The droop is printed only: the model gives 0.002 to 0.04%, against 0.14 to 0.34% measured, so it does not see what dips the other output in the bench. Energy is not measured yet.
+On the schematic cell the model's latency was within 5% of the bench, so most of the latency gap is the extracted wiring's resistance and the layout's junctions, which the model does not carry. The droop is printed only: the model gives 0.002 to 0.04%, against 0.14 to 0.34% measured, so it does not see what dips the other output in the bench. Energy is compared under Energy and kickback.
 
 Overshoot. The largest excursion is on ``enl`` and ``enr``, the nodes between ``mden`` and ``mdp``. When ``oeb`` rises on the side whose latch node stays high, ``mdp`` is off and the node floats at VDDH while ``mden``'s gate overlap and channel charge kick it up. ``tests/test_overshoot_hand.py`` compares the simulated kick on a schematic deck of the cell at tt with a hand calculation from its operating-point capacitances: 504 mV simulated against 695 mV by hand. The overshoot row is a stretch row, and this excursion is a property of the dynamic output stage (R18), so the row is listed as missed. On the extracted cell the latch nodes rise 6 to 8% above the rail and the head node 11 to 15%.
 
@@ -823,6 +823,167 @@ One enable alone opens no conducting path from the bitlines or ``vnw`` to ground
 
 The same test checks the bench at ff_hot against an operating point of the cell alone, with its pins held at the levels that the bench settles to and its inner nodes started from the bench's levels. The two agree to four digits (0.24502 and 0.24503 nA). In the bench the schematic cell settles with its latch nodes apart at ff_hot (0.10 and 0.41 V), and an operating point of the whole bench with no start for the latch gives 0.246 nA there.
 
+Energy and kickback
+-------------------
+
+The energy bench (``xschem/energy.sch``) draws the latency bench again: the cell, ``column16``, the bank driver, the wordline and precharge buffers, 20 fF on ``q`` and ``qb``, the same stored data and the same enable timing. Two things change. The cell's ``vddh`` and ``vnw`` pins each have a supply source that feeds nothing else (``vdut_vddh`` and ``vdut_vnw``), while the column and the drivers keep their own. And a 0 V source sits in series with each of the six enable pins, between the bank driver and the pin, and with ``sll`` and ``slr``, between the column's bitline and the pin (``vsense_sae`` to ``vsense_oeb``, ``vsense_sll`` and ``vsense_slr``).
+
+The bench measures read 1 of the latency sequence, which reads row 1 after a read of the opposite data in row 0. It takes two transient runs a corner, and each stops as soon as it can. The sampling run gives read 0 a 65 ps wordline pulse and read 1 a 115 ps pulse, holds the access gates open for 350 ps after each, and measures the driver delays and the tracking lag as the latency bench's first run does. It stops once read 1 has sensed. The measured run gives both reads the pulse interpolated for a 100 mV split at ``sae`` and places every edge with the measured delays. It runs to 0.1 ns past the point where read 2's access gates open.
+
+The window is one whole cycle, from 0.1 ns before read 1's access gates open to 0.1 ns before read 2's (``acc`` at VDDH/2). It holds read 1's develop phase, its sense and output, and the preset that follows. Over the window the bench integrates these charges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``energy_fj``
+     - the sum of the four parts below
+   * - ``vddh_fj``, ``vnw_fj``
+     - VDDH times the net charge drawn from ``vdut_vddh`` and from ``vdut_vnw``
+   * - ``enable_fj``
+     - VDDH times the sum over the six enable pins of the positive part of the current into the pin. A pin that swings up twice in the window counts both swings.
+   * - ``vddl_fj``
+     - VDDL times the net charge drawn into the cell through ``sll``, and the same for ``slr``, each where it is positive. Charge returned to the bitlines counts as zero (R14).
+   * - ``q_sae_fc`` to ``q_oeb_fc``
+     - each enable pin's positive charge, in fC
+   * - ``q_sll_fc``, ``q_slr_fc``
+     - the net charge drawn through each bitline pin, in fC, with its sign
+   * - ``input_mv``
+     - the bitline split at read 1's ``sae``
+
+A charge that cannot be measured (a sense source or node missing, for example) prints ``failed`` and voids its part and ``energy_fj``. So does a window that cannot be found, and a read 1 that does not drop ``qb`` alone.
+
+The kickback bench (``xschem/kickback.sch``) has the same circuit and makes the same sampling run. It then runs the measured read twice, once with ``sae`` firing and once with read 1's ``sae`` held low and ``saeb`` held high at the bank driver's inputs (``alterparam fire = 0``), with everything else the same, the wordline pulses included. The two runs take time steps of their own, so ``linearize`` puts both onto the 2 ps grid of the transient step before they are compared. ``kickback_mv`` is the largest absolute difference between the two runs' ``sll`` and ``slr`` waveforms from read 1's sense time to 0.1 ns before read 2's access gates open, and ``kickback_sll_mv`` and ``kickback_slr_mv`` give each bitline's figure (R12). The sense time is the time at which the bench places ``sae`` to cross VDDH/2 (``timing_sense``), because the run with ``sae`` held low has no edge to measure. In the runs with ``sae`` firing, the edge crossed VDDH/2 within 0.01 ps of that time at all four corners.
+
+The figures below come from ``signoff sim signoff/els_sa_sky130.toml energy --corner C`` and ``... kickback --corner C`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance (``parasitics = "rc"``) and ``column16`` from its schematic. signoff holds them as the items ``energy/schematic`` and ``kickback/schematic`` until the column has a layout. Energy misses 250 fJ at every corner, by 0.6 fJ at ss_cold and by 175 fJ at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - energy_fj
+     - vddh_fj
+     - vnw_fj
+     - enable_fj
+     - vddl_fj
+     - input_mv
+   * - tt
+     - 325.2
+     - 191.0
+     - 0.004
+     - 134.2
+     - 0
+     - 149.1
+   * - ss_hot
+     - 264.0
+     - 155.7
+     - -0.008
+     - 108.3
+     - 0
+     - 102.0
+   * - ss_cold
+     - 250.6
+     - 145.4
+     - 0.007
+     - 105.2
+     - 0
+     - 154.4
+   * - ff_hot
+     - 425.4
+     - 255.1
+     - -0.005
+     - 170.3
+     - 0
+     - 83.2
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sae, fC
+     - saeb, fC
+     - acc, fC
+     - accb, fC
+     - preb, fC
+     - oeb, fC
+     - sll, fC
+     - slr, fC
+   * - tt
+     - 4.07
+     - 8.22
+     - 9.87
+     - 13.66
+     - 19.21
+     - 19.51
+     - -3.35
+     - -5.73
+   * - ss_hot
+     - 3.51
+     - 7.40
+     - 8.82
+     - 12.29
+     - 17.43
+     - 17.37
+     - -3.15
+     - -4.82
+   * - ss_cold
+     - 3.63
+     - 7.05
+     - 9.10
+     - 12.14
+     - 16.52
+     - 16.49
+     - -3.20
+     - -5.73
+   * - ff_hot
+     - 4.60
+     - 9.68
+     - 10.78
+     - 15.56
+     - 22.57
+     - 22.81
+     - -3.61
+     - -5.02
+
+Both bitline pins return charge at every corner, so the VDDL part is zero, as R14 expected. The enable pins take 40% of the figure. On the schematic cell at tt (``--schematic``) the bench printed 234.3 fJ, with 163.7 fJ from ``vddh`` and 70.6 fJ into the pins (``acc`` 1.57 fC, ``accb`` 4.61 fC, ``preb`` 13.60 fC), so the extracted wiring adds 27 fJ to ``vddh`` and nearly doubles the pin charge. ``acc`` and ``accb`` gain the most.
+
+``pukra size`` predicted 356.5 fJ at ff_hot, 227.4 fJ from ``vddh`` and 129.1 fJ into the pins. The bench reads 19% more in all, and each pin's charge lies 23% (``oeb``) to 49% (``accb``) above its prediction, so R19's 25% holds for ``oeb`` alone.
+
+As a hand check of ``vddh_fj``, the output inverter on the side that fell recharges its 20 fF load to VDDH in every cycle, which is C x VDDH\ :sup:`2` = 64.8 fJ at tt. ``vddh_fj`` is 191.0 fJ. ``tests/test_energy_bench.py`` runs the bench on the schematic cell at tt with the sources of ``mspl`` and ``mspr`` on a rail of their own. Those two PMOS drew 73.8 fJ, between the load's 64.8 fJ and 25% above it. The other 9 fJ is the inverter's own drain and its short-circuit current, which we have not separated. In a scratch copy of that run with every ``vddh`` device group on its own rail, the presets, which return the low latch node to VDDH, drew 42.2 fJ, the dynamic stage through ``mden`` 28.0 fJ and the head switch 19.7 fJ, which adds up to the 163.7 fJ of the schematic cell.
+
+The interpolated pulse does not land on 100 mV. Near these widths the wordline driver barely reaches the rail, and the split grows by up to 13 mV per ps of pulse, much faster than the square-root law assumes. The two samples were chosen from sweeps of the extracted cell at the four corners (65 ps gives 61, 121, 1 and 1 mV at tt, ff_hot, ss_cold and ss_hot, and 115 ps gives 324, 379, 254 and 92 mV), and the measured reads land between 83 and 154 mV. The energy barely depends on it. In plain ngspice runs of the deck that signoff wrote, with the pulse set by hand, a 99.6 mV input at tt gave 326.9 fJ against 325.2 fJ at 149 mV, and 93.2 mV at ff_hot gave 424.2 fJ against 425.4 fJ at 83 mV. The same tt deck integrated with Gear gave 325.2 fJ as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - kickback_mv
+     - sll, mV
+     - slr, mV
+   * - tt
+     - 40.0
+     - 13.8
+     - 40.0
+   * - ss_hot
+     - 22.6
+     - 10.7
+     - 22.6
+   * - ss_cold
+     - 32.9
+     - 9.9
+     - 32.9
+   * - ff_hot
+     - 42.9
+     - 19.4
+     - 42.9
+
+The stretch row of 20 mV is missed at every corner. On the schematic cell at tt the bench prints 0.07 mV, because the access gates are off before ``sae`` rises and their gates are held by the driver. The extracted cell couples each latch node to its bitline pin through its wiring (about 0.3 fF between ``outr`` and ``slr`` in the extracted netlist), and at tt ``slr`` follows ``outr`` down until the difference peaks at 40 mV, 0.17 ns after ``sae``, as the column precharge starts to restore the bitlines.
+
+``tests/test_energy_bench.py`` runs the final measurements on a stand-in cell. A 10 fF capacitor charged through 1 kOhm on an enable pin gives C x V\ :sup:`2` (32.40 fJ against 32.4 fJ), a pin that rises twice in the window counts twice, a bitline that returns more than it drew gives zero while one that draws 0.05 fC net gives 0.06 fJ, unequal ``vddh`` and ``vnw`` charges add up in both orders, a charge just outside either end of the window is left out, and a missing sense source, supply source or node, or a wrong read, gives ``failed``. ``tests/test_kickback_bench.py`` draws two runs of RC-filtered bitlines with different longest steps. Identical waveforms give under 1 mV (0.12 and 0.29 mV with longest steps of 7 and 13 ps in the second run), the larger of two bumps on ``sll`` and ``slr`` is printed in both orders, a bump before the sense time or after the window is left out, and a missing node gives ``failed``. On the schematic cells at tt the bench prints 0 with ``sae`` held low in both measured runs, which are then the same read (R12).
+
+Each corner takes 11 to 15 CPU seconds for the energy bench and 17 to 20 for the kickback bench (``/usr/bin/time -v`` around ``signoff sim``, user and system time).
+
 Layout
 ------
 
@@ -881,8 +1042,12 @@ The same command on the layout of commit a82ef96, with one diffusion per row and
 Known weaknesses
 ----------------
 
+- Energy misses 250 fJ at every corner on the extracted cell (425.4 fJ at ff_hot, 250.6 fJ at ss_cold), and the model predicted 356.5 fJ at ff_hot. The enable pins take 105 to 170 fJ, nearly twice what they take on the schematic cell, and their charge lies 23 to 49% above the model's at ff_hot (R19).
+- The energy and kickback benches sample two fixed wordline pulses and interpolate once, so the measured read's input lands between 83 and 154 mV rather than on 100 mV. The samples were chosen on the present extracted cell, and other sizes or a column with wiring will move the inputs. Every run prints ``input_mv`` (energy) or the search lines (kickback).
+- Kickback misses the 20 mV stretch row at every corner (22.6 to 42.9 mV), through the wiring between the latch nodes and the bitline pins. The schematic cell gives 0.07 mV at tt.
+- The kickback window starts at the time where ``sae`` is placed to cross VDDH/2, not at a measured edge, so that the run with ``sae`` held low has the same window.
 - The overshoot stretch row is missed by about a factor of 2 at every corner, on the nodes between ``mden`` and ``mdp`` (R18). The static inverters and ``mdp`` see up to 0.4 V above the rail on their terminals. signoff does not check voltages across devices.
-- The extracted wiring carries about 2.4 times the plan's line on the sense nodes and 1.6 times on the dynamic nodes, so the energy row will be hard (R27). The latch rows alone hold more than the line.
+- The extracted wiring carries about 2.4 times the plan's line on the sense nodes and 1.6 times on the dynamic nodes, and the energy row misses (R27, and Energy and kickback above). The latch rows alone hold more than the line.
 - The layout is 189 um\ :sup:`2`, against the 60 um\ :sup:`2` stretch row. Apart from the latch pairs, every device has a diffusion of its own. On the hand sizes the cut latch rows with their taps added 18 um\ :sup:`2` (8%).
 - The two outputs are mirror images only in kind. In each row the drains at the row ends belong to one output, and the crossing of ``outr`` runs on the NMOS side of the gap while that of ``outl`` runs on the PMOS side, so ``outl`` couples 0.10 fF more to ``vnw`` and ``outr`` 0.08 fF more to ``vss``. On the hand sizes, with 0.042 fF added to ``outr`` in a scratch copy of the extracted netlist, the tt offset moved from +0.28 to -0.54 mV, so the totals matter at that scale. ``pukra wiring`` prints the difference after each sign-off run.
 - The well strap is the only metal3 of the cell and passes over the latch.
