@@ -982,7 +982,7 @@ The stretch row of 20 mV is missed at every corner. On the schematic cell at tt 
 
 ``tests/test_energy_bench.py`` runs the final measurements on a stand-in cell. A 10 fF capacitor charged through 1 kOhm on an enable pin gives C x V\ :sup:`2` (32.40 fJ against 32.4 fJ), a pin that rises twice in the window counts twice, a bitline that returns more than it drew gives zero while one that draws 0.05 fC net gives 0.06 fJ, unequal ``vddh`` and ``vnw`` charges add up in both orders, a charge just outside either end of the window is left out, and a missing sense source, supply source or node, or a wrong read, gives ``failed``. ``tests/test_kickback_bench.py`` draws two runs of RC-filtered bitlines with different longest steps. Identical waveforms give under 1 mV (0.12 and 0.29 mV with longest steps of 7 and 13 ps in the second run), the larger of two bumps on ``sll`` and ``slr`` is printed in both orders, a bump before the sense time or after the window is left out, and a missing node gives ``failed``. On the schematic cells at tt the bench prints 0 with ``sae`` held low in both measured runs, which are then the same read (R12).
 
-Each corner takes 11 to 15 CPU seconds for the energy bench and 17 to 20 for the kickback bench (``/usr/bin/time -v`` around ``signoff sim``, user and system time).
+Each corner took 11.3 to 15.8 CPU seconds for the energy bench and 17.1 to 20.6 for the kickback bench (``/usr/bin/time -v`` around ``signoff sim``, user and system time).
 
 Layout
 ------
