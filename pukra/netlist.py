@@ -163,6 +163,7 @@ def write_all(kit_name, design="design", build="build"):
         out / "els_sa.spice": els_sa_spice(kit, cell_sizes, command, cell_file),
         out / "els_sa_sizes.tcl": sizes_tcl(cell_sizes, scalars, command, cell_file),
         out / "column16.spice": column16_spice(kit, column_sizes, command, column_file),
+        out / "column16_sizes.tcl": sizes_tcl(column_sizes, {}, command, column_file),
         out / "bank.spice": bank_spice(kit, cell_sizes, scalars, bank, command, f"{bank_file} and {cell_file}"),
     }
     for path, text in written.items():
