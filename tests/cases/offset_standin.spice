@@ -23,30 +23,42 @@ rqb qb vss 1meg
 .model preset_switch sw vt=0.5 vh=0 ron=1k roff=1e12
 .model track_switch sw vt=0.7 vh=0 ron=1k roff=1e12
 
-.subckt bitcell vss
-rq q vss 1meg
-rqb qb vss 1meg
-.ends
-
 .subckt column16 bl blb wl[0] wl[1] wl[2] wl[3] wl[4] wl[5] wl[6] wl[7] wl[8] wl[9] wl[10] wl[11] wl[12] wl[13] wl[14] wl[15] pchb vddh vddl vnw vss
 cline bl vss 20f
 clineb blb vss 20f
-xrow0 vss bitcell
-xrow1 vss bitcell
-xrow2 vss bitcell
-xrow3 vss bitcell
-xrow4 vss bitcell
-xrow5 vss bitcell
-xrow6 vss bitcell
-xrow7 vss bitcell
-xrow8 vss bitcell
-xrow9 vss bitcell
-xrow10 vss bitcell
-xrow11 vss bitcell
-xrow12 vss bitcell
-xrow13 vss bitcell
-xrow14 vss bitcell
-xrow15 vss bitcell
+* flat, with the storage nodes that the bench sets by name
+rq0 q0 vss 1meg
+rqb0 qb0 vss 1meg
+rq1 q1 vss 1meg
+rqb1 qb1 vss 1meg
+rq2 q2 vss 1meg
+rqb2 qb2 vss 1meg
+rq3 q3 vss 1meg
+rqb3 qb3 vss 1meg
+rq4 q4 vss 1meg
+rqb4 qb4 vss 1meg
+rq5 q5 vss 1meg
+rqb5 qb5 vss 1meg
+rq6 q6 vss 1meg
+rqb6 qb6 vss 1meg
+rq7 q7 vss 1meg
+rqb7 qb7 vss 1meg
+rq8 q8 vss 1meg
+rqb8 qb8 vss 1meg
+rq9 q9 vss 1meg
+rqb9 qb9 vss 1meg
+rq10 q10 vss 1meg
+rqb10 qb10 vss 1meg
+rq11 q11 vss 1meg
+rqb11 qb11 vss 1meg
+rq12 q12 vss 1meg
+rqb12 qb12 vss 1meg
+rq13 q13 vss 1meg
+rqb13 qb13 vss 1meg
+rq14 q14 vss 1meg
+rqb14 qb14 vss 1meg
+rq15 q15 vss 1meg
+rqb15 qb15 vss 1meg
 .ends
 
 * each enable line a 1 kOhm, 20 fF low-pass, about 14 ps of delay
