@@ -240,7 +240,7 @@ Static current. Between reads ``mhead``, ``mdenl``, ``mdenr``, ``mfoot``, ``msnl
 The column
 ----------
 
-``column16`` is our own 6T cell in sixteen rows under the logic rules, with a VDDL precharge and equaliser at its foot. The cell uses a 0.42/0.5 um pass gate, a 0.84/0.15 um pull-down and a 0.42/0.3 um pull-up. The precharge devices are 4 um and the equaliser 2 um. Every PMOS well of the column, the cells' pull-ups included, sits on the column's ``vnw`` pin, because the preset lifts the bitlines above VDDL during a read (to about 1.5 V at ss_cold) and a well on VDDL would forward-bias the precharge drains (R14). The column's layout comes later, so its wiring capacitance is not in the runs yet.
+``column16`` is our own 6T cell in sixteen rows under the logic rules, with a VDDL precharge and equaliser at its foot. The cell uses a 0.42/0.5 um pass gate, a 0.84/0.15 um pull-down and a 0.42/0.3 um pull-up. The precharge devices are 4 um and the equaliser 2 um. Every PMOS well of the column, the cells' pull-ups included, sits on the column's ``vnw`` pin, because the preset lifts the bitlines above VDDL during a read (to about 1.5 V at ss_cold) and a well on VDDL would forward-bias the precharge drains (R14).
 
 .. list-table::
    :header-rows: 1
@@ -255,6 +255,52 @@ The column
      - precharge and equalise, active low
    * - ``vddh``, ``vddl``, ``vnw``, ``vss``
      - cell rail, precharge rail, well bias, ground
+
+``layout/sky130/column16.tcl`` draws the column in Magic from ``build/sky130/column16_sizes.tcl``, which ``pukra netlist`` writes from the same sizes file. Every device is one finger from the kit's device generator, and the precharge devices keep their two fingers. Each row of the cell is one line of three diffusions. On the left the pass gate ``mpgl`` and the pull-down ``mpdl`` share the drain on ``q``. In the middle the pull-ups share their ``vddh`` source, in an n-well strip that runs up the whole column. On the right ``mpdr`` and ``mpgr`` share the drain on ``qb``. ``q`` runs in li along the lower gate pads to the gates of ``mpur`` and ``mpdr``, and ``qb`` runs along the upper pads from the gates of ``mpdl`` and ``mpul``. The wordline is metal1 along the lower pads, across the cell. The bitlines, the two ground rails, ``vddh`` and ``vnw`` run up the column in metal2, with a via on each row's stripe, and the ground rails meet in metal1 above row 15. Each row has a substrate tap above each pass gate, tied in metal1 to its ground stripe, and a well tap above ``mpur`` on the ``vnw`` rail. At the foot, ``mpchl`` and ``mpchr`` stand at the column's edges and ``mpeq`` in the middle, in one n-well with the cells' strip, and their pads share a metal1 ``pchb`` track under row 0. The bitlines come down to metal2 crossings over the precharge, and ``vddl`` crosses below them. The pins and the storage nodes ``q0`` to ``q15`` and ``qb0`` to ``qb15`` are labelled in the top cell, so the benches set and check the storage nodes of the extracted column by name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - width, height
+     - 5.70 um, 34.21 um (5.95 um with the implants)
+   * - row pitch
+     - 1.93 um
+   * - area (``column16.area_um2``)
+     - 203.55 um\ :sup:`2`
+   * - extracted devices
+     - 101 fingers, 99 devices once the precharge fingers are merged
+   * - wiring of the whole column (``column16.wiring_fF``)
+     - 80.17 fF
+   * - wiring on ``bl``, ``blb``
+     - 7.26 fF, 7.27 fF (on ``bl``, 4.45 fF to ``vss``, 1.04 fF to ``vddl`` and 0.38 fF to ``blb``)
+   * - wiring on ``q0``, ``qb0``
+     - 1.17 fF, 1.29 fF
+
+The figures come from ``signoff run signoff/els_sa_sky130.toml --only drc,lvs,pex``, which passed DRC, LVS and extraction for both cells, and from ``signoff extract signoff/els_sa_sky130.toml column16`` (1.1 s of wall time, 1.7 s of CPU time). The column is extracted with wire capacitance only (``parasitics = "c"``). Each bitline is about 31 um of metal2, tens of ohms, and every bench corner simulates the column, so its resistance is left out for CPU time.
+
+``tests/test_column.py`` checks the capacitance of ``bl`` at tt by hand. The deck ``tests/cases/column_bl_charge.spice`` charges ``bl`` of the extracted column with 10 uA, with every wordline off, ``pchb`` at VDDH, ``blb`` held at VDDL and every cell storing 0, and the test reads C from the time ``bl`` takes from 1.15 to 1.25 V. The hand sum adds the extracted wiring on ``bl`` and, for each device on ``bl``, its junction from its drain area there and its gate overlap from its width. Both come from the device table of ``pukra fit`` at tt, as cdd less cgd over one drain strip of 0.29 um and cgd per um: nfet_01v8 at 0.5/0.5 um, off with 1.2 V on its drain, and pfet_01v8 at 1/0.15 um with its well 0.6 V above its source and 0.05 V across it, the table's nearest point to the precharge devices' 0 V. ``.venv/bin/python -m pytest tests/test_column.py -k bitline -s`` printed the last two rows of the table, and the parts are the same hand sum taken device by device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - fF
+   * - 16 pass-gate drains, 0.42 um each
+     - 4.73
+   * - ``mpchl``, one shared drain strip of 2 um and two gate edges
+     - 1.23
+   * - ``mpeq``, its ``bl`` side
+     - 1.08
+   * - wiring
+     - 7.26
+   * - hand sum
+     - 14.31
+   * - measured, 10 uA charge
+     - 14.46
+
+The two agree within 1%, and the test holds them to 25%. The same charge on ``blb`` gave 14.46 fF. Outside CI, ``signoff sim signoff/els_sa_sky130.toml latency --corner ss_hot -j 1`` on the extracted cell and the extracted column gave 412 and 426 ps for the two measured reads (47 s of CPU time), against 422 ps for the worse read with the schematic column. The other corners and benches have not been run on the extracted column.
 
 The latency bench
 -----------------
@@ -897,7 +943,10 @@ Known weaknesses
 - The wordline search has no tolerance of its own. It stops after five runs, and every read prints its real input as ``input_mv``.
 - A short wordline pulse at the fast corners is a runt that does not reach the rail, because the schematic column develops its split at about 4 mV/ps. The column's wiring will slow that down.
 - The ``sae`` edge and the closing access gates move the bitline split by about 10% between the latch's isolation and ``sae``, so the settled split at ``sae`` is somewhat larger than the split the latch holds (``latch_mv``).
-- ``column16`` is simulated from its schematic, so the bitlines carry no wiring capacitance yet. The long_foot fault is caught with the model's 0.84 um foot (587 ps at ss_hot and 528 ps at ss_cold on the extracted cell), and was not with the hand sizes' 4 um foot. With the column's wiring the reads will slow, and the margin of the intact cell (422 ps at ss_hot) will shrink.
+- The figures above come from runs with the schematic ``column16``, so the bitlines carried no wiring capacitance. The column now has a layout, and only one latency run at ss_hot has been made on its extracted netlist (see The column). The long_foot fault is caught with the model's 0.84 um foot (587 ps at ss_hot and 528 ps at ss_cold on the extracted cell), and was not with the hand sizes' 4 um foot. With the column's wiring the reads will slow, and the margin of the intact cell (422 ps at ss_hot) will shrink.
+- In each row of ``column16`` the wordline runs in metal1 over ``q``, which runs in li along the lower pads, so the extracted wordline couples 0.19 fF to ``q`` and 0.05 fF to ``qb``. ``q`` of each row also couples 0.14 fF to ``qb`` of the row below. The storage nodes carry 1.15 to 1.17 fF of wiring on ``q`` and 1.23 to 1.29 fF on ``qb``.
+- The precharge n-well has no tap of its own. It is one well with the cells' strip, whose nearest tap (row 0) is about 5 um from the farthest precharge finger.
+- The column's generator draws one finger for each cell device and for the equaliser, needs equal sizes for the two halves of the cell and widths and lengths on the 0.01 um grid, and stops with an error otherwise. Precharge fingers narrower than about 1 um leave no room for the bitline and ``vddl`` crossings, and the generator stops there too. Besides the committed sizes, two other sets drew clean in Magic's full rules and in the kit's KLayout deck: 0.6/0.3 um pass gates, 1.2/0.18 um pull-downs, 0.5/0.15 um pull-ups and three 1.5 um precharge fingers, and 1/0.15 um pass gates wider than their 0.6/0.15 um pull-downs, 0.84/0.5 um pull-ups, 1.2/0.25 um precharge devices and a 1.5/0.18 um equaliser. ``tests/test_column.py`` draws both, checks them in Magic's full rules and compares their extracted devices with their schematics. No other sizes were tried.
 - The static figures come from the schematic ``column16`` as well, so ``static_current`` stays pending although every corner meets it on ``static_current/schematic``.
 - The offset rows are held on the schematic ``column16``, so they stay pending although both meet their limits on ``offset_sigma/schematic`` and ``offset_3sigma/schematic``.
 - The offset bench decides each step by the sign of the latch split 0.4 ns after ``sae``. Close to the trip point the split is still small there (tens of millivolts on the last steps at tt), so a latch that regenerated much more slowly could be decided by a residual split. The bench fails a sample only when no step reaches VDDH/2.
