@@ -280,6 +280,8 @@ The column
 
 The figures come from ``signoff run signoff/els_sa_sky130.toml --only drc,lvs,pex``, which passed DRC, LVS and extraction for both cells, and from ``signoff extract signoff/els_sa_sky130.toml column16`` (1.1 s of wall time, 1.7 s of CPU time). The column is extracted with wire capacitance only (``parasitics = "c"``). Each bitline is about 31 um of metal2, tens of ohms, and every bench corner simulates the column, so its resistance is left out for CPU time.
 
+The cell's read current is checked in ``tests/test_read_current.py`` at tt. The column is run with 100 fF added on ``bl``, so that the wordline is fully up before the bitline moves. A 20 uA step before the read gives the total capacitance, and the slope of ``bl`` over 50 mV, times that capacitance, gives the current of row 0. The same row alone at an operating point, with ``bl`` held at the middle of the slope, gives the reference. ``.venv/bin/python -m pytest tests/test_read_current.py -s`` printed 76.0 uA from the slope against 75.9 uA alone on the schematic column (bitline 7.2 fF), and 76.1 against 75.9 uA on the extracted column (bitline 14.5 fF).
+
 ``tests/test_column.py`` checks the capacitance of ``bl`` at tt by hand. The deck ``tests/cases/column_bl_charge.spice`` charges ``bl`` of the extracted column with 10 uA, with every wordline off, ``pchb`` at VDDH, ``blb`` held at VDDL and every cell storing 0, and the test reads C from the time ``bl`` takes from 1.15 to 1.25 V. The hand sum adds the extracted wiring on ``bl`` and, for each device on ``bl``, its junction from its drain area there and its gate overlap from its width. Both come from the device table of ``pukra fit`` at tt, as cdd less cgd over one drain strip of 0.29 um and cgd per um: nfet_01v8 at 0.5/0.5 um, off with 1.2 V on its drain, and pfet_01v8 at 1/0.15 um with its well 0.6 V above its source and 0.05 V across it, the table's nearest point to the precharge devices' 0 V. ``.venv/bin/python -m pytest tests/test_column.py -k bitline -s`` printed the last two rows of the table, and the parts are the same hand sum taken device by device.
 
 .. list-table::

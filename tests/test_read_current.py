@@ -5,6 +5,7 @@ import re
 import pytest
 
 from benchdeck import cell_netlists, kit_header, simulate
+from test_column import extracted  # noqa: F401, the module fixture that builds and extracts the column
 
 CORNER = "tt"
 VDDL = 1.2
@@ -85,16 +86,18 @@ def figure(figures, name, log):
     return float(values[0])
 
 
-def test_read_current_against_one_cell(tmp_path):
+@pytest.mark.parametrize("netlist", ["schematic", "extracted"])
+def test_read_current_against_one_cell(tmp_path, request, netlist):
     column = cell_netlists(tmp_path)["column16"]
-    figures, log = simulate(tmp_path, column_deck(tmp_path, column), "column.spice")
+    loaded = column if netlist == "schematic" else request.getfixturevalue("extracted").read_text()
+    figures, log = simulate(tmp_path, column_deck(tmp_path, loaded), "column.spice")
     bitline_ff = figure(figures, "bitline_ff", log)
     from_slope = figure(figures, "read_ua", log)
     middle = figure(figures, "middle_v", log)
     figures, log = simulate(tmp_path, cell_deck(tmp_path, column, middle), "cell.spice")
     alone = figure(figures, "read_ua", log)
     assert figure(figures, "stored_v", log) > 1.0, "the cell alone did not hold its 0"
-    message = f"bitline {bitline_ff:.2f} fF, read current {from_slope:.2f} uA from the slope, {alone:.2f} uA alone"
+    message = f"{netlist} column: bitline {bitline_ff:.2f} fF, read current {from_slope:.2f} uA from the slope, {alone:.2f} uA alone"
     print(message)
     assert 2 < bitline_ff < 50, message
     assert from_slope == pytest.approx(alone, rel=0.2), message
