@@ -348,9 +348,9 @@ Each driver's delay from input to pin is measured in every run, and each input e
 Results
 -------
 
-``signoff run signoff/els_sa_sky130.toml`` on SKY130 extracts ``els_sa`` from its layout with wire resistance and capacitance (``parasitics = "rc"``). Because ``column16`` has no layout yet, signoff holds the bench to its item ``latency/schematic``, which uses the extracted ``els_sa`` with the schematic ``column16``. The figures below are from that run on the sizes of ``pukra size`` (commit of this release, 2 x 1.07/0.3 um latch pair, 0.84 um foot, 1.09 um access PMOS, 2.34 um presets, ``oeb`` 100 ps after ``sae``).
+``signoff run signoff/els_sa_sky130.toml`` on SKY130 extracts ``els_sa`` from its layout with wire resistance and capacitance (``parasitics = "rc"``) and ``column16`` with wire capacitance (``parasitics = "c"``), and every bench runs on the two extracted cells. The figures below are from that run on the sizes of ``pukra size`` (2 x 1.07/0.3 um latch pair, 0.84 um foot, 1.09 um access PMOS, 2.34 um presets, ``oeb`` 100 ps after ``sae``), made in a scratch copy of this release with ``make all`` and then ``signoff run``.
 
-Every read was right at every corner, and the input splits of reads 0 and 1 lay between 99.99 and 100.05 mV once the search had settled.
+Every read was right at every corner, no read flipped a stored cell, and the input splits of reads 0 and 1 lay between 100.00 and 100.04 mV once the search had settled.
 
 .. list-table::
    :header-rows: 1
@@ -362,34 +362,46 @@ Every read was right at every corner, and the input splits of reads 0 and 1 lay 
      - overshoot_pct
      - least margin, ps
      - common_v (read 0, read 1)
+     - bitline_peak_v
+     - storage_margin_v
    * - tt
-     - 298, 286
+     - 301, 289
      - 0.17, 0.15, 0.16, 0.16
      - 0.42
      - 18.7
      - 10.0
-     - 1.686, 1.684
+     - 1.584, 1.581
+     - 1.63 to 1.64
+     - 1.745
    * - ss_hot
-     - 422, 409
-     - 0.17, 0.19, 0.21, 0.21
-     - 0.23
-     - 16.1
+     - 426, 412
+     - 0.16, 0.19, 0.21, 0.21
+     - 0.12
+     - 16.0
      - 10.0
-     - 1.505, 1.502
+     - 1.418, 1.416
+     - 1.46 to 1.47
+     - 1.565
    * - ss_cold
-     - 420, 414
-     - 0.19, 0.33, 0.34, 0.34
-     - 2.33
-     - 19.9
+     - 430, 426
+     - 0.18, 0.32, 0.34, 0.34
+     - 2.36
+     - 19.3
      - 10.0
-     - 1.448, 1.446
+     - 1.367, 1.366
+     - 1.41 to 1.42
+     - 1.568
    * - ff_hot
-     - 247, 238
-     - 0.14, 0.11, 0.13, 0.13
+     - 248, 239
+     - 0.14, 0.11, 0.12, 0.12
      - 0.26
      - 17.9
      - 10.0
-     - 1.938, 1.934
+     - 1.817, 1.816
+     - 1.86 to 1.87
+     - 1.922
+
+Against the same cell on the schematic column (the run of the previous release), the drawn column adds 3 to 10 ps of latency, most at ss_cold. Its bitlines carry 14.5 fF each against 7.2 fF on the schematic, so the preset lifts them less (1.41 V at ss_cold against 1.51 V) and the common level of the latch nodes at ``sae`` is about 0.1 V lower at every corner. The least stored difference is always that of row 1, the cell that reads 1, and stays above 1.56 V.
 
 The least margin is the overlap window of the access gates and the preset, which the bench sets to 30 ps at the pins, 10 ps from each end of the 20 to 40 ps window. The hand sizes read in 304, 384, 393 and 262 ps at tt, ss_hot, ss_cold and ff_hot. The model's sizes are 6 to 38 ps slower, because the smaller latch pair and the 0.84 um foot regenerate more slowly, and every corner still meets 500 ps.
 
@@ -428,9 +440,7 @@ The schematic netlists of both cells (``signoff sim signoff/els_sa_sky130.toml l
      - 0.004
      - 19.7
 
-The whole run, with the offset, latency, static, wake and power-down benches and the half_mnl, head_short, long_foot, no_mdnl and no_mdnr faults, took 33.2 CPU minutes (1961 s user and 28 s system from ``/usr/bin/time -v signoff run signoff/els_sa_sky130.toml``, 13 min 47 s of wall time on 8 cores that a 300-sample offset run and the Python tests shared). The sizes of the previous release took 28.7 CPU minutes. The long_foot fault is now caught, so it simulates more reads before it fails, and the slower reads take longer.
-
-``pukra compare sky130`` after that run printed offset sigma and latency within the 25% band at every corner, the model low by 15.7 to 21.6%:
+The whole run took 26.9 CPU minutes (see Energy and kickback). ``pukra compare sky130`` after it printed latency within the 25% band at every corner, the model low by 16.0 to 23.5%, and offset sigma outside it:
 
 .. list-table::
    :header-rows: 1
@@ -441,32 +451,32 @@ The whole run, with the offset, latency, static, wake and power-down benches and
      - Error
    * - offset_sigma, tt
      - 11.47 mV
-     - 13.80 mV
-     - -16.9%
+     - 16.05 mV
+     - -28.5%
    * - latency, tt
      - 241 ps
-     - 298 ps
-     - -19.1%
+     - 301 ps
+     - -20.0%
    * - latency, ss_hot
      - 333 ps
-     - 422 ps
-     - -21.0%
+     - 426 ps
+     - -21.7%
    * - latency, ss_cold
      - 329 ps
-     - 420 ps
-     - -21.6%
+     - 430 ps
+     - -23.5%
    * - latency, ff_hot
      - 208 ps
-     - 247 ps
-     - -15.7%
+     - 248 ps
+     - -16.0%
    * - static_current, ff_hot
      - 1.31 nA
      - 1.26 nA
      - +3.8%
    * - wake, ss_hot
      - 1.58 ns
-     - 1.70 ns
-     - -6.7%
+     - 1.72 ns
+     - -8.0%
 
 On the schematic cell the model's latency was within 5% of the bench, so most of the latency gap is the extracted wiring's resistance and the layout's junctions, which the model does not carry. The droop is printed only: the model gives 0.002 to 0.04%, against 0.14 to 0.34% measured, so it does not see what dips the other output in the bench. Energy is compared under Energy and kickback.
 
@@ -493,7 +503,7 @@ Each ngspice run is one mismatch sample. A first transient run with no split giv
 
 ``tests/test_offset_bench.py`` runs the bench on a stand-in latch with a trip point set in the test, and on the schematic cell at tt without mismatch. The stand-in's trip point is found within 0.1 mV at plus and minus 7.3 mV and 1 mV inside either end of the range, and a trip point 1 mV outside either end, an inverted latch, a latch that never reaches a rail and a missing sense node give no figure. On the schematic cell of the present sizes, 10 mV in series with the gate of ``mnl`` moved the offset from -0.03 to -10.09 mV. That is a weight of 1.006, within 20% of the sketch's 0.85 and of the 1.0 that we expect by hand, and 12.7% under the 1.134 that ``pukra size`` wrote, a listed miss of the 10% that R2 asks (``doc/sizing.rst``). With the bitlines held by the bench sources at the printed common level, the shifted cell trips within 20% of the released bench's figure, as the test asks.
 
-The rows take 40 samples at tt. ``signoff run signoff/els_sa_sky130.toml`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance and the schematic ``column16``, holds them on the items ``offset_sigma/schematic`` and ``offset_3sigma/schematic``. The 300 samples come from ``signoff sim signoff/els_sa_sky130.toml offset --corner tt --samples 300 -j 4``, outside CI (57 CPU minutes, 3374 s user and 49 s system, 17 min 22 s wall). That run had the present latch pair with the model's first presets (1.59 um), whose weight on the offset is under 0.01.
+The rows take 40 samples at tt. ``signoff run signoff/els_sa_sky130.toml`` on SKY130 runs them on ``els_sa`` extracted with wire resistance and capacitance and ``column16`` extracted with wire capacitance. The previous release ran them on the schematic ``column16``. The 300 samples come from ``signoff sim signoff/els_sa_sky130.toml offset --corner tt --samples 300 -j 4``, outside CI, on the schematic column (57 CPU minutes, 3374 s user and 49 s system, 17 min 22 s wall). That run had the present latch pair with the model's first presets (1.59 um), whose weight on the offset is under 0.01.
 
 .. list-table::
    :header-rows: 1
@@ -503,7 +513,12 @@ The rows take 40 samples at tt. ``signoff run signoff/els_sa_sky130.toml`` on SK
      - Sigma, mV
      - Mean, mV
      - Mean minus and plus 3 sigma, mV
-   * - ``signoff run``
+   * - ``signoff run``, drawn column
+     - 40
+     - 16.05
+     - -0.47
+     - -48.6, +47.7
+   * - ``signoff run``, schematic column
      - 40
      - 13.80
      - -0.10
@@ -514,7 +529,7 @@ The rows take 40 samples at tt. ``signoff run signoff/els_sa_sky130.toml`` on SK
      - -0.53
      - -38.2, +37.2
 
-Both rows hold: 13.80 mV against 15 mV, and 41.5 mV against 45 mV. The margin is thinner than with the hand sizes (8.02 mV and 26.2 mV), because ``pukra size`` spent it on a smaller pair for the energy row (R32). The 300 samples miss the 12 mV of R4 by 5%, and the model predicted 11.47 mV (pending as ``pukra:review:R4``). Without mismatch the offset is -0.32 mV (see Layout). Over the 40 samples ``common_v`` lay between 1.657 and 1.660 V and ``sharing_ratio`` between 0.396 and 0.401. The latency bench's latch nodes sit at 1.686 V at ``sae`` of read 0 at tt, 26 to 29 mV higher, and R24 asks for the two to agree within 50 mV.
+Both rows fail on the drawn column: 16.05 mV against 15 mV, and -48.6 mV against -45 mV. On the schematic column the same 40 samples held (13.80 mV and 41.5 mV), with a thinner margin than the hand sizes had (8.02 mV and 26.2 mV), because ``pukra size`` spent it on a smaller pair for the energy row (R32). Sample by sample the two runs correlate at 0.998, and the least-squares slope of the drawn column's offsets against the schematic column's is 1.16 (0.91 to 1.39 on the 34 samples above 5 mV), so the change is systematic and not a new draw. The drawn column doubles the bitline capacitance (14.5 fF against 7.2 fF), so the bitlines keep more of the released split when the latch nodes come down into them: ``sharing_ratio`` lay between 0.580 and 0.589 over the 40 samples, against 0.396 to 0.401 on the schematic column. The latch nodes also settle lower, with ``common_v`` at 1.574 to 1.577 V against 1.657 to 1.660 V, and the latch pair then resolves with less overdrive, which scales the offset of the same devices up when it is referred to the settled split. ``pukra size`` does not see this: with the column's bitline wiring added to its model (``column_bl`` and ``column_blb`` of 7.26 and 7.27 fF, a scratch run) it chose 2 x 1.12/0.3 um for the pair and predicted 11.36 mV, so the model's offset is 29% low against the drawn column. Both rows stay pending with these figures, and so does the ``half_mnl`` fault, which signoff cannot judge while its row fails without it. The 300 samples on the schematic column missed the 12 mV of R4 by 5%. Without mismatch the offset is -0.32 mV (see Layout). The latency bench's latch nodes sit at 1.584 V at ``sae`` of read 0 at tt on the drawn column, 7 to 10 mV above the offset bench's common level, and R24 asks for the two to agree within 50 mV.
 
 With ``mnl`` at half width (``tests/faults/half_mnl.patch``) the faults check of the same run found ``offset_3sigma/schematic`` failing: the samples that found a trip point lay between +19.8 and +60.0 mV, and the others found none within the range.
 
@@ -906,7 +921,7 @@ A charge that cannot be measured (a sense source or node missing, for example) p
 
 The kickback bench (``xschem/kickback.sch``) has the same circuit and makes the same sampling run. It then runs the measured read twice, once with ``sae`` firing and once with read 1's ``sae`` held low and ``saeb`` held high at the bank driver's inputs (``alterparam fire = 0``), with everything else the same, the wordline pulses included. The two runs take time steps of their own, so ``linearize`` puts both onto the 2 ps grid of the transient step before they are compared. ``kickback_mv`` is the largest absolute difference between the two runs' ``sll`` and ``slr`` waveforms from read 1's sense time to 0.1 ns before read 2's access gates open, and ``kickback_sll_mv`` and ``kickback_slr_mv`` give each bitline's figure (R12). The sense time is the time at which the bench places ``sae`` to cross VDDH/2 (``timing_sense``), because the run with ``sae`` held low has no edge to measure. In the runs with ``sae`` firing, the edge crossed VDDH/2 within 0.01 ps of that time at all four corners.
 
-The figures below come from ``signoff sim signoff/els_sa_sky130.toml energy --corner C`` and ``... kickback --corner C`` on SKY130, with ``els_sa`` extracted with wire resistance and capacitance (``parasitics = "rc"``) and ``column16`` from its schematic. signoff holds them as the items ``energy/schematic`` and ``kickback/schematic`` until the column has a layout. Energy misses 250 fJ at every corner, by 0.6 fJ at ss_cold and by 175 fJ at ff_hot.
+The figures below are from the full ``signoff run signoff/els_sa_sky130.toml`` of this release on SKY130, with ``els_sa`` extracted with wire resistance and capacitance and ``column16`` extracted with wire capacitance (the run of the Results section). Energy misses 250 fJ at every corner, by 1.5 fJ at ss_cold and by 176 fJ at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -919,33 +934,33 @@ The figures below come from ``signoff sim signoff/els_sa_sky130.toml energy --co
      - vddl_fj
      - input_mv
    * - tt
-     - 325.2
-     - 191.0
-     - 0.004
-     - 134.2
+     - 326.6
+     - 193.1
+     - 0.006
+     - 133.5
      - 0
-     - 149.1
+     - 156.4
    * - ss_hot
-     - 264.0
-     - 155.7
-     - -0.008
-     - 108.3
-     - 0
-     - 102.0
-   * - ss_cold
-     - 250.6
-     - 145.4
-     - 0.007
-     - 105.2
-     - 0
-     - 154.4
-   * - ff_hot
-     - 425.4
-     - 255.1
+     - 265.4
+     - 157.6
      - -0.005
-     - 170.3
+     - 107.8
      - 0
-     - 83.2
+     - 93.3
+   * - ss_cold
+     - 251.5
+     - 146.7
+     - 0.010
+     - 104.8
+     - 0
+     - 127.8
+   * - ff_hot
+     - 425.6
+     - 256.4
+     - -0.013
+     - 169.3
+     - 0
+     - 108.2
 
 .. list-table::
    :header-rows: 1
@@ -961,44 +976,46 @@ The figures below come from ``signoff sim signoff/els_sa_sky130.toml energy --co
      - slr, fC
    * - tt
      - 4.07
-     - 8.22
-     - 9.87
-     - 13.66
-     - 19.21
-     - 19.51
-     - -3.35
-     - -5.73
+     - 8.23
+     - 9.78
+     - 13.40
+     - 19.19
+     - 19.50
+     - -4.61
+     - -7.07
    * - ss_hot
-     - 3.51
-     - 7.40
-     - 8.82
-     - 12.29
+     - 3.50
+     - 7.41
+     - 8.76
+     - 12.08
      - 17.43
-     - 17.37
-     - -3.15
-     - -4.82
+     - 17.38
+     - -4.25
+     - -5.77
    * - ss_cold
-     - 3.63
-     - 7.05
-     - 9.10
-     - 12.14
+     - 3.62
+     - 7.06
+     - 9.04
+     - 11.95
      - 16.52
-     - 16.49
-     - -3.20
-     - -5.73
+     - 16.51
+     - -4.18
+     - -6.28
    * - ff_hot
      - 4.60
-     - 9.68
-     - 10.78
-     - 15.56
-     - 22.57
+     - 9.66
+     - 10.65
+     - 15.23
+     - 22.56
      - 22.81
-     - -3.61
-     - -5.02
+     - -5.19
+     - -6.88
+
+With the schematic column (``signoff sim ... energy --corner C`` before the column had a layout) the bench printed 325.2, 264.0, 250.6 and 425.4 fJ at tt, ss_hot, ss_cold and ff_hot, so the drawn column moves the energy by about 1 fJ.
 
 Both bitline pins return charge at every corner, so the VDDL part is zero, as R14 expected. The enable pins take 40% of the figure. On the schematic cell at tt (``--schematic``) the bench printed 234.3 fJ, with 163.7 fJ from ``vddh`` and 70.6 fJ into the pins (``acc`` 1.57 fC, ``accb`` 4.61 fC, ``preb`` 13.60 fC), so the extracted wiring adds 27 fJ to ``vddh`` and nearly doubles the pin charge. ``acc`` and ``accb`` gain the most.
 
-``pukra size`` predicted 356.5 fJ at ff_hot, 227.4 fJ from ``vddh`` and 129.1 fJ into the pins. The bench reads 19% more in all, and each pin's charge lies 23% (``oeb``) to 49% (``accb``) above its prediction, so R19's 25% holds for ``oeb`` alone.
+``pukra size`` predicted 356.5 fJ at ff_hot, 227.4 fJ from ``vddh`` and 129.1 fJ into the pins. The bench reads 19% more in all. ``pukra compare sky130`` holds each pin's charge to the prediction within 25% (R19): ``saeb``, ``acc``, ``preb`` and ``oeb`` agree at every corner, and ``sae`` (25 to 27% above) and ``accb`` (30 to 32% above) miss at every corner but ``sae`` at ss_hot. The misses are the pending rows ``pukra:agreement:sky130_pin_charge_*``.
 
 As a hand check of ``vddh_fj``, the output inverter on the side that fell recharges its 20 fF load to VDDH in every cycle, which is C x VDDH\ :sup:`2` = 64.8 fJ at tt. ``vddh_fj`` is 191.0 fJ. ``tests/test_energy_bench.py`` runs the bench on the schematic cell at tt with the sources of ``mspl`` and ``mspr`` on a rail of their own. Those two PMOS drew 73.8 fJ, between the load's 64.8 fJ and 25% above it. The other 9 fJ is the inverter's own drain and its short-circuit current, which we have not separated. In a scratch copy of that run with every ``vddh`` device group on its own rail, the presets, which return the low latch node to VDDH, drew 42.2 fJ, the dynamic stage through ``mden`` 28.0 fJ and the head switch 19.7 fJ, which adds up to the 163.7 fJ of the schematic cell.
 
@@ -1012,27 +1029,27 @@ The interpolated pulse does not land on 100 mV. Near these widths the wordline d
      - sll, mV
      - slr, mV
    * - tt
-     - 40.0
-     - 13.8
-     - 40.0
+     - 21.7
+     - 7.5
+     - 21.7
    * - ss_hot
-     - 22.6
-     - 10.7
-     - 22.6
+     - 12.7
+     - 6.3
+     - 12.7
    * - ss_cold
-     - 32.9
-     - 9.9
-     - 32.9
+     - 17.6
+     - 5.9
+     - 17.6
    * - ff_hot
-     - 42.9
-     - 19.4
-     - 42.9
+     - 24.9
+     - 10.5
+     - 24.9
 
-The stretch row of 20 mV is missed at every corner. On the schematic cell at tt the bench prints 0.07 mV, because the access gates are off before ``sae`` rises and their gates are held by the driver. The extracted cell couples each latch node to its bitline pin through its wiring (about 0.3 fF between ``outr`` and ``slr`` in the extracted netlist), and at tt ``slr`` follows ``outr`` down until the difference peaks at 40 mV, 0.17 ns after ``sae``, as the column precharge starts to restore the bitlines.
+The stretch row of 20 mV is missed at tt and ff_hot. On the schematic cell at tt the bench prints 0.07 mV, because the access gates are off before ``sae`` rises and their gates are held by the driver. The extracted cell couples each latch node to its bitline pin through its wiring (about 0.3 fF between ``outr`` and ``slr`` in the extracted netlist), and ``slr`` follows ``outr`` down until the column precharge starts to restore the bitlines. With the schematic column the bench printed 40.0, 22.6, 32.9 and 42.9 mV at tt, ss_hot, ss_cold and ff_hot; the drawn column's bitlines carry twice the capacitance and take about half the kick.
 
 ``tests/test_energy_bench.py`` runs the final measurements on a stand-in cell. A 10 fF capacitor charged through 1 kOhm on an enable pin gives C x V\ :sup:`2` (32.40 fJ against 32.4 fJ), a pin that rises twice in the window counts twice, a bitline that returns more than it drew gives zero while one that draws 0.05 fC net gives 0.06 fJ, unequal ``vddh`` and ``vnw`` charges add up in both orders, a charge just outside either end of the window is left out, and a missing sense source, supply source or node, or a wrong read, gives ``failed``. ``tests/test_kickback_bench.py`` draws two runs of RC-filtered bitlines with different longest steps. Identical waveforms give under 1 mV (0.12 and 0.29 mV with longest steps of 7 and 13 ps in the second run), the larger of two bumps on ``sll`` and ``slr`` is printed in both orders, a bump before the sense time or after the window is left out, and a missing node gives ``failed``. On the schematic cells at tt the bench prints 0 with ``sae`` held low in both measured runs, which are then the same read (R12).
 
-Each corner took 11.3 to 15.8 CPU seconds for the energy bench and 17.1 to 20.6 for the kickback bench (``/usr/bin/time -v`` around ``signoff sim``, user and system time).
+Each corner took 11.3 to 15.8 CPU seconds for the energy bench and 17.1 to 20.6 for the kickback bench (``/usr/bin/time -v`` around ``signoff sim``, user and system time). The whole ``signoff run`` of this release, faults included, took 26.9 CPU minutes (1592 s of user and 24 s of system time, 8.5 minutes on 8 cores). Its ``half_mnl`` fault simulated nothing, because the offset rows fail without it, and a run in which they pass adds that fault's 40 samples again, about 6 CPU minutes in the previous release.
 
 Layout
 ------
@@ -1120,7 +1137,7 @@ Known weaknesses
 - The offset rows are held on the schematic ``column16``, so they stay pending although both meet their limits on ``offset_sigma/schematic`` and ``offset_3sigma/schematic``.
 - The offset bench decides each step by the sign of the latch split 0.4 ns after ``sae``. Close to the trip point the split is still small there (tens of millivolts on the last steps at tt), so a latch that regenerated much more slowly could be decided by a residual split. The bench fails a sample only when no step reaches VDDH/2.
 - The offset bench holds the access gates open for 140 ps, the access time of the 100 mV read at tt. It is run at tt only, where the rows are. At ss_hot the extracted cell of the present sizes reaches no rail 0.4 ns after ``sae`` in any step, so the bench gives no figure there.
-- The weights behind the offset prediction come from gate-shift runs of the sizing model, of the latch devices only. The offset bench's gate shift on the schematic cell gives 1.006 for ``mnl`` against the model's 1.134 (R2, a listed miss), and the 40 samples on the extracted cell read 13.80 mV against the 11.47 mV predicted. The access PMOS and preset weights of the hand sizes (0.042 and 0.006) were measured on the extracted netlist of the first sizes, and on the present schematic cell as 0.037 and 0.007.
+- The weights behind the offset prediction come from gate-shift runs of the sizing model, of the latch devices only. The offset bench's gate shift on the schematic cell gives 1.006 for ``mnl`` against the model's 1.134 (R2, a listed miss), and the 40 samples read 16.05 mV on the extracted cell and column (13.80 mV with the schematic column) against the 11.47 mV predicted. The model sizes the pair on the schematic column's bitlines and does not see the lower common level of the drawn column. The access PMOS and preset weights of the hand sizes (0.042 and 0.006) were measured on the extracted netlist of the first sizes, and on the present schematic cell as 0.037 and 0.007.
 - The shorted head switch stays under the 20 nA row at ss_cold. The fault is caught by the three other corners, ff_hot among them.
 - The static bench counts current that enters through ``vnw`` and leaves through a bitline pin in both parts. It integrates with Gear and the latency bench with the trapezoidal rule.
 - The first hand estimate of the static figure at ff_hot was twice the measured figure. Most of the gap was the preset's off current, which the estimate took from the kit's ngspice library, ten times the combined library's (``doc/kits.rst``). With the device table the estimate was 2.0 nA against 1.67 nA measured. ``pukra size`` now sums the devices one by one at their idle drain voltages and predicts 1.31 nA at ff_hot for the present sizes, against 1.26 nA measured. Its per-um off current for fingers narrower than 1 um is interpolated between the table's 0.5 and 1 um widths, and SKY130's width bins make that uncertain (a 0.5 um pfet at 0.25 um leaks 18 times as much per um as a 1 um one). On the layout before the latch rows were rebalanced the ``sll`` and ``slr`` parts differed by a factor of 6 at ss_hot, and now they are equal; we have not traced that either.
