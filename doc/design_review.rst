@@ -29,7 +29,7 @@ First review
      - A foot switch four times longer added only 18 to 95 ps at ss_cold, so a cell with margin still meets latency with the fault.
      - serious
      - Pukra predicts the faulty latency (``latency_long_foot_ps`` of ``design/sky130/els_sa.toml``). The fault stays a ``[[fault]]`` entry and a listed miss where it is not caught. The foot is never narrowed to catch it; ``pukra size`` sets it for latency alone.
-     - The ``long_foot`` ``[[fault]]`` entry of ``signoff/els_sa_sky130.toml``. With the foot that ``pukra size`` chose (0.84 um) it is caught: the faulty foot reads in 587 ps at ss_hot and 528 ps at ss_cold on the extracted cell with the schematic column, where the model predicted 485 and 416 ps. With the hand sizes' 4 um foot it was not caught (428 and 435 ps).
+     - The ``long_foot`` ``[[fault]]`` entry of ``signoff/els_sa_sky130.toml``. With the foot that ``pukra size`` chose (0.84 um) it is caught: the faulty foot reads in 587 ps at ss_hot and 528 ps at ss_cold on the extracted cell with the schematic column, where the model predicted 485 and 416 ps. With the hand sizes' 4 um foot it was not caught (428 and 435 ps). On the extracted cell and the drawn column it is caught at 587.7 ps at ss_hot (faults check of ``signoff run``, this release).
    * - R4
      - A 13.9 mV offset budget fails the 40-sample rows by chance 35% of the time.
      - serious
@@ -49,7 +49,7 @@ First review
      - In power-down the precharged bitlines forward-biased the PMOS junctions of a cell whose wells sat on the gated rail (1.9 mA a cell on SKY130).
      - serious
      - Every n-well of the cell is on its own pin ``vnw``, tied to the always-on VDDH.
-     - The netlist writer puts every PMOS body on ``vnw`` (``tests/test_netlist.py``) and the layout ties every well to ``vnw``. The power-down bench prints the current from VDDL and ``vnw`` at every corner, at most 0.40 nA on the extracted cell with the schematic column (``doc/els_sa.rst``, Power-down). The row stays pending under ``pukra:review:R7`` until the column has a layout.
+     - The netlist writer puts every PMOS body on ``vnw`` (``tests/test_netlist.py``) and the layout ties every well to ``vnw``. The power-down bench prints the current from VDDL and ``vnw`` at every corner, at most 0.237 nA at ff_hot on the extracted cell and column (``doc/els_sa.rst``, Power-down).
    * - R8
      - One Avt through the origin was 35% high at 2/0.5 um on SKY130, and a pair coefficient had been quoted as a device's.
      - serious
@@ -74,7 +74,7 @@ First review
      - The first kickback definition measured the cell's own bitline discharge (about 1060 mV).
      - minor
      - Kickback is the difference between the same read with ``sae`` firing and with ``sae`` held low.
-     - Pending: the kickback bench under ``els_sa_sky130:*``.
+     - The kickback bench (``xschem/kickback.sch``) and ``tests/test_kickback_bench.py``: drawn identical waveforms give under 1 mV, and on the schematic cells at tt the bench prints 0 with ``sae`` held low in both measured runs. On the extracted cell and column it prints 12.7 to 24.9 mV, over the 20 mV stretch row at tt and ff_hot (pending as ``pukra:review:R12``).
 
 Second review
 -------------
@@ -114,7 +114,7 @@ These cases were found by reading the plan and the specification, without simula
      - The energy row left out the charge that the enable driver puts into the cell's ``sae``, ``saeb`` and ``oeb`` gates.
      - serious
      - ``energy_fj`` must add VDDH times the charge delivered into the three enable pins, and Pukra's prediction the same term.
-     - ``pukra size`` predicts each enable pin's charge and adds VDDH times it to the energy. ``tests/test_size.py`` compares the ``preb`` pin's charge with ngspice's positive charge into that pin over a cycle at ss_cold (3.94 and 3.92 fC). The energy bench is pending under ``els_sa_sky130:spec:energy``.
+     - ``pukra size`` predicts each enable pin's charge and adds VDDH times it to the energy. ``tests/test_size.py`` compares the ``preb`` pin's charge with ngspice's positive charge into that pin over a cycle at ss_cold (3.94 and 3.92 fC). The energy bench adds VDDH times the positive charge into each of the six enable pins over the whole cycle, 104.8 to 169.3 fJ on the extracted cell and column; ``tests/test_energy_bench.py`` checks the count on a capacitor charged through a resistor (C x V\ :sup:`2` within 2%) and on a pin that swings twice.
    * - S6
      - The wake bench charged one cell's rail, not a bank's.
      - serious
@@ -144,7 +144,7 @@ These findings came from the slow-corner study of the first cell, from the revie
      - The preset lifts the bitlines above VDDL (to about 1.5 V at ss_cold), which forward-biased column PMOS drains whose wells sat on VDDL, and made the net VDDL energy of a read negative.
      - serious
      - Every PMOS well of ``column16`` sits on ``vnw``, the always-on VDDH (a new column pin). The energy row will count VDDL only where the net charge is positive, and ``pukra size`` counts it so.
-     - ``tests/test_netlist.py`` checks every column well. The energy bench is pending under ``els_sa_sky130:spec:energy``.
+     - ``tests/test_netlist.py`` checks every column well, and LVS of the drawn column (``tests/test_column.py`` checks every PMOS body of the extracted column on ``vnw``). The energy bench prints its VDDH, VDDL and enable parts and counts each bitline pin's net charge only where it is positive: both pins return charge at every corner on the extracted cell and column, so the VDDL part is zero. ``tests/test_energy_bench.py`` covers a returned and a just-positive charge.
    * - R15
      - Enable edges push floating internal nodes above VDDH (``outlb`` to 2.21 V on a 1.98 V rail at ff_hot in the first cell).
      - serious
@@ -169,7 +169,7 @@ These findings came from the slow-corner study of the first cell, from the revie
      - With the preset the study's cells drew 357 to 385 fJ at ff_hot; ``preb`` and ``accb`` alone took 70 fJ, and the access NMOS carried almost no current.
      - serious
      - The access NMOS is at the minimum width (0.42 um). The energy bench will print each enable pin's charge.
-     - ``tests/test_netlist.py`` (access NMOS width). ``pukra size`` predicts each pin's charge (``pin_charge_fc``), compared at one point with ngspice (S5). The energy bench is pending under ``els_sa_sky130:spec:energy``.
+     - ``tests/test_netlist.py`` (access NMOS width). ``pukra size`` predicts each pin's charge (``pin_charge_fc``), compared at one point with ngspice (S5). The energy bench prints each pin's charge, and ``pukra compare sky130`` holds it to the prediction within 25% at every corner: ``sae`` and ``accb`` miss by 25 to 32% (pending as ``pukra:agreement:sky130_pin_charge_*``), the other four pins agree.
    * - R20
      - The fault runs were left out of the CI count.
      - serious
@@ -219,7 +219,7 @@ These findings came from the slow-corner study of the first cell, from the revie
      - At 3 fF and 1.3 fF of wiring the energy row failed, and a count of the rail's charge on rising edges only missed about 23 fJ.
      - serious
      - The wiring line is about 2 fF and 0.8 fF. The energy bench counts the positive charge into every enable pin over the whole cycle.
-     - Pending under ``els_sa_sky130:spec:energy``.
+     - The energy bench at every corner on the extracted cell and column: 425.6 fJ at ff_hot (pending under ``els_sa_sky130:spec:energy``). ``tests/test_size.py`` holds ``pukra size``'s energy check just over and just under 250 fJ.
    * - R30
      - A rail driver would leak about 258 nA a column outside the static bench.
      - minor

@@ -1109,9 +1109,9 @@ The same command on the layout of commit a82ef96, with one diffusion per row and
 Known weaknesses
 ----------------
 
-- Energy misses 250 fJ at every corner on the extracted cell (425.4 fJ at ff_hot, 250.6 fJ at ss_cold), and the model predicted 356.5 fJ at ff_hot. The enable pins take 105 to 170 fJ, nearly twice what they take on the schematic cell, and their charge lies 23 to 49% above the model's at ff_hot (R19).
+- Energy misses 250 fJ at every corner on the extracted cell and column (425.6 fJ at ff_hot, 251.5 fJ at ss_cold), and the model predicted 356.5 fJ at ff_hot. The enable pins take 105 to 169 fJ, nearly twice what they take on the schematic cell, and the charges of ``sae`` and ``accb`` lie 25 to 32% above the model's.
 - The energy and kickback benches sample two fixed wordline pulses and interpolate once, so the measured read's input lands between 83 and 154 mV rather than on 100 mV. The samples were chosen on the present extracted cell, and other sizes or a column with wiring will move the inputs. Every run prints ``input_mv`` (energy) or the search lines (kickback).
-- Kickback misses the 20 mV stretch row at every corner (22.6 to 42.9 mV), through the wiring between the latch nodes and the bitline pins. The schematic cell gives 0.07 mV at tt.
+- Kickback misses the 20 mV stretch row at tt and ff_hot (21.7 and 24.9 mV on the drawn column), through the wiring between the latch nodes and the bitline pins. The schematic cell gives 0.07 mV at tt.
 - The kickback window starts at the time where ``sae`` is placed to cross VDDH/2, not at a measured edge, so that the run with ``sae`` held low has the same window.
 - The overshoot stretch row is missed by about a factor of 2 at every corner, on the nodes between ``mden`` and ``mdp`` (R18). The static inverters and ``mdp`` see up to 0.4 V above the rail on their terminals. signoff does not check voltages across devices.
 - The extracted wiring carries about 2.4 times the plan's line on the sense nodes and 1.6 times on the dynamic nodes, and the energy row misses (R27, and Energy and kickback above). The latch rows alone hold more than the line.
@@ -1127,20 +1127,19 @@ Known weaknesses
 - The wake time is set by the read cycle. A first read that went wrong would add a whole cycle, 2 ns, so the row has room for one wrong read and not two.
 - The rail at the release is held by the bench's own clamp, so ``wake_vddh_v`` guards the bench rather than the design.
 - The wordline search has no tolerance of its own. It stops after five runs, and every read prints its real input as ``input_mv``.
-- A short wordline pulse at the fast corners is a runt that does not reach the rail, because the schematic column develops its split at about 4 mV/ps. The column's wiring will slow that down.
+- A short wordline pulse at the fast corners is a runt that does not reach the rail, because the column develops its split fast: the cell reads 76 uA at tt, about 5 mV/ps into the drawn column's own 14.5 fF of bitline.
 - The ``sae`` edge and the closing access gates move the bitline split by about 10% between the latch's isolation and ``sae``, so the settled split at ``sae`` is somewhat larger than the split the latch holds (``latch_mv``).
-- The figures above come from runs with the schematic ``column16``, so the bitlines carried no wiring capacitance. The column now has a layout, and only one latency run at ss_hot has been made on its extracted netlist (see The column). The long_foot fault is caught with the model's 0.84 um foot (587 ps at ss_hot and 528 ps at ss_cold on the extracted cell), and was not with the hand sizes' 4 um foot. With the column's wiring the reads will slow, and the margin of the intact cell (422 ps at ss_hot) will shrink.
+- The offset rows fail on the drawn column (16.05 mV of sigma, -48.6 mV at the low end of 3 sigma) where they held on the schematic column, and the sizing model, which sizes on the schematic column's bitlines, predicts 11.47 mV. The pair must be sized again once the model carries the drawn column, and until then the ``half_mnl`` fault cannot be judged.
 - In each row of ``column16`` the wordline runs in metal1 over ``q``, which runs in li along the lower pads, so the extracted wordline couples 0.19 fF to ``q`` and 0.05 fF to ``qb``. ``q`` of each row also couples 0.14 fF to ``qb`` of the row below. The storage nodes carry 1.15 to 1.17 fF of wiring on ``q`` and 1.23 to 1.29 fF on ``qb``.
 - The precharge n-well has no tap of its own. It is one well with the cells' strip, whose nearest tap (row 0) is about 5 um from the farthest precharge finger.
 - The column's generator draws one finger for each cell device and for the equaliser, needs equal sizes for the two halves of the cell and widths and lengths on the 0.01 um grid, and stops with an error otherwise. Precharge fingers narrower than about 1 um leave no room for the bitline and ``vddl`` crossings, and the generator stops there too. Besides the committed sizes, two other sets drew clean in Magic's full rules and in the kit's KLayout deck: 0.6/0.3 um pass gates, 1.2/0.18 um pull-downs, 0.5/0.15 um pull-ups and three 1.5 um precharge fingers, and 1/0.15 um pass gates wider than their 0.6/0.15 um pull-downs, 0.84/0.5 um pull-ups, 1.2/0.25 um precharge devices and a 1.5/0.18 um equaliser. ``tests/test_column.py`` draws both, checks them in Magic's full rules and compares their extracted devices with their schematics. No other sizes were tried.
-- The static figures come from the schematic ``column16`` as well, so ``static_current`` stays pending although every corner meets it on ``static_current/schematic``.
-- The offset rows are held on the schematic ``column16``, so they stay pending although both meet their limits on ``offset_sigma/schematic`` and ``offset_3sigma/schematic``.
 - The offset bench decides each step by the sign of the latch split 0.4 ns after ``sae``. Close to the trip point the split is still small there (tens of millivolts on the last steps at tt), so a latch that regenerated much more slowly could be decided by a residual split. The bench fails a sample only when no step reaches VDDH/2.
 - The offset bench holds the access gates open for 140 ps, the access time of the 100 mV read at tt. It is run at tt only, where the rows are. At ss_hot the extracted cell of the present sizes reaches no rail 0.4 ns after ``sae`` in any step, so the bench gives no figure there.
 - The weights behind the offset prediction come from gate-shift runs of the sizing model, of the latch devices only. The offset bench's gate shift on the schematic cell gives 1.006 for ``mnl`` against the model's 1.134 (R2, a listed miss), and the 40 samples read 16.05 mV on the extracted cell and column (13.80 mV with the schematic column) against the 11.47 mV predicted. The model sizes the pair on the schematic column's bitlines and does not see the lower common level of the drawn column. The access PMOS and preset weights of the hand sizes (0.042 and 0.006) were measured on the extracted netlist of the first sizes, and on the present schematic cell as 0.037 and 0.007.
 - The shorted head switch stays under the 20 nA row at ss_cold. The fault is caught by the three other corners, ff_hot among them.
 - The static bench counts current that enters through ``vnw`` and leaves through a bitline pin in both parts. It integrates with Gear and the latency bench with the trapezoidal rule.
 - The first hand estimate of the static figure at ff_hot was twice the measured figure. Most of the gap was the preset's off current, which the estimate took from the kit's ngspice library, ten times the combined library's (``doc/kits.rst``). With the device table the estimate was 2.0 nA against 1.67 nA measured. ``pukra size`` now sums the devices one by one at their idle drain voltages and predicts 1.31 nA at ff_hot for the present sizes, against 1.26 nA measured. Its per-um off current for fingers narrower than 1 um is interpolated between the table's 0.5 and 1 um widths, and SKY130's width bins make that uncertain (a 0.5 um pfet at 0.25 um leaks 18 times as much per um as a 1 um one). On the layout before the latch rows were rebalanced the ``sll`` and ``slr`` parts differed by a factor of 6 at ss_hot, and now they are equal; we have not traced that either.
-- The power-down figures come from the schematic ``column16`` too. At tt and ss_cold they are mostly the simulator's ``gmin``, so they say only that the leakage there is well under a tenth of a nanoampere.
+- At tt and ss_cold the power-down figures are mostly the simulator's ``gmin``, so they say only that the leakage there is well under a tenth of a nanoampere.
 - The other 63 cells on the gated rail draw exactly what the measured cell draws, in the same latch state.
 - At tt one enable left active raises the power-down figure by at most 51% (``oeb``), and ``preb`` and ``saeb`` lower it, so the figure there tells little about the enables.
+- The latency bench checks the stored data 0.1 ns before each next read. A cell that flipped and flipped back within a read, or that is disturbed by the next read's start, is not seen there, although ``storage_margin_v`` reports the least stored difference over the whole run.
