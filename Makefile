@@ -28,12 +28,12 @@ $(BUILD)/els_sa.spice $(BUILD)/els_sa_sizes.tcl $(BUILD)/column16.spice $(BUILD)
 layout: $(BUILD)/els_sa.gds $(BUILD)/column16.gds
 
 # magic exits cleanly when the generator stops on an error, so only the missing GDS tells
-$(BUILD)/els_sa.gds: layout/$(KIT)/els_sa.tcl $(BUILD)/els_sa_sizes.tcl
+$(BUILD)/els_sa.gds: layout/$(KIT)/els_sa.tcl layout/$(KIT)/common.tcl $(BUILD)/els_sa_sizes.tcl
 	rm -f $@
 	cd $(BUILD) && SIZES=els_sa_sizes.tcl OUT=els_sa magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(KIT)/els_sa.tcl </dev/null
 	test -f $@ || { echo "layout: the generator wrote no $@" >&2; exit 1; }
 
-$(BUILD)/column16.gds: layout/$(KIT)/column16.tcl $(BUILD)/column16_sizes.tcl
+$(BUILD)/column16.gds: layout/$(KIT)/column16.tcl layout/$(KIT)/common.tcl $(BUILD)/column16_sizes.tcl
 	rm -f $@
 	cd $(BUILD) && SIZES=column16_sizes.tcl OUT=column16 magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(KIT)/column16.tcl </dev/null
 	test -f $@ || { echo "layout: the generator wrote no $@" >&2; exit 1; }

@@ -9,31 +9,7 @@ snap internal
 load $build_cell
 box values 0 0 0 0
 
-# Units
-set unit [magic::i2u 1]
-
-# Ties round up, so that a shape centred between two grid points keeps its size
-proc in {value} {
-    expr {int(floor($value / $::unit + 0.5 + 1e-6))}
-}
-
-proc up {value {grid 0}} {
-    if {$grid == 0} {set grid $::unit}
-    expr {ceil($value / $grid - 1e-6) * $grid}
-}
-
-proc size {device key} {
-    set value [dict get $::sizes($device) $key]
-    expr {$key eq "nf" ? int($value) : double($value)}
-}
-
-proc lmin {values} {
-    tcl::mathfunc::min {*}$values
-}
-
-proc lmax {values} {
-    tcl::mathfunc::max {*}$values
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Kit rules
 foreach key {contact_size poly_surround diff_surround gate_to_diffcont gate_extension diff_extension diff_spacing poly_spacing diff_poly_space} {
@@ -63,13 +39,6 @@ set bitline_half 0.07
 set rail_half 0.13
 set tap_size [expr {$rule(contact_size) + 2 * $rule(tap_enclosure)}]
 
-# Painting
-proc rect {layer x1 y1 x2 y2} {
-    box values [in [expr {min($x1, $x2)}]] [in [expr {min($y1, $y2)}]] \
-        [in [expr {max($x1, $x2)}]] [in [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
 # li, mcon and a metal1 pad that reaches further along x or y
 proc mcon {x y {long x}} {
     set c $::contact_half
@@ -90,11 +59,6 @@ proc via1 {x y {m1 y} {m2 y}} {
         set hy [expr {$axis eq "x" ? $h : $l}]
         rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
     }
-}
-
-proc pin {name layer x y} {
-    box values [in $x] [in $y] [in $x] [in $y]
-    label $name c $layer
 }
 
 # Tap square with its contact, li, mcon and metal1 pad at the centre; li reaches along x
@@ -155,19 +119,6 @@ proc finger_params {kind wf l pad metal} {
     return $params
 }
 
-proc selected_bbox {type} {
-    box values -1000000 -1000000 1000000 1000000
-    select clear
-    if {$type eq ""} {
-        select area
-    } else {
-        select area $type
-    }
-    set bbox [select bbox]
-    select clear
-    return $bbox
-}
-
 # Gate centre, diffusion bottom and pad centre of a generated finger, in um from the cell origin
 proc finger_shape {def kind} {
     load $def
@@ -179,13 +130,6 @@ proc finger_shape {def kind} {
     dict create corner_x [expr {$bx1 * $u}] corner_y [expr {$by1 * $u}] \
         gate_x [expr {($gx1 + $gx2) * $u / 2}] diff_bottom [expr {$gy1 * $u}] diff_top [expr {$gy2 * $u}] \
         pad_y [expr {($py1 + $py2) * $u / 2}]
-}
-
-proc move_selection {dx dy} {
-    set dx [in $dx]
-    set dy [in $dy]
-    if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
-    if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
 }
 
 # Place a finger with its gate centre at x and its diffusion bottom at y

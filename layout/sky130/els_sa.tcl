@@ -8,23 +8,7 @@ snap internal
 load $build_cell
 box values 0 0 0 0
 
-# Units
-set unit [magic::i2u 1]
-
-# Ties round up, so that a shape centred between two grid points keeps its size
-proc in {value} {
-    expr {int(floor($value / $::unit + 0.5 + 1e-6))}
-}
-
-proc up {value} {
-    expr {ceil($value / $::unit - 1e-6) * $::unit}
-}
-
-# Sizes may be written as integers; keep the arithmetic in floating point
-proc size {device key} {
-    set value [dict get $::sizes($device) $key]
-    expr {$key eq "nf" ? int($value) : double($value)}
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Kit rules
 foreach key {contact_size poly_surround diff_surround gate_to_diffcont diff_extension gate_extension diff_spacing poly_spacing diff_poly_space} {
@@ -51,13 +35,7 @@ set pitch_level 0.46
 set margin 0.30
 set column_clear [expr {$stripe_half + $rule(m1_space) + $mcon_long}]
 
-# Painting
-proc rect {layer x1 y1 x2 y2} {
-    box values [in [expr {min($x1, $x2)}]] [in [expr {min($y1, $y2)}]] \
-        [in [expr {max($x1, $x2)}]] [in [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
+# Vias
 proc via_span {x1 x2 y} {
     rect via1 [expr {$x1 - $::via_half}] [expr {$y - $::via_half}] [expr {$x2 + $::via_half}] [expr {$y + $::via_half}]
     rect metal1 [expr {$x1 - $::via_half}] [expr {$y - $::via_long}] [expr {$x2 + $::via_half}] [expr {$y + $::via_long}]
@@ -100,11 +78,6 @@ proc track {y xs} {
     rect metal2 $left [expr {$y - $::via_half}] $right [expr {$y + $::via_half}]
 }
 
-proc pin {name layer x y} {
-    box values [in $x] [in $y] [in $x] [in $y]
-    label $name c $layer
-}
-
 # Track labels sit just off a via, where metal2 is not covered by the contact
 proc track_pin {name x y} {
     pin $name metal2 [expr {$x - $::via_half - 0.015}] $y
@@ -138,19 +111,6 @@ proc finger_params {kind wf l pad {bare {}}} {
     return $params
 }
 
-proc selected_bbox {type} {
-    box values -1000000 -1000000 1000000 1000000
-    select clear
-    if {$type eq ""} {
-        select area
-    } else {
-        select area $type
-    }
-    set bbox [select bbox]
-    select clear
-    return $bbox
-}
-
 # Measure a generated finger: gate centre, diffusion edges and pad centre, in um from the cell origin
 proc finger_shape {def kind} {
     global shape
@@ -172,13 +132,6 @@ proc finger_shape {def kind} {
         diff_bottom [expr {$gy1 * $u}] diff_top [expr {$gy2 * $u}] \
         pad_y [expr {($py1 + $py2) * $u / 2}]]
     return $shape($def)
-}
-
-proc move_selection {dx dy} {
-    set dx [in $dx]
-    set dy [in $dy]
-    if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
-    if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
 }
 
 # Place a finger with its gate centre at x and its diffusion bottom at y
@@ -503,14 +456,6 @@ proc tie_dummy {name tap_x} {
     set near [expr {abs($x1 - $tap_x) < abs($x2 - $tap_x) ? $x1 : $x2}]
     set mid [expr {([get $name dtop] + [get $name dbot]) / 2}]
     rect li $near [expr {$mid - $::mcon_half}] $tap_x [expr {$mid + $::mcon_half}]
-}
-
-proc lmin {values} {
-    tcl::mathfunc::min {*}$values
-}
-
-proc lmax {values} {
-    tcl::mathfunc::max {*}$values
 }
 
 # Devices
