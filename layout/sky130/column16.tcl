@@ -119,46 +119,9 @@ proc finger_params {kind wf l pad metal} {
     return $params
 }
 
-# Gate centre, diffusion bottom and pad centre of a generated finger, in um from the cell origin
-proc finger_shape {def kind} {
-    load $def
-    lassign [selected_bbox ""] bx1 by1
-    lassign [selected_bbox ${kind}fet] gx1 gy1 gx2 gy2
-    lassign [selected_bbox polycont] px1 py1 px2 py2
-    load $::build_cell
-    set u $::unit
-    dict create corner_x [expr {$bx1 * $u}] corner_y [expr {$by1 * $u}] \
-        gate_x [expr {($gx1 + $gx2) * $u / 2}] diff_bottom [expr {$gy1 * $u}] diff_top [expr {$gy2 * $u}] \
-        pad_y [expr {($py1 + $py2) * $u / 2}]
-}
-
 # Place a finger with its gate centre at x and its diffusion bottom at y
 proc place_finger {inst kind wf l pad x y metal} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 $inst {*}[finger_params $kind $wf $l $pad $metal]
-    set shape [finger_shape [instance list celldef $inst] $kind]
-    select cell $inst
-    lassign [box values] x1 y1
-    set origin_x [expr {$x1 * $::unit - [dict get $shape corner_x]}]
-    set origin_y [expr {$y1 * $::unit - [dict get $shape corner_y]}]
-    move_selection [expr {$x - $origin_x - [dict get $shape gate_x]}] \
-        [expr {$y - $origin_y - [dict get $shape diff_bottom]}]
-    select clear
-}
-
-# Pad centre past the diffusion edge, measured on a probe finger
-proc pad_offset {kind l} {
-    global offsets
-    if {[info exists offsets($kind,$l)]} {
-        return $offsets($kind,$l)
-    }
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 probe {*}[finger_params $kind 1.0 $l top {}]
-    set shape [finger_shape [instance list celldef probe] $kind]
-    select cell probe
-    delete
-    select clear
-    set offsets($kind,$l) [expr {[dict get $shape pad_y] - [dict get $shape diff_top]}]
+    place_generated $inst $kind [finger_params $kind $wf $l $pad $metal] $x $y
 }
 
 proc poly_half {l} {

@@ -56,3 +56,57 @@ proc move_selection {dx dy} {
     if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
     if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
 }
+
+# Gate centre, diffusion edges and pad centre of a generated finger, in um from the cell origin
+proc finger_shape {def kind} {
+    global shape
+    if {[info exists shape($def)]} {
+        return $shape($def)
+    }
+    load $def
+    lassign [selected_bbox ""] bx1 by1
+    lassign [selected_bbox ${kind}fet] gx1 gy1 gx2 gy2
+    lassign [selected_bbox ${kind}diff] dx1 dy1 dx2 dy2
+    lassign [selected_bbox polycont] px1 py1 px2 py2
+    load $::build_cell
+    set u $::unit
+    set gate_x [expr {($gx1 + $gx2) * $u / 2}]
+    set shape($def) [dict create \
+        corner_x [expr {$bx1 * $u}] corner_y [expr {$by1 * $u}] \
+        gate_x $gate_x \
+        diff_west [expr {$dx1 * $u - $gate_x}] diff_east [expr {$dx2 * $u - $gate_x}] \
+        diff_bottom [expr {$gy1 * $u}] diff_top [expr {$gy2 * $u}] \
+        pad_y [expr {($py1 + $py2) * $u / 2}]]
+    return $shape($def)
+}
+
+# Generate a finger from the generator's own finger_params and move it so that its gate centre
+# lies at x and its diffusion bottom at y
+proc place_generated {inst kind params x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 $inst {*}$params
+    set shape [finger_shape [instance list celldef $inst] $kind]
+    select cell $inst
+    lassign [box values] x1 y1
+    set origin_x [expr {$x1 * $::unit - [dict get $shape corner_x]}]
+    set origin_y [expr {$y1 * $::unit - [dict get $shape corner_y]}]
+    move_selection [expr {$x - $origin_x - [dict get $shape gate_x]}] \
+        [expr {$y - $origin_y - [dict get $shape diff_bottom]}]
+    select clear
+    return $shape
+}
+
+# Pad centre past the diffusion edge, measured on a probe finger of even width
+proc pad_offset {kind l} {
+    global offsets
+    if {[info exists offsets($kind,$l)]} {
+        return $offsets($kind,$l)
+    }
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 probe {*}[finger_params $kind 1.0 $l top {}]
+    set shape [finger_shape [instance list celldef probe] $kind]
+    select cell probe
+    delete
+    select clear
+    set offsets($kind,$l) [expr {[dict get $shape pad_y] - [dict get $shape diff_top]}]
+}
