@@ -57,8 +57,7 @@ The search starts from the hand calculation's widths at the kit's minimum length
    :header-rows: 1
 
    * - Step
-     - Devices
-     - Line
+     - Devices and line
    * - lengths
      - the PMOS that are off between reads (head, presets, ``mden``) at 0.25 um or more on SKY130 (R17, R22); then each group of the static line lengthened to the next table length until it holds its share at ff_hot (presets 6 nA, head 4, foot and latch 4, output buffer 4). An SG13G2 NMOS is never lengthened (R10): the request is refused and the group's excess is written down as a conflict.
    * - latch pair
