@@ -19,7 +19,7 @@ First review
      - SKY130 at ss_cold: the access gates at the VDDL level pass the bitline split to the latch with a long lag, so a sense fired on 100 mV of bitline split saw about 1 mV on the latch and both outputs fell.
      - serious
      - The sense fires on the latch split, not on the bitline split. The latency bench closes the wordline where the bitline split settles at 100 mV and fires ``sae`` when the latch split reaches 95 mV.
-     - Latency bench: ``sae`` fires where the latch split reaches 95% of the bitline split, and ``latch_mv`` prints the latch split at ``sae``. With the preset (R13) the latch split follows within tens of picoseconds at every corner, ss_cold included. ``pukra size`` predicts the SAE delay with the wordline and access gates held on, to 6 sigma plus the mean plus the residue (``doc/sizing.rst``). ``tests/test_size.py`` runs the same stimulus in ngspice on the schematic cell at ss_cold: at the predicted delay (79.9 ps) the model's latch split is 72.0 mV and ngspice's 68.9 mV. The swing bench of the plan is not built.
+     - Latency bench: ``sae`` fires where the latch split reaches 95% of the bitline split, and ``latch_mv`` prints the latch split at ``sae``. With the preset (R13) the latch split follows the bitline split with a lag, longest at ss_cold, which ``sae`` waits out. ``pukra size`` predicts the SAE delay with the wordline and access gates held on, to 6 sigma plus the mean plus the residue (``doc/sizing.rst``). ``tests/test_size.py`` runs the same stimulus in ngspice on the schematic cell at ss_cold: at the predicted delay (79.9 ps) the model's latch split is 72.0 mV and ngspice's 68.9 mV. The swing bench of the plan is not built.
    * - R2
      - A gm ratio gave the latch PMOS a weight of 0.50 in the offset model, against 0.017 from a gate-shift bisection, so the offset prediction missed by 39%.
      - serious
@@ -34,7 +34,7 @@ First review
      - A 13.9 mV offset budget fails the 40-sample rows by chance 35% of the time.
      - serious
      - The budget is 12 mV in all, and Pukra sizes for the mean plus 3 sigma near 36 mV.
-     - The offset bench (``doc/els_sa.rst``, The offset bench). The rows stay pending while the column is a schematic. ``pukra size`` sizes the pair for 12 mV and the mean plus 3 sigma under 36 mV, and ``tests/test_size.py`` holds a case just past each line, with either sign of the mean. For the pair it chose (2 x 1.07/0.3 um), 300 samples at tt gave 12.56 mV, over the 12 mV of the finding, and the 40 samples of the rows 13.80 mV with a mean of -0.10 mV (pending as ``pukra:review:R4``).
+     - The offset bench (``doc/els_sa.rst``, The offset bench). The rows fail on the drawn column with the bench's early sense and stay pending. ``pukra size`` sizes the pair for 12 mV and the mean plus 3 sigma under 36 mV, and ``tests/test_size.py`` holds a case just past each line, with either sign of the mean. For the pair it chose (2 x 1.07/0.3 um), 300 samples at tt gave 12.56 mV, over the 12 mV of the finding, and the 40 samples of the rows 13.80 mV with a mean of -0.10 mV on the schematic column (pending as ``pukra:review:R4``).
    * - R5
      - With one output pull-down removed, the first read after wake-up is right and the bench stopped looking.
      - serious

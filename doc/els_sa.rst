@@ -8,7 +8,7 @@ Circuit
 
 A cross-coupled pair (``mnl``, ``mnr``, ``mpl``, ``mpr``) holds the two sense nodes ``outl`` and ``outr``. Transmission gates (``mtnl``/``mtpl`` and ``mtnr``/``mtpr``) connect the nodes to the bitline pins ``sll`` and ``slr``, on enables of their own (``acc`` and ``accb``). Two PMOS (``mprl``, ``mprr``, gate ``preb``) preset both nodes to VDDH before every develop phase and after every sense. The head switch ``mhead`` (gate ``saeb``) and the foot switch ``mfoot`` (gate ``sae``) power the latch during the sense. Each node drives a dynamic inverter whose output (``outlb``, ``outrb``) is held low by the node itself and can only rise once ``oeb`` is low. A static inverter turns that rising edge into the falling edge of the output.
 
-The preset was added because the first cell, which restored its nodes to VDDL through the access gates, gave no figure at ss_cold. There the transmission gates sit in a dead band near VDDL, so the latch split lagged the bitline split with a time constant near 1 ns and a read after a read of opposite data started from 253 mV of residue (design review R11 and R13). With the nodes preset to VDDH, the access PMOS has its source on the node when the gates open and conducts well, so the nodes fall into the bitlines from above and the latch split follows the bitline split within tens of picoseconds at every corner.
+The preset was added because the first cell, which restored its nodes to VDDL through the access gates, gave no figure at ss_cold. There the transmission gates sit in a dead band near VDDL, so the latch split lagged the bitline split with a time constant near 1 ns and a read after a read of opposite data started from 253 mV of residue (design review R11 and R13). With the nodes preset to VDDH, the access PMOS has its source on the node when the gates open and conducts well, so the nodes fall into the bitlines from above and the latch split follows the bitline split. It follows with a lag, because the sense nodes close on the bitlines through the access PMOS, and the lag is longest at ss_cold. ``sae`` waits it out (see The latency bench).
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +164,7 @@ Sizes
    * - ``mtpl``, ``mtpr``
      - 1.09 / 0.15 (2)
      - 2 / 0.15 (2)
-     - the narrowest whose latch split is within 5% of the bitline split 150 ps after the wordline closes at ss_cold
+     - the narrowest whose latch split is within 5% of the bitline split 150 ps after the wordline closes at ss_cold, in the model. The extracted cell misses that at ss_cold.
    * - ``mtnl``, ``mtnr``
      - 0.42 / 0.15 (1)
      - 0.42 / 0.15 (1)
@@ -485,7 +485,7 @@ Overshoot. The largest excursion is on ``enl`` and ``enr``, the nodes between ``
 The offset bench
 ----------------
 
-The offset bench (``xschem/offset.sch``) has the cell, ``column16`` with every wordline held off, the bank driver and the output loads of the latency bench. The column precharge stays off, and two bench switches hold ``sll`` at VDDL minus half of a released split and ``slr`` at VDDL plus half of it. They let go where ``acc`` crosses VDDH/2 as the access gates open for the develop phase. The enables follow the first read of the latency bench: idle, preset, the access gates open with ``preb`` rising 30 ps later, the access gates closed 140 ps after they opened (the access time of the 100 mV read at tt), and ``sae`` 30 ps after that. The latch nodes come down from VDDH into the released bitlines, so the latch senses from the common level of a real read, and only part of the released split survives the sharing (R24).
+The offset bench (``xschem/offset.sch``) has the cell, ``column16`` with every wordline held off, the bank driver and the output loads of the latency bench. The column precharge stays off, and two bench switches hold ``sll`` at VDDL minus half of a released split and ``slr`` at VDDL plus half of it. They let go where ``acc`` crosses VDDH/2 as the access gates open for the develop phase. The enables follow the order of the first read of the latency bench: idle, preset, the access gates open with ``preb`` rising 30 ps later, the access gates closed 140 ps after they opened, and ``sae`` 30 ps after that, 170 ps after they opened. On the drawn column that is before the latch split has followed the bitline split. The latency bench's reads wait for the latch split and fire ``sae`` later, so the offset rows are measured on an earlier sense than a read makes. The latch nodes come down from VDDH into the released bitlines, so the latch senses from the common level of a real read, and only part of the released split survives the sharing (R24).
 
 Each ngspice run is one mismatch sample. A first transient run with no split gives the driver delays, and ``alterparam`` with one ``reset`` places every input edge so that its pin crosses VDDH/2 at the planned time. The released split is then bisected over plus and minus 150 mV, with ``alter`` of the two bitline sources between transient runs, so the models are not reloaded and the sample keeps its mismatch. Each step goes by the sign of the latch split 0.4 ns after ``sae``. Near the trip point the latch is still regenerating at that time, so only the steps far from it are expected to reach a rail. Eleven halvings leave a bracket 0.15 mV of released split wide, about 0.05 mV of settled split. A twelfth step reads the end of the range when no step has read it, so a trip point outside the range gives no figure. This cell keeps about 0.34 of the released split (the review's sketch kept 0.36), so the range covers about plus and minus 51 mV of settled split, beyond the 45 mV of the 3-sigma row.
 
@@ -529,7 +529,7 @@ The rows take 40 samples at tt. ``signoff run signoff/els_sa_sky130.toml`` on SK
      - -0.53
      - -38.2, +37.2
 
-Both rows fail on the drawn column: 16.05 mV against 15 mV, and -48.6 mV against -45 mV. On the schematic column the same 40 samples held (13.80 mV and 41.5 mV), with a thinner margin than the hand sizes had (8.02 mV and 26.2 mV), because ``pukra size`` spent it on a smaller pair for the energy row (R32). Sample by sample the two runs correlate at 0.998, and the least-squares slope of the drawn column's offsets against the schematic column's is 1.16 (0.91 to 1.39 on the 34 samples above 5 mV), so the change is systematic and not a new draw. The drawn column doubles the bitline capacitance (14.5 fF against 7.2 fF), so the bitlines keep more of the released split when the latch nodes come down into them: ``sharing_ratio`` lay between 0.580 and 0.589 over the 40 samples, against 0.396 to 0.401 on the schematic column. The latch nodes also settle lower, with ``common_v`` at 1.574 to 1.577 V against 1.657 to 1.660 V, and the latch pair then resolves with less overdrive, which scales the offset of the same devices up when it is referred to the settled split. ``pukra size`` does not see this: with the column's bitline wiring added to its model (``column_bl`` and ``column_blb`` of 7.26 and 7.27 fF, a scratch run) it chose 2 x 1.12/0.3 um for the pair and predicted 11.36 mV, so the model's offset is 29% low against the drawn column. Both rows stay pending with these figures, and so does the ``half_mnl`` fault, which signoff cannot judge while its row fails without it. The 300 samples on the schematic column missed the 12 mV of R4 by 5%. Without mismatch the offset is -0.32 mV (see Layout). The latency bench's latch nodes sit at 1.584 V at ``sae`` of read 0 at tt on the drawn column, 7 to 10 mV above the offset bench's common level, and R24 asks for the two to agree within 50 mV.
+Both rows fail on the drawn column: 16.05 mV against 15 mV, and -48.6 mV against -45 mV. On the schematic column the same 40 samples held (13.80 mV and 41.5 mV), with a thinner margin than the hand sizes had (8.02 mV and 26.2 mV), because ``pukra size`` spent it on a smaller pair for the energy row (R32). Sample by sample the two runs correlate at 0.998, and the least-squares slope of the drawn column's offsets against the schematic column's is 1.16 (0.91 to 1.39 on the 34 samples above 5 mV), so the change is systematic and not a new draw. The drawn column doubles the bitline capacitance (14.5 fF against 7.2 fF), so the bitlines keep more of the released split when the latch nodes come down into them: ``sharing_ratio`` lay between 0.580 and 0.589 over the 40 samples, against 0.396 to 0.401 on the schematic column. The latch nodes also settle lower, with ``common_v`` at 1.574 to 1.577 V against 1.657 to 1.660 V, and the latch pair then resolves with less overdrive, which scales the offset of the same devices up when it is referred to the settled split. ``pukra size`` does not see this: with the column's bitline wiring added to its model (``column_bl`` and ``column_blb`` of 7.26 and 7.27 fF, a scratch run) it chose 2 x 1.12/0.3 um for the pair and predicted 11.36 mV, so the model's offset is 29% low against the drawn column. The bench's early sense is a second cause: the drawn column's bitlines slow the latch's tracking, so the fixed 140 ps window costs more than it did on the schematic column. Both rows stay pending with these figures, and so does the ``half_mnl`` fault, which signoff cannot judge while its row fails without it. The 300 samples on the schematic column missed the 12 mV of R4 by 5%. Without mismatch the offset is -0.32 mV (see Layout). The latency bench's latch nodes sit at 1.584 V at ``sae`` of read 0 at tt on the drawn column, 7 to 10 mV above the offset bench's common level, and R24 asks for the two to agree within 50 mV.
 
 With ``mnl`` at half width (``tests/faults/half_mnl.patch``) the faults check of the same run found ``offset_3sigma/schematic`` failing: the samples that found a trip point lay between +19.8 and +60.0 mV, and the others found none within the range.
 
@@ -1134,7 +1134,7 @@ Known weaknesses
 - The precharge n-well has no tap of its own. It is one well with the cells' strip, whose nearest tap (row 0) is about 5 um from the farthest precharge finger.
 - The column's generator draws one finger for each cell device and for the equaliser, needs equal sizes for the two halves of the cell and widths and lengths on the 0.01 um grid, and stops with an error otherwise. Precharge fingers narrower than about 1 um leave no room for the bitline and ``vddl`` crossings, and the generator stops there too. Besides the committed sizes, two other sets drew clean in Magic's full rules and in the kit's KLayout deck: 0.6/0.3 um pass gates, 1.2/0.18 um pull-downs, 0.5/0.15 um pull-ups and three 1.5 um precharge fingers, and 1/0.15 um pass gates wider than their 0.6/0.15 um pull-downs, 0.84/0.5 um pull-ups, 1.2/0.25 um precharge devices and a 1.5/0.18 um equaliser. ``tests/test_column.py`` draws both, checks them in Magic's full rules and compares their extracted devices with their schematics. No other sizes were tried.
 - The offset bench decides each step by the sign of the latch split 0.4 ns after ``sae``. Close to the trip point the split is still small there (tens of millivolts on the last steps at tt), so a latch that regenerated much more slowly could be decided by a residual split. The bench fails a sample only when no step reaches VDDH/2.
-- The offset bench holds the access gates open for 140 ps, the access time of the 100 mV read at tt. It is run at tt only, where the rows are. At ss_hot the extracted cell of the present sizes reaches no rail 0.4 ns after ``sae`` in any step, so the bench gives no figure there.
+- The offset bench holds the access gates open for 140 ps and fires ``sae`` 170 ps after they open, before the latch split has followed the bitline split on the drawn column. The latency bench's reads fire ``sae`` later, so the offset misses hold for that early sense, a cause beside the drawn column's bitlines. It is run at tt only, where the rows are. At ss_hot the extracted cell of the present sizes reaches no rail 0.4 ns after ``sae`` in any step, so the bench gives no figure there.
 - The weights behind the offset prediction come from gate-shift runs of the sizing model, of the latch devices only. The offset bench's gate shift on the schematic cell gives 1.006 for ``mnl`` against the model's 1.134 (R2, a listed miss), and the 40 samples read 16.05 mV on the extracted cell and column (13.80 mV with the schematic column) against the 11.47 mV predicted. The model sizes the pair on the schematic column's bitlines and does not see the lower common level of the drawn column. The access PMOS and preset weights of the hand sizes (0.042 and 0.006) were measured on the extracted netlist of the first sizes, and on the present schematic cell as 0.037 and 0.007.
 - The shorted head switch stays under the 20 nA row at ss_cold. The fault is caught by the three other corners, ff_hot among them.
 - The static bench counts current that enters through ``vnw`` and leaves through a bitline pin in both parts. It integrates with Gear and the latency bench with the trapezoidal rule.

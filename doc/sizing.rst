@@ -65,7 +65,7 @@ The search starts from the hand calculation's widths at the kit's minimum length
    * - preset
      - ``mprl``, ``mprr``: the narrowest whose residue at ss_cold stays under a tenth of the 10 mV line in the model, with the access gates closing as late as the bench's first runs hold them (the pulse plus 0.5 ns). The tenth is the model's error on the extracted cell: with a 1.59 um preset the latency bench left 67 mV of residue at ss_cold, where the model with the bench's own access timing left 10.9 mV. With 2.09 um the bench left 5.5 mV and with 3 um 0.86 mV (``signoff sim ... latency --corner ss_cold`` in scratch copies).
    * - access PMOS
-     - ``mtpl``, ``mtpr``: the narrowest whose latch split is within 5% of the bitline split 150 ps after the wordline closes at ss_cold. The access NMOS stays at the minimum width (R19).
+     - ``mtpl``, ``mtpr``: the narrowest whose latch split is within 5% of the bitline split 150 ps after the wordline closes at ss_cold. That holds in the model, and the extracted cell misses it at ss_cold. No bench measures the split at that time, because the latency bench waits for 95% before ``sae``. The access NMOS stays at the minimum width (R19).
    * - foot
      - ``mfoot``: the narrowest that reads in 400 ps at ss_cold (500 ps less the 100 ps margin)
    * - weights
